@@ -1,0 +1,49 @@
+* PA driver compression, one slow power ramp with the linearizer on, one with it disabled
+.include spice/inductor.spice
+.include spice/input_match.spice
+.include spice/interstage.spice
+.include spice/phase_network.spice
+.include spice/output_match.spice
+.include spice/pa_driver.spice
+.include bench/pins.spice
+
+* available power ramped linearly in dB, -30 to +3 dBm over 100 ns (about 0.13 dB a cycle)
+.param p_start=-30 p_stop=3 ramp=100n carrier=2.44g
+.param amp_start={sqrt(8*50*1e-3*10**(p_start/10))} growth={log(10)/20*(p_stop-p_start)/ramp}
+Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*time)
+Rsrc src rf_in 50
+Rload rf_out 0 50
+Xdut rf_in rf_out vdd 0 ibias vctrl lin_disable pa_driver
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let high = v(logic_level)
+set logic_high = $&high
+save v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid)
+
+* 32 points a carrier period, on a uniform grid for the per-cycle DFT
+tran 12.807377p 100n 0 12.807377p
+linearize v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid)
+let src = v(src)
+let out = v(rf_out)
+let isup = -i(vdd)
+let vsup = v(vdd)
+let gate = v(xdut.gate)
+let mid = v(xdut.xps.mid)
+wrdata compression_on.dat src out isup vsup gate mid
+
+alter vdis dc = $logic_high
+tran 12.807377p 100n 0 12.807377p
+linearize v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid)
+let src = v(src)
+let out = v(rf_out)
+let isup = -i(vdd)
+let vsup = v(vdd)
+let gate = v(xdut.gate)
+let mid = v(xdut.xps.mid)
+wrdata compression_off.dat src out isup vsup gate mid
+.endc
+.end

@@ -1,0 +1,18 @@
+* Cold-FET predistortion linearizer with a driven gate
+.subckt linearizer drain gate vctrl lin_disable vss
+* cold FET, about 600 ohm on-resistance at 0.6 V overdrive
+XM1 drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* drain return, 40 kohm, so the drain DC level is free to rise with rectification
+XR1 drain vss vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+* gate feed, 20 kohm each side of the disable node
+XR2 vctrl gbias vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+XR3 gbias gate vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* disable switch, thick oxide because vctrl sits on its drain
+XM2 gbias lin_disable vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-down, an open lin_disable leaves the linearizer enabled
+XR4 lin_disable vss vss sky130_fd_pr__res_high_po w=0.35 l=99.3
+
+* estimated wire loads
+C1 drain vss 10f
+C2 gate vss 10f
+.ends linearizer

@@ -1,0 +1,310 @@
+"""Tests of bench/post/compression.py on synthetic power ramps through a known curve.
+
+The synthetic PA is memoryless: a Rapp AM-AM curve on the load voltage, an AM-PM of
+k * A^2 degrees on the source amplitude A, and a supply current whose mean is
+I0 + c * (output amplitude). The expected figures come from the closed form of that
+curve, not from the script.
+"""
+
+import csv
+import math
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import compression
+
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "compression.py"
+F = 2.44e9
+SPP = 32
+VDD = 3.3
+NAMES = [
+    "op1db_dbm", "op1db_off_dbm", "op1db_extension_db", "pae_pct", "ampm_deg", "gain_expansion_db",
+    "psat_dbm", "thin_oxide_max_v", "ss_gain_db", "ip1db_dbm", "pdc_op1db_mw",
+]
+
+# The synthetic curve: load voltage = G * A / (1 + (G * A / vsat)^(2p))^(1/(2p)).
+CURVE = {"gain": 3.15, "vsat": 2.0, "p": 2.0, "k_deg": 10.0, "i0": 0.008, "c": 0.010}
+CURVE_OFF = dict(CURVE, vsat=1.5)
+PIN_START = -30.0
+PIN_STOP = 4.0
+DB_PER_CYCLE = 0.08
+
+
+def rapp(amp, curve):
+    x = curve["gain"] * amp
+    return x / (1 + (x / curve["vsat"]) ** (2 * curve["p"])) ** (1 / (2 * curve["p"]))
+
+
+def source_amplitude(pin_dbm):
+    """Open-circuit peak voltage of a 50 ohm source with this available power."""
+    return np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(pin_dbm) / 10))
+
+
+def to_dbm(watts):
+    return 10 * math.log10(watts / 1e-3)
+
+
+def ramp(curve, out_scale=1.0, i_scale=1.0, phase_sign=1.0, offset_deg=178.5,
+         pin_stop=PIN_STOP, gate=None, mid=None):
+    """Columns of one synthetic ramp, 32 samples per period, DB_PER_CYCLE dB per cycle."""
+    cycles = int(round((pin_stop - PIN_START) / DB_PER_CYCLE))
+    t = np.arange(cycles * SPP) / (F * SPP)
+    wt = 2 * np.pi * F * t
+    amp = source_amplitude(PIN_START + DB_PER_CYCLE * F * t)
+    out_amp = rapp(amp, curve)
+    phase = np.radians(offset_deg + phase_sign * curve["k_deg"] * amp ** 2)
+    isup = (curve["i0"] + curve["c"] * out_amp) * (1 + 0.3 * np.cos(2 * wt))
+    return {
+        "time": t,
+        "src": amp * np.cos(wt),
+        "out": out_scale * out_amp * np.cos(wt + phase),
+        "isup": i_scale * isup,
+        "vsup": np.full_like(t, VDD),
+        "gate": 0.6 + 0.5 * amp * np.cos(wt) if gate is None else gate(wt),
+        "mid": 1.2 - 0.5 * out_amp * np.cos(wt) if mid is None else mid(wt),
+    }
+
+
+def expected(curve, out_scale=1.0, i_scale=1.0):
+    """Figures at the 1-dB point from the closed form of the Rapp curve."""
+    p = curve["p"]
+    x = (10 ** (p / 10) - 1) ** (1 / (2 * p))  # G * A / vsat where the gain is 1 dB down
+    amp = curve["vsat"] / curve["gain"] * x
+    out_amp = out_scale * curve["gain"] * amp / 10 ** (1 / 20)
+    pavail = amp ** 2 / 400
+    pout = out_amp ** 2 / 100
+    pdc = VDD * i_scale * (curve["i0"] + curve["c"] * out_amp / out_scale)
+    # Small-signal phase: the mean over analysed cycles 8 to 17, at mid-cycle amplitude.
+    ref_amp = source_amplitude(PIN_START + DB_PER_CYCLE * (np.arange(8, 18) + 0.5))
+    return {
+        "ip1db_dbm": to_dbm(pavail),
+        "op1db_dbm": to_dbm(pout),
+        "ss_gain_db": 20 * math.log10(2 * out_scale * curve["gain"]),
+        "pae_pct": 100 * (pout - pavail) / pdc,
+        "pdc_op1db_mw": 1e3 * pdc,
+        "ampm_deg": curve["k_deg"] * (amp ** 2 - np.mean(ref_amp ** 2)),
+    }
+
+
+def write_dat(path, columns, header=" ".join(compression.COLUMNS)):
+    """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    data = np.column_stack([columns[name] for name in compression.COLUMNS])
+    np.savetxt(path, data, fmt="%.9e", header=header, comments="")
+
+
+def write_pair(folder, on=None, off=None):
+    write_dat(folder / "compression_on.dat", ramp(CURVE) if on is None else on)
+    write_dat(folder / "compression_off.dat", ramp(CURVE_OFF) if off is None else off)
+
+
+def run(folder, monkeypatch, capsys):
+    """Run main() on folder; return exit status, {name: value}, stderr."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = compression.main([])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, err
+
+
+def assert_fails(folder, monkeypatch, capsys, words):
+    status, figures, err = run(folder, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    assert len(err.strip().splitlines()) == 1
+    assert err.startswith("compression: error:")
+    for word in words:
+        assert word in err
+
+
+def test_figures_match_the_closed_form(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    status, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert list(got) == NAMES
+    on, off = expected(CURVE), expected(CURVE_OFF)
+    assert got["op1db_dbm"] == pytest.approx(on["op1db_dbm"], abs=0.05)
+    assert got["op1db_off_dbm"] == pytest.approx(off["op1db_dbm"], abs=0.05)
+    assert got["op1db_extension_db"] == pytest.approx(on["op1db_dbm"] - off["op1db_dbm"], abs=0.05)
+    assert got["ip1db_dbm"] == pytest.approx(on["ip1db_dbm"], abs=0.05)
+    assert got["ss_gain_db"] == pytest.approx(on["ss_gain_db"], abs=0.05)
+    assert got["pae_pct"] == pytest.approx(on["pae_pct"], abs=0.5)
+    assert got["pdc_op1db_mw"] == pytest.approx(on["pdc_op1db_mw"], rel=0.01)
+    assert got["ampm_deg"] == pytest.approx(on["ampm_deg"], abs=0.5)
+    assert 0 <= got["gain_expansion_db"] < 0.05  # a Rapp curve never expands
+    last_amp = source_amplitude(PIN_STOP - DB_PER_CYCLE / 2)
+    assert got["psat_dbm"] == pytest.approx(to_dbm(rapp(last_amp, CURVE) ** 2 / 100), abs=0.05)
+
+
+def test_output_amplitude_doubled_raises_op1db(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    _, base, _ = run(tmp_path, monkeypatch, capsys)
+    write_pair(tmp_path, on=ramp(CURVE, out_scale=2.0))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["op1db_dbm"] - base["op1db_dbm"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert got["op1db_dbm"] == pytest.approx(expected(CURVE, out_scale=2.0)["op1db_dbm"], abs=0.05)
+    assert got["pae_pct"] > base["pae_pct"] + 0.5
+
+
+def test_supply_current_doubled_lowers_pae(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    _, base, _ = run(tmp_path, monkeypatch, capsys)
+    write_pair(tmp_path, on=ramp(CURVE, i_scale=2.0))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["pae_pct"] < base["pae_pct"] - 0.5
+    assert got["pae_pct"] == pytest.approx(expected(CURVE, i_scale=2.0)["pae_pct"], abs=0.5)
+    assert got["pdc_op1db_mw"] == pytest.approx(2 * base["pdc_op1db_mw"], rel=0.01)
+
+
+def test_phase_sign_swapped_turns_the_phase_the_other_way(tmp_path, monkeypatch, capsys):
+    # ampm_deg is an absolute deviation, so a swapped sign keeps its size; the signed
+    # per-cycle phase in the CSV must turn the other way by more than the tolerance.
+    def phase_drift(folder):
+        with open(folder / compression.CSV_NAME) as handle:
+            rows = [r for r in csv.DictReader(handle) if r["state"] == "on"]
+        phase = np.array([float(r["phase_deg"]) for r in rows])
+        pin = np.array([float(r["pin_dbm"]) for r in rows])
+        at_ip1db = np.argmin(np.abs(pin - expected(CURVE)["ip1db_dbm"]))
+        return phase[at_ip1db] - np.mean(phase[:10])
+
+    write_pair(tmp_path)
+    _, base, _ = run(tmp_path, monkeypatch, capsys)
+    rising = phase_drift(tmp_path)
+    write_pair(tmp_path, on=ramp(CURVE, phase_sign=-1.0))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    falling = phase_drift(tmp_path)
+    assert rising > 0.5 and falling < -0.5
+    assert rising - falling == pytest.approx(2 * expected(CURVE)["ampm_deg"], abs=0.5)
+    assert got["ampm_deg"] == pytest.approx(base["ampm_deg"], abs=0.5)
+
+
+def test_ampm_doubled_is_caught(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    _, base, _ = run(tmp_path, monkeypatch, capsys)
+    write_pair(tmp_path, on=ramp(dict(CURVE, k_deg=2 * CURVE["k_deg"])))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["ampm_deg"] > base["ampm_deg"] + 0.5
+    assert got["ampm_deg"] == pytest.approx(2 * expected(CURVE)["ampm_deg"], abs=0.5)
+
+
+def test_gain_expansion_is_measured(tmp_path, monkeypatch, capsys):
+    # 0.3 dB of expansion ahead of compression: multiply the load voltage by a bump.
+    on = ramp(CURVE)
+    amp = source_amplitude(PIN_START + DB_PER_CYCLE * F * on["time"])
+    bump = 10 ** (0.3 / 20 * np.exp(-(((amp - 0.3) / 0.08) ** 2)))
+    on["out"] = on["out"] * bump
+    write_pair(tmp_path, on=on)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    gain = 20 * np.log10(2 * rapp(amp, CURVE) * bump / amp)
+    assert got["gain_expansion_db"] == pytest.approx(gain.max() - expected(CURVE)["ss_gain_db"], abs=0.05)
+    assert got["gain_expansion_db"] > 0.2
+
+
+@pytest.mark.parametrize("on_peak, off_peak", [(1.9, 1.4), (1.4, 1.9)])
+def test_thin_oxide_takes_the_worse_file(tmp_path, monkeypatch, capsys, on_peak, off_peak):
+    on = ramp(CURVE, gate=lambda wt: on_peak * np.cos(wt), mid=lambda wt: 0 * wt)
+    off = ramp(CURVE_OFF, gate=lambda wt: 0 * wt, mid=lambda wt: off_peak * np.cos(wt))
+    write_pair(tmp_path, on=on, off=off)
+    status, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert got["thin_oxide_max_v"] == pytest.approx(max(on_peak, off_peak), abs=1e-3)
+
+
+def test_thin_oxide_counts_gate_to_drain(tmp_path, monkeypatch, capsys):
+    # |gate| peaks at 1.1 V and |mid| at 2.2 V, but gate - mid reaches -2.3 V.
+    on = ramp(CURVE, gate=lambda wt: 0.5 + 0.6 * np.cos(wt), mid=lambda wt: 1.2 - 1.0 * np.cos(wt))
+    off = ramp(CURVE_OFF, gate=lambda wt: 0 * wt, mid=lambda wt: 0 * wt)
+    write_pair(tmp_path, on=on, off=off)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["thin_oxide_max_v"] == pytest.approx(2.3, abs=1e-3)
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    (tmp_path / "compression_off.dat").unlink()
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_off.dat", "not found"])
+
+
+def test_record_cut_before_compression_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, on=ramp(CURVE, pin_stop=expected(CURVE)["ip1db_dbm"] - 2.0))
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "no compression point"])
+
+
+def test_record_cut_mid_line_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    path = tmp_path / "compression_on.dat"
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "fields"])
+
+
+def test_record_that_never_compresses_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, off=ramp(dict(CURVE_OFF, vsat=100.0)))
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_off.dat", "no compression point"])
+
+
+def test_non_numeric_field_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    path = tmp_path / "compression_on.dat"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace(lines[500].split()[2], "garbage", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "line 501", "non-numeric"])
+
+
+def test_wrong_header_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    write_dat(tmp_path / "compression_off.dat", ramp(CURVE_OFF), header="time src out isup vsup mid gate")
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_off.dat", "header"])
+
+
+def test_nan_sample_fails(tmp_path, monkeypatch, capsys):
+    on = ramp(CURVE)
+    on["out"][1000] = np.nan
+    write_pair(tmp_path, on=on)
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "out", "not a finite number"])
+
+
+def test_uneven_time_step_fails(tmp_path, monkeypatch, capsys):
+    on = ramp(CURVE)
+    on["time"][700:] += 0.05 / (F * SPP)
+    write_pair(tmp_path, on=on)
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "not uniform"])
+
+
+def test_samples_per_period_follow_the_time_step():
+    t = np.arange(1000) / (F * 40)
+    assert compression.samples_per_period(t) == 40
+    with pytest.raises(compression.MeasureError):
+        compression.samples_per_period(np.arange(1000) / (F * 32.5))
+
+
+def test_cycle_table_is_written(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    run(tmp_path, monkeypatch, capsys)
+    with open(tmp_path / compression.CSV_NAME) as handle:
+        rows = list(csv.DictReader(handle))
+    assert list(rows[0]) == ["state", "cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_mw"]
+    assert {r["state"] for r in rows} == {"on", "off"}
+    assert rows[0]["cycle"] == str(compression.SKIP_CYCLES)
+
+
+def test_command_line(tmp_path):
+    write_pair(tmp_path)
+    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == NAMES
+    assert all(re.fullmatch(r"\w+ = -?\d+\.\d{4}", line) for line in lines)
+    (tmp_path / "compression_on.dat").unlink()
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
+    assert done.returncode != 0 and done.stdout == ""
+    assert "compression_on.dat" in done.stderr
