@@ -1,10 +1,4 @@
-"""Tests of bench/post/compression.py on synthetic power ramps through a known curve.
-
-The synthetic PA is memoryless: a Rapp AM-AM curve on the load voltage, an AM-PM of
-k * A^2 degrees on the source amplitude A, and a supply current whose mean is
-I0 + c * (output amplitude). The expected figures come from the closed form of that
-curve, not from the script.
-"""
+"""Tests of compression.py on synthetic power ramps."""
 
 import csv
 import math
@@ -19,15 +13,18 @@ import pytest
 import compression
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "compression.py"
-F = 2.44e9
-SPP = 32
+CARRIER_HZ = 2.44e9
+SAMPLES_PER_PERIOD = 32
 VDD = 3.3
 NAMES = [
     "op1db_dbm", "op1db_off_dbm", "op1db_extension_db", "pae_pct", "ampm_deg", "gain_expansion_db",
-    "psat_dbm", "thin_oxide_max_v", "ss_gain_db", "ip1db_dbm", "pdc_op1db_mw",
+    "psat_dbm", "thin_oxide_max_v", "ss_gain_db", "ip1db_dbm", "pdc_op1db_mw", "ramp_top_dbm",
 ]
 
-# The synthetic curve: load voltage = G * A / (1 + (G * A / vsat)^(2p))^(1/(2p)).
+# The synthetic PA is memoryless. For a source amplitude A the load voltage is the Rapp
+# curve G A / (1 + (G A / vsat)^(2p))^(1/(2p)), the AM-PM is k A^2 degrees and the mean
+# supply current is i0 + c times the output amplitude. The expected figures come from
+# this closed form, not from the script.
 CURVE = {"gain": 3.15, "vsat": 2.0, "p": 2.0, "k_deg": 10.0, "i0": 0.008, "c": 0.010}
 CURVE_OFF = dict(CURVE, vsat=1.5)
 PIN_START = -30.0
@@ -35,13 +32,13 @@ PIN_STOP = 4.0
 DB_PER_CYCLE = 0.08
 
 
-def rapp(amp, curve):
-    x = curve["gain"] * amp
+def rapp(amplitude, curve):
+    x = curve["gain"] * amplitude
     return x / (1 + (x / curve["vsat"]) ** (2 * curve["p"])) ** (1 / (2 * curve["p"]))
 
 
 def source_amplitude(pin_dbm):
-    """Open-circuit peak voltage of a 50 ohm source with this available power."""
+    """Open-circuit peak voltage of a 50 ohm source."""
     return np.sqrt(8 * 50 * 1e-3 * 10 ** (np.asarray(pin_dbm) / 10))
 
 
@@ -51,48 +48,70 @@ def to_dbm(watts):
 
 def ramp(curve, out_scale=1.0, i_scale=1.0, phase_sign=1.0, offset_deg=178.5,
          pin_stop=PIN_STOP, gate=None, mid=None):
-    """Columns of one synthetic ramp, 32 samples per period, DB_PER_CYCLE dB per cycle."""
     cycles = int(round((pin_stop - PIN_START) / DB_PER_CYCLE))
-    t = np.arange(cycles * SPP) / (F * SPP)
-    wt = 2 * np.pi * F * t
-    amp = source_amplitude(PIN_START + DB_PER_CYCLE * F * t)
-    out_amp = rapp(amp, curve)
-    phase = np.radians(offset_deg + phase_sign * curve["k_deg"] * amp ** 2)
-    isup = (curve["i0"] + curve["c"] * out_amp) * (1 + 0.3 * np.cos(2 * wt))
+    t = np.arange(cycles * SAMPLES_PER_PERIOD) / (CARRIER_HZ * SAMPLES_PER_PERIOD)
+    wt = 2 * np.pi * CARRIER_HZ * t
+    amplitude = source_amplitude(PIN_START + DB_PER_CYCLE * CARRIER_HZ * t)
+    out_amplitude = rapp(amplitude, curve)
+    phase = np.radians(offset_deg + phase_sign * curve["k_deg"] * amplitude ** 2)
+    isup = (curve["i0"] + curve["c"] * out_amplitude) * (1 + 0.3 * np.cos(2 * wt))
     return {
         "time": t,
-        "src": amp * np.cos(wt),
-        "out": out_scale * out_amp * np.cos(wt + phase),
+        "src": amplitude * np.cos(wt),
+        "out": out_scale * out_amplitude * np.cos(wt + phase),
         "isup": i_scale * isup,
         "vsup": np.full_like(t, VDD),
-        "gate": 0.6 + 0.5 * amp * np.cos(wt) if gate is None else gate(wt),
-        "mid": 1.2 - 0.5 * out_amp * np.cos(wt) if mid is None else mid(wt),
+        "gate": 0.6 + 0.5 * amplitude * np.cos(wt) if gate is None else gate(wt),
+        "mid": 1.2 - 0.5 * out_amplitude * np.cos(wt) if mid is None else mid(wt),
     }
 
 
 def expected(curve, out_scale=1.0, i_scale=1.0):
-    """Figures at the 1-dB point from the closed form of the Rapp curve."""
+    """Figures at the 1-dB point from the closed form."""
     p = curve["p"]
-    x = (10 ** (p / 10) - 1) ** (1 / (2 * p))  # G * A / vsat where the gain is 1 dB down
-    amp = curve["vsat"] / curve["gain"] * x
-    out_amp = out_scale * curve["gain"] * amp / 10 ** (1 / 20)
-    pavail = amp ** 2 / 400
-    pout = out_amp ** 2 / 100
-    pdc = VDD * i_scale * (curve["i0"] + curve["c"] * out_amp / out_scale)
-    # Small-signal phase: the mean over analysed cycles 8 to 17, at mid-cycle amplitude.
-    ref_amp = source_amplitude(PIN_START + DB_PER_CYCLE * (np.arange(8, 18) + 0.5))
+    x = (10 ** (p / 10) - 1) ** (1 / (2 * p))  # G A / vsat at 1 dB down
+    amplitude = curve["vsat"] / curve["gain"] * x
+    out_amplitude = out_scale * curve["gain"] * amplitude / 10 ** (1 / 20)
+    available = amplitude ** 2 / 400
+    pout = out_amplitude ** 2 / 100
+    pdc = VDD * i_scale * (curve["i0"] + curve["c"] * out_amplitude / out_scale)
+
+    # small-signal phase over analysed cycles 8 to 17
+    reference_amplitude = source_amplitude(PIN_START + DB_PER_CYCLE * (np.arange(8, 18) + 0.5))
     return {
-        "ip1db_dbm": to_dbm(pavail),
+        "ip1db_dbm": to_dbm(available),
         "op1db_dbm": to_dbm(pout),
         "ss_gain_db": 20 * math.log10(2 * out_scale * curve["gain"]),
-        "pae_pct": 100 * (pout - pavail) / pdc,
+        "pae_pct": 100 * (pout - available) / pdc,
         "pdc_op1db_mw": 1e3 * pdc,
-        "ampm_deg": curve["k_deg"] * (amp ** 2 - np.mean(ref_amp ** 2)),
+        "ampm_deg": curve["k_deg"] * (amplitude ** 2 - np.mean(reference_amplitude ** 2)),
     }
 
 
+def window_cycle(curve):
+    """Last cycle of the thin-oxide window, the first whose mid-cycle power is 3 dB past ip1db."""
+    top = expected(curve)["ip1db_dbm"] + 3.0
+    return math.ceil((top - PIN_START) / DB_PER_CYCLE - 0.5)
+
+
+def growing_gate(columns, scale):
+    """Gate swing of scale times the source amplitude, with mid held at 0 V."""
+    # The phase puts a gate peak on the last sample of every cycle, so the largest
+    # sample in the window is the one at its end.
+    t = columns["time"]
+    wt = 2 * np.pi * CARRIER_HZ * t + 2 * np.pi / SAMPLES_PER_PERIOD
+    amplitude = source_amplitude(PIN_START + DB_PER_CYCLE * CARRIER_HZ * t)
+    return dict(columns, gate=scale * amplitude * np.cos(wt), mid=np.zeros_like(t))
+
+
+def window_peak(curve, scale):
+    """Gate peak on the last sample of the thin-oxide window."""
+    end = window_cycle(curve) + 1 - 1 / SAMPLES_PER_PERIOD
+    return scale * float(source_amplitude(PIN_START + DB_PER_CYCLE * end))
+
+
 def write_dat(path, columns, header=" ".join(compression.COLUMNS)):
-    """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    """Columns in ngspice wrdata layout (wr_singlescale, wr_vecnames)."""
     data = np.column_stack([columns[name] for name in compression.COLUMNS])
     np.savetxt(path, data, fmt="%.9e", header=header, comments="")
 
@@ -103,7 +122,7 @@ def write_pair(folder, on=None, off=None):
 
 
 def run(folder, monkeypatch, capsys):
-    """Run main() on folder; return exit status, {name: value}, stderr."""
+    """Exit status, printed figures and stderr of main() on folder."""
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = compression.main([])
     out, err = capsys.readouterr()
@@ -139,8 +158,9 @@ def test_figures_match_the_closed_form(tmp_path, monkeypatch, capsys):
     assert got["pdc_op1db_mw"] == pytest.approx(on["pdc_op1db_mw"], rel=0.01)
     assert got["ampm_deg"] == pytest.approx(on["ampm_deg"], abs=0.5)
     assert 0 <= got["gain_expansion_db"] < 0.05  # a Rapp curve never expands
-    last_amp = source_amplitude(PIN_STOP - DB_PER_CYCLE / 2)
-    assert got["psat_dbm"] == pytest.approx(to_dbm(rapp(last_amp, CURVE) ** 2 / 100), abs=0.05)
+    last_amplitude = source_amplitude(PIN_STOP - DB_PER_CYCLE / 2)
+    assert got["psat_dbm"] == pytest.approx(to_dbm(rapp(last_amplitude, CURVE) ** 2 / 100), abs=0.05)
+    assert 3.0 <= got["ramp_top_dbm"] - got["ip1db_dbm"] < 3.0 + DB_PER_CYCLE
 
 
 def test_output_amplitude_doubled_raises_op1db(tmp_path, monkeypatch, capsys):
@@ -164,13 +184,13 @@ def test_supply_current_doubled_lowers_pae(tmp_path, monkeypatch, capsys):
 
 
 def test_phase_sign_swapped_turns_the_phase_the_other_way(tmp_path, monkeypatch, capsys):
-    # ampm_deg is an absolute deviation, so a swapped sign keeps its size; the signed
-    # per-cycle phase in the CSV must turn the other way by more than the tolerance.
+    # ampm_deg is an absolute deviation and keeps its size when the sign is swapped.
+    # The signed phase in the cycle table must turn the other way by more than the tolerance.
     def phase_drift(folder):
         with open(folder / compression.CSV_NAME) as handle:
-            rows = [r for r in csv.DictReader(handle) if r["state"] == "on"]
-        phase = np.array([float(r["phase_deg"]) for r in rows])
-        pin = np.array([float(r["pin_dbm"]) for r in rows])
+            rows = [row for row in csv.DictReader(handle) if row["state"] == "on"]
+        phase = np.array([float(row["phase_deg"]) for row in rows])
+        pin = np.array([float(row["pin_dbm"]) for row in rows])
         at_ip1db = np.argmin(np.abs(pin - expected(CURVE)["ip1db_dbm"]))
         return phase[at_ip1db] - np.mean(phase[:10])
 
@@ -195,14 +215,14 @@ def test_ampm_doubled_is_caught(tmp_path, monkeypatch, capsys):
 
 
 def test_gain_expansion_is_measured(tmp_path, monkeypatch, capsys):
-    # 0.3 dB of expansion ahead of compression: multiply the load voltage by a bump.
+    # 0.3 dB bump on the load voltage ahead of compression
     on = ramp(CURVE)
-    amp = source_amplitude(PIN_START + DB_PER_CYCLE * F * on["time"])
-    bump = 10 ** (0.3 / 20 * np.exp(-(((amp - 0.3) / 0.08) ** 2)))
+    amplitude = source_amplitude(PIN_START + DB_PER_CYCLE * CARRIER_HZ * on["time"])
+    bump = 10 ** (0.3 / 20 * np.exp(-(((amplitude - 0.3) / 0.08) ** 2)))
     on["out"] = on["out"] * bump
     write_pair(tmp_path, on=on)
     _, got, _ = run(tmp_path, monkeypatch, capsys)
-    gain = 20 * np.log10(2 * rapp(amp, CURVE) * bump / amp)
+    gain = 20 * np.log10(2 * rapp(amplitude, CURVE) * bump / amplitude)
     assert got["gain_expansion_db"] == pytest.approx(gain.max() - expected(CURVE)["ss_gain_db"], abs=0.05)
     assert got["gain_expansion_db"] > 0.2
 
@@ -218,12 +238,48 @@ def test_thin_oxide_takes_the_worse_file(tmp_path, monkeypatch, capsys, on_peak,
 
 
 def test_thin_oxide_counts_gate_to_drain(tmp_path, monkeypatch, capsys):
-    # |gate| peaks at 1.1 V and |mid| at 2.2 V, but gate - mid reaches -2.3 V.
+    # |gate| peaks at 1.1 V and |mid| at 2.2 V, but gate - mid reaches -2.3 V
     on = ramp(CURVE, gate=lambda wt: 0.5 + 0.6 * np.cos(wt), mid=lambda wt: 1.2 - 1.0 * np.cos(wt))
     off = ramp(CURVE_OFF, gate=lambda wt: 0 * wt, mid=lambda wt: 0 * wt)
     write_pair(tmp_path, on=on, off=off)
     _, got, _ = run(tmp_path, monkeypatch, capsys)
     assert got["thin_oxide_max_v"] == pytest.approx(2.3, abs=1e-3)
+
+
+def test_thin_oxide_stops_3db_past_ip1db(tmp_path, monkeypatch, capsys):
+    on = growing_gate(ramp(CURVE), 1.0)
+    off = growing_gate(ramp(CURVE_OFF), 0.0)
+    write_pair(tmp_path, on=on, off=off)
+    status, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+
+    # the swing keeps growing to about 1.0 V at the end of the record
+    whole_record = float(np.max(np.abs(on["gate"])))
+    assert whole_record > window_peak(CURVE, 1.0) + 0.15
+    assert got["thin_oxide_max_v"] == pytest.approx(window_peak(CURVE, 1.0), abs=0.01)
+    assert got["thin_oxide_max_v"] != pytest.approx(whole_record, abs=0.05)
+    top = PIN_START + DB_PER_CYCLE * (window_cycle(CURVE) + 0.5)
+    assert got["ramp_top_dbm"] == pytest.approx(top, abs=0.01)
+
+
+@pytest.mark.parametrize("on_scale, off_scale", [(1.0, 1.6), (1.6, 1.0)])
+def test_thin_oxide_takes_the_worse_window(tmp_path, monkeypatch, capsys, on_scale, off_scale):
+    # The off state compresses 2.5 dB earlier, so its window ends at a smaller swing.
+    on = growing_gate(ramp(CURVE), on_scale)
+    off = growing_gate(ramp(CURVE_OFF), off_scale)
+    write_pair(tmp_path, on=on, off=off)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    on_peak, off_peak = window_peak(CURVE, on_scale), window_peak(CURVE_OFF, off_scale)
+    assert abs(on_peak - off_peak) > 0.1
+    assert got["thin_oxide_max_v"] == pytest.approx(max(on_peak, off_peak), abs=0.01)
+
+
+@pytest.mark.parametrize("state", ["on", "off"])
+def test_ramp_short_of_3db_past_ip1db_fails(tmp_path, monkeypatch, capsys, state):
+    curve = CURVE if state == "on" else CURVE_OFF
+    short = ramp(curve, pin_stop=expected(curve)["ip1db_dbm"] + 2.0)
+    write_pair(tmp_path, **{state: short})
+    assert_fails(tmp_path, monkeypatch, capsys, [f"compression_{state}.dat", "ramp is too short"])
 
 
 def test_missing_file_fails(tmp_path, monkeypatch, capsys):
@@ -274,16 +330,16 @@ def test_nan_sample_fails(tmp_path, monkeypatch, capsys):
 
 def test_uneven_time_step_fails(tmp_path, monkeypatch, capsys):
     on = ramp(CURVE)
-    on["time"][700:] += 0.05 / (F * SPP)
+    on["time"][700:] += 0.05 / (CARRIER_HZ * SAMPLES_PER_PERIOD)
     write_pair(tmp_path, on=on)
     assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "not uniform"])
 
 
 def test_samples_per_period_follow_the_time_step():
-    t = np.arange(1000) / (F * 40)
+    t = np.arange(1000) / (CARRIER_HZ * 40)
     assert compression.samples_per_period(t) == 40
     with pytest.raises(compression.MeasureError):
-        compression.samples_per_period(np.arange(1000) / (F * 32.5))
+        compression.samples_per_period(np.arange(1000) / (CARRIER_HZ * 32.5))
 
 
 def test_cycle_table_is_written(tmp_path, monkeypatch, capsys):
@@ -292,7 +348,7 @@ def test_cycle_table_is_written(tmp_path, monkeypatch, capsys):
     with open(tmp_path / compression.CSV_NAME) as handle:
         rows = list(csv.DictReader(handle))
     assert list(rows[0]) == ["state", "cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_mw"]
-    assert {r["state"] for r in rows} == {"on", "off"}
+    assert {row["state"] for row in rows} == {"on", "off"}
     assert rows[0]["cycle"] == str(compression.SKIP_CYCLES)
 
 

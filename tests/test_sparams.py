@@ -1,4 +1,4 @@
-"""Tests of bench/post/sparams.py on two-ports whose S-parameters and stability are known."""
+"""Tests of sparams.py on two-ports with known S-parameters and stability."""
 
 import pathlib
 import re
@@ -12,32 +12,32 @@ import skrf
 import sparams
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "sparams.py"
-FREQ = np.linspace(0.1e9, 10e9, 199)  # 50 MHz steps; 2.44 GHz falls between two points
+FREQUENCY = np.linspace(0.1e9, 10e9, 199)  # 50 MHz steps, with 2.44 GHz between two points
 NAMES = ["s21_db", "s11_db", "s22_db", "s21_off_db", "kmin", "mu_min", "kmin_on", "kmin_off", "kmin_freq_ghz"]
 
 PAD_6DB = 10 ** (-6 / 20)
-# 6 dB attenuator with S11 = S22 = r = 0.05 and S21 = S12 = a: Delta = r^2 - a^2,
-# K = (1 - 2 r^2 + Delta^2) / (2 a^2) = 2.1037, mu = (1 - r^2) / (r (1 - Delta) + a^2) = 3.1806.
+# 6 dB attenuator with S11 = S22 = r = 0.05 and S21 = S12 = a, so Delta = r^2 - a^2,
+# K = (1 - 2 r^2 + Delta^2) / (2 a^2) = 2.1037 and mu = (1 - r^2) / (r (1 - Delta) + a^2) = 3.1806
 ATTENUATOR = {"s11": 0.05, "s21": PAD_6DB, "s12": PAD_6DB, "s22": 0.05}
 ATTENUATOR_K = 2.1037
 ATTENUATOR_MU = 3.1806
-# 20 dB amplifier, S11 = S22 = 0.2, S12 = 0.01: Delta = -0.06,
-# K = (1 - 0.04 - 0.04 + 0.0036) / (2 * 0.1) = 4.618, mu = 0.96 / (0.212 + 0.1) = 3.0769.
+# 20 dB amplifier with S11 = S22 = 0.2 and S12 = 0.01, so Delta = -0.06,
+# K = (1 - 0.04 - 0.04 + 0.0036) / (2 * 0.1) = 4.618 and mu = 0.96 / (0.212 + 0.1) = 3.0769
 AMPLIFIER = {"s11": 0.2, "s21": 10.0, "s12": 0.01, "s22": 0.2}
 AMPLIFIER_K = 4.618
 AMPLIFIER_MU = 0.96 / 0.312
-# Poorly matched amplifier, S11 = S22 = 0.9, S21 = 5, S12 = 0.1: Delta = 0.31,
-# K = (1 - 0.81 - 0.81 + 0.0961) / (2 * 0.5) = -0.5239, mu = 0.19 / (0.621 + 0.5) = 0.1695.
+# Poorly matched amplifier with S11 = S22 = 0.9, S21 = 5 and S12 = 0.1, so Delta = 0.31,
+# K = (1 - 0.81 - 0.81 + 0.0961) / (2 * 0.5) = -0.5239 and mu = 0.19 / (0.621 + 0.5) = 0.1695
 UNSTABLE = {"s11": 0.9, "s21": 5.0, "s12": 0.1, "s22": 0.9}
 UNSTABLE_K = -0.5239
 UNSTABLE_MU = 0.19 / 1.121
 
 
-def sweep(s, freq=FREQ):
-    """Columns of a sweep; each S value is a constant or a function of frequency in Hz."""
-    columns = {"frequency": freq}
+def sweep(s, frequency=FREQUENCY):
+    """Sweep columns from S values that are constants or functions of frequency in Hz."""
+    columns = {"frequency": frequency}
     for name in ("s11", "s21", "s12", "s22"):
-        value = s[name](freq) if callable(s[name]) else np.full(freq.size, s[name], dtype=complex)
+        value = s[name](frequency) if callable(s[name]) else np.full(frequency.size, s[name], dtype=complex)
         columns[name + "r"] = np.real(value)
         columns[name + "i"] = np.imag(value)
     return columns
@@ -49,7 +49,7 @@ def write_dat(path, columns, header=" ".join(sparams.COLUMNS)):
 
 
 def write_pair(folder, on, off):
-    """Write both sweeps; each is a dictionary of S values or of ready columns."""
+    """Write both sweeps, each given as S values or as ready columns."""
     for name, value in (("sparams_on.dat", on), ("sparams_off.dat", off)):
         write_dat(folder / name, value if "frequency" in value else sweep(value))
 
@@ -109,19 +109,19 @@ def test_potentially_unstable_amplifier(tmp_path, monkeypatch, capsys):
 def test_k_and_mu_agree_with_the_formulas_and_skrf():
     rng = np.random.default_rng(7)
     s = rng.uniform(-0.8, 0.8, (50, 2, 2)) + 1j * rng.uniform(-0.8, 0.8, (50, 2, 2))
-    ntwk = skrf.Network(frequency=skrf.Frequency.from_f(FREQ[:50], unit="hz"), s=s, z0=50)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY[:50], unit="hz"), s=s, z0=50)
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
     mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
-    assert np.allclose(sparams.rollett_k(ntwk), k)
-    assert np.allclose(sparams.rollett_k(ntwk), ntwk.stability)
-    assert np.allclose(sparams.mu_factor(ntwk), mu)
+    assert np.allclose(sparams.rollett_k(network), k)
+    assert np.allclose(sparams.rollett_k(network), network.stability)
+    assert np.allclose(sparams.mu_factor(network), mu)
 
 
-def worse_at_5ghz(freq):
-    """The stable amplifier with S12 raised to 0.05 at 5 GHz alone, so K dips there."""
-    return np.where(np.isclose(freq, 5e9), 0.05, 0.01)
+def worse_at_5ghz(frequency):
+    """S12 of the stable amplifier, raised to 0.05 at 5 GHz alone."""
+    return np.where(np.isclose(frequency, 5e9), 0.05, 0.01)
 
 
 @pytest.mark.parametrize("order", ["dip_on", "dip_off"])
@@ -130,7 +130,7 @@ def test_kmin_takes_the_worse_state(tmp_path, monkeypatch, capsys, order):
     on, off = (dip, AMPLIFIER) if order == "dip_on" else (AMPLIFIER, dip)
     write_pair(tmp_path, on, off)
     _, got, _ = run(tmp_path, monkeypatch, capsys)
-    # At 5 GHz: Delta = 0.04 - 0.5 = -0.46, K = (0.92 + 0.2116) / (2 * 0.5) = 1.1316.
+    # at 5 GHz Delta = 0.04 - 0.5 = -0.46 and K = (0.92 + 0.2116) / (2 * 0.5) = 1.1316
     dip_k = 1.1316
     assert got["kmin"] == pytest.approx(dip_k, abs=1e-3)
     assert got["kmin_freq_ghz"] == pytest.approx(5.0)
@@ -144,21 +144,21 @@ def test_mu_min_takes_the_worse_state(tmp_path, monkeypatch, capsys, order):
     on, off = (ATTENUATOR, AMPLIFIER) if order == "attenuator_on" else (AMPLIFIER, ATTENUATOR)
     write_pair(tmp_path, on, off)
     _, got, _ = run(tmp_path, monkeypatch, capsys)
-    # The attenuator has the lower K (2.104 < 4.618) but the higher mu (3.181 > 3.077).
+    # The attenuator has the lower K (2.104 against 4.618) but the higher mu (3.181 against 3.077).
     assert got["kmin"] == pytest.approx(ATTENUATOR_K, abs=1e-3)
     assert got["mu_min"] == pytest.approx(AMPLIFIER_MU, abs=1e-3)
 
 
 def test_k_outside_the_band_is_ignored(tmp_path, monkeypatch, capsys):
-    freq = np.linspace(0.05e9, 20e9, 400)
+    frequency = np.linspace(0.05e9, 20e9, 400)
     bad_above = dict(AMPLIFIER, s12=lambda f: np.where(f > 10.5e9, 0.5, 0.01))
-    write_pair(tmp_path, sweep(bad_above, freq), sweep(AMPLIFIER, freq))
+    write_pair(tmp_path, sweep(bad_above, frequency), sweep(AMPLIFIER, frequency))
     _, got, _ = run(tmp_path, monkeypatch, capsys)
     assert got["kmin"] == pytest.approx(AMPLIFIER_K, abs=1e-3)
 
 
 def test_s21_is_interpolated_on_complex_values(tmp_path, monkeypatch, capsys):
-    # S21 linear in frequency is reproduced exactly between sweep points.
+    # S21 linear in frequency comes back exactly between sweep points.
     s21 = lambda f: (2 + 1j) + 1j * f / 1e9
     write_pair(tmp_path, dict(AMPLIFIER, s21=s21), AMPLIFIER)
     _, got, _ = run(tmp_path, monkeypatch, capsys)
@@ -171,7 +171,7 @@ def test_touchstone_files_are_written(tmp_path, monkeypatch, capsys):
     run(tmp_path, monkeypatch, capsys)
     on = skrf.Network(str(tmp_path / "pa_driver_on.s2p"))
     off = skrf.Network(str(tmp_path / "pa_driver_off.s2p"))
-    assert np.allclose(on.f, FREQ)
+    assert np.allclose(on.f, FREQUENCY)
     assert np.allclose(on.s[:, 1, 0], 10.0)
     assert np.allclose(off.s[:, 1, 0], PAD_6DB)
 

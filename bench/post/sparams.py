@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Small-signal S-parameter figures of the PA driver from the ngspice AC sweeps.
-
-Reads sparams_on.dat (linearizer enabled) and sparams_off.dat (linearizer disabled)
-from the folder named by SIGNOFF_DIR (default: the current directory). Each is an
-ngspice `wrdata` file with the header `frequency s11r s11i s21r s21i s12r s12i s22r s22i`
-(Hz, real and imaginary parts, 50 ohm ports). Writes pa_driver_on.s2p and
-pa_driver_off.s2p beside the inputs and prints one `name = value` line per figure.
-Any figure that cannot be measured ends the run with exit status 1 and a one-line
-error on stderr; nothing is printed on stdout then.
-"""
+"""S-parameter and stability figures of the PA driver from the ngspice AC sweeps."""
 
 import argparse
 import os
@@ -24,39 +15,39 @@ Z0 = 50.0
 BAND_HZ = (0.1e9, 10e9)  # stability band
 BAND_SLACK = 0.01        # the sweep may stop this fraction short of either band edge
 
+# ngspice wrdata files with a header line, one per linearizer state, read from SIGNOFF_DIR
+# (frequency in Hz, then real and imaginary parts of each S parameter)
 COLUMNS = ("frequency", "s11r", "s11i", "s21r", "s21i", "s12r", "s12i", "s22r", "s22i")
 STATES = (("on", "sparams_on.dat"), ("off", "sparams_off.dat"))
 
 
-def network(data, name):
-    """skrf two-port from a wrdata column dictionary."""
-    freq = data["frequency"]
-    if freq.size < 2 or np.any(np.diff(freq) <= 0):
+def two_port(data, name):
+    frequency = data["frequency"]
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequency column is not strictly increasing")
-    s = np.empty((freq.size, 2, 2), dtype=complex)
+    s = np.empty((frequency.size, 2, 2), dtype=complex)
     for row in (1, 2):
-        for col in (1, 2):
-            s[:, row - 1, col - 1] = data[f"s{row}{col}r"] + 1j * data[f"s{row}{col}i"]
-    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=Z0, name=name)
+        for column in (1, 2):
+            s[:, row - 1, column - 1] = data[f"s{row}{column}r"] + 1j * data[f"s{row}{column}i"]
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=Z0, name=name)
 
 
-def check_sweep(freq):
-    """Fail unless the sweep covers the stability band and the carrier."""
+def check_sweep(frequency):
     low, high = BAND_HZ
-    if freq[0] > low * (1 + BAND_SLACK) or freq[-1] < high * (1 - BAND_SLACK):
+    if frequency[0] > low * (1 + BAND_SLACK) or frequency[-1] < high * (1 - BAND_SLACK):
         raise MeasureError(
-            f"sweep {freq[0] / 1e9:.4g} to {freq[-1] / 1e9:.4g} GHz does not cover "
+            f"sweep {frequency[0] / 1e9:.4g} to {frequency[-1] / 1e9:.4g} GHz does not cover "
             f"{low / 1e9:g} to {high / 1e9:g} GHz"
         )
-    if not freq[0] <= CARRIER_HZ <= freq[-1]:
+    if not frequency[0] <= CARRIER_HZ <= frequency[-1]:
         raise MeasureError(f"{CARRIER_HZ / 1e9:g} GHz is outside the sweep")
 
 
-def s_at(ntwk, row, col, freq=CARRIER_HZ):
-    """S parameter interpolated linearly in frequency on its complex value."""
-    f = ntwk.frequency.f
-    s = ntwk.s[:, row, col]
-    return np.interp(freq, f, s.real) + 1j * np.interp(freq, f, s.imag)
+def s_at(network, row, column, frequency=CARRIER_HZ):
+    """S parameter interpolated linearly on its complex value."""
+    grid = network.frequency.f
+    s = network.s[:, row, column]
+    return np.interp(frequency, grid, s.real) + 1j * np.interp(frequency, grid, s.imag)
 
 
 def db20(value):
@@ -64,53 +55,57 @@ def db20(value):
         return 20.0 * np.log10(np.abs(value))
 
 
-def rollett_k(ntwk):
-    """Rollett's K at every frequency (skrf's own stability factor)."""
-    return ntwk.stability
+def rollett_k(network):
+    """Rollett's K, which skrf calls stability."""
+    return network.stability
 
 
-def mu_factor(ntwk):
-    """Edwards-Sinsky mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|) at every frequency."""
-    s11, s12, s21, s22 = ntwk.s[:, 0, 0], ntwk.s[:, 0, 1], ntwk.s[:, 1, 0], ntwk.s[:, 1, 1]
+def mu_factor(network):
+    """Edwards-Sinsky mu = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)."""
+    s11, s12, s21, s22 = network.s[:, 0, 0], network.s[:, 0, 1], network.s[:, 1, 0], network.s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     with np.errstate(divide="ignore", invalid="ignore"):
         return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
-def stability(ntwk):
-    """Lowest K, its frequency, and lowest mu over the stability band."""
-    freq = ntwk.frequency.f
-    band = (freq >= BAND_HZ[0]) & (freq <= BAND_HZ[1])
-    k = rollett_k(ntwk)[band]
-    mu = mu_factor(ntwk)[band]
-    f_band = freq[band]
+def stability(network):
+    """Lowest K with its frequency, and lowest mu, over the stability band."""
+    frequency = network.frequency.f
+    band = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
+    k = rollett_k(network)[band]
+    mu = mu_factor(network)[band]
+    band_frequency = frequency[band]
     for name, values in (("K", k), ("mu", mu)):
         bad = np.flatnonzero(~np.isfinite(values))
         if bad.size:
-            raise MeasureError(f"{name} is undefined at {f_band[bad[0]] / 1e9:.4g} GHz (S12*S21 = 0?)")
+            raise MeasureError(f"{name} is undefined at {band_frequency[bad[0]] / 1e9:.4g} GHz (S12*S21 = 0?)")
     worst = np.argmin(k)
-    return {"kmin": float(k[worst]), "kmin_freq_hz": float(f_band[worst]), "mu_min": float(np.min(mu))}
+    return {"kmin": float(k[worst]), "kmin_freq_hz": float(band_frequency[worst]), "mu_min": float(np.min(mu))}
 
 
 def measure(folder):
-    """All S-parameter figures from the two sweeps in folder, in print order."""
+    """Every S-parameter figure, in print order."""
+    # two-ports and stability
     networks = {}
     results = {}
     for state, name in STATES:
         path = os.path.join(folder, name)
         data = read_wrdata(path, COLUMNS)
         try:
-            ntwk = network(data, f"pa_driver_{state}")
-            check_sweep(ntwk.frequency.f)
-            results[state] = stability(ntwk)
-        except MeasureError as err:
-            raise MeasureError(f"{path}: {err}") from None
-        networks[state] = ntwk
-    for ntwk in networks.values():
+            network = two_port(data, f"pa_driver_{state}")
+            check_sweep(network.frequency.f)
+            results[state] = stability(network)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        networks[state] = network
+
+    # Touchstone copies
+    for network in networks.values():
         try:
-            ntwk.write_touchstone(dir=folder)
-        except OSError as err:
-            raise MeasureError(f"{os.path.join(folder, ntwk.name)}.s2p: cannot write: {err}") from None
+            network.write_touchstone(dir=folder)
+        except OSError as error:
+            raise MeasureError(f"{os.path.join(folder, network.name)}.s2p: cannot write: {error}") from None
+
     on, off = networks["on"], networks["off"]
     worst = min(("on", "off"), key=lambda state: results[state]["kmin"])
     figures = {
@@ -131,13 +126,13 @@ def measure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = measure(folder)
-    except MeasureError as err:
-        print(f"sparams: error: {err}", file=sys.stderr)
+    except MeasureError as error:
+        print(f"sparams: error: {error}", file=sys.stderr)
         return 1
     print(format_figures(figures))
     return 0
