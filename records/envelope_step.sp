@@ -1,0 +1,37 @@
+* PA driver envelope step, 2.44 GHz carrier from -25 dBm to the input 1-dB point, linearizer on
+.include spice/inductor.spice
+.include spice/input_match.spice
+.include spice/interstage.spice
+.include spice/phase_network.spice
+.include spice/output_match.spice
+.include spice/pa_driver.spice
+.include bench/pins.spice
+
+* Tighter reltol and a step ceiling of a quarter of the output grid, as in two_tone.sp. With the
+* defaults out_settle_ns reads 0.8 ns longer, because the 0.1 dB band sits on a slow tail.
+.options reltol=1e-4
+
+* available power steps from -25 dBm to the tt input 1-dB point, with a 1 ns linear edge in amplitude
+.param p_low=-25 p_high=-6.5 t_step=60n t_edge=1n carrier=2.44g
+.param amp_low={sqrt(8*50*1e-3*10**(p_low/10))} amp_high={sqrt(8*50*1e-3*10**(p_high/10))}
+Bsrc src 0 V = ({amp_low} + ({amp_high}-{amp_low})*(uramp(time-{t_step}) - uramp(time-{t_step}-{t_edge}))/{t_edge})
++ * sin(2*3.141592653589793*{carrier}*time)
+Rsrc src rf_in 50
+Rload rf_out 0 50
+Xdut rf_in rf_out vdd 0 ibias vctrl lin_disable pa_driver
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(src) v(rf_out) v(xdut.lin_drain)
+
+* 32 points a carrier period for the per-cycle averages, step at 60 ns, settled well before 300 ns
+tran 12.807377p 300n 0 3.2018443p
+linearize v(src) v(rf_out) v(xdut.lin_drain)
+let src = v(src)
+let out = v(rf_out)
+let lin_drain = v(xdut.lin_drain)
+wrdata envelope_step.dat src out lin_drain
+.endc
+.end

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Two-tone intermodulation and envelope ripple of the PA driver from two_tone.dat."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+# The wrdata reader and the figure format are shared with the CI post scripts.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "bench" / "post"))
+from compression import MeasureError, format_figures, read_wrdata  # noqa: E402
+
+F_LOW = 2.43e9
+F_HIGH = 2.45e9
+F_IMD3_LOW = 2 * F_LOW - F_HIGH
+F_IMD3_HIGH = 2 * F_HIGH - F_LOW
+ENVELOPE_HZ = F_HIGH - F_LOW
+GRID_HZ = 10e6
+R_SOURCE = 50.0
+R_LOAD = 50.0
+STEP_TOLERANCE = 0.01
+GRID_TOLERANCE = 0.01
+MAX_IMBALANCE_DB = 6.0
+MIN_SAMPLES_PER_CYCLE = 8
+
+COLUMNS = ("time", "src", "out", "gate", "lin_drain")
+DATA_NAME = "two_tone.dat"
+
+
+def analysis_window(time):
+    """Slice of the last whole 1/GRID_HZ periods on a uniform time grid."""
+    if time.size < 2:
+        raise MeasureError("fewer than two time samples")
+    step = (time[-1] - time[0]) / (time.size - 1)
+    if step <= 0 or np.max(np.abs(np.diff(time) - step)) > STEP_TOLERANCE * step:
+        raise MeasureError(f"time step is not uniform within {STEP_TOLERANCE:.0%}; linearize the transient")
+
+    per_period = int(round(1.0 / (GRID_HZ * step)))
+    if abs(per_period * step - 1.0 / GRID_HZ) > GRID_TOLERANCE * step:
+        raise MeasureError(f"time step {step * 1e12:.4g} ps is not a whole fraction of {1e9 / GRID_HZ:g} ns")
+    if 1.0 / (step * F_IMD3_HIGH) < MIN_SAMPLES_PER_CYCLE:
+        raise MeasureError(f"time step {step * 1e12:.4g} ps is too coarse for {F_IMD3_HIGH / 1e9:g} GHz")
+
+    periods = time.size // per_period
+    if periods < 1:
+        raise MeasureError(
+            f"record spans {(time[-1] - time[0]) * 1e9:.4g} ns, less than two envelope periods "
+            f"({2e9 / ENVELOPE_HZ:g} ns)"
+        )
+    return slice(time.size - periods * per_period, time.size)
+
+
+def phasor(time, wave, freq):
+    """Complex peak amplitude at freq, exact-bin DFT over the window."""
+    return 2.0 * np.mean(wave * np.exp(-2j * np.pi * freq * time))
+
+
+def dbm_into(amplitude, resistance):
+    with np.errstate(divide="ignore"):
+        return 10.0 * np.log10(np.abs(amplitude) ** 2 / (2.0 * resistance) / 1e-3)
+
+
+def measure(folder):
+    path = os.path.join(folder, DATA_NAME)
+    data = read_wrdata(path, COLUMNS)
+    try:
+        window = analysis_window(data["time"])
+    except MeasureError as err:
+        raise MeasureError(f"{path}: {err}") from None
+    time = data["time"][window]
+
+    def level(name, freq, resistance=R_LOAD):
+        return dbm_into(phasor(time, data[name][window], freq), resistance)
+
+    # available power of the source is |V|^2 / 8R, or |V/2|^2 / 2R
+    tone_in = [level("src", freq, 4.0 * R_SOURCE) for freq in (F_LOW, F_HIGH)]
+    tone_low = level("out", F_LOW)
+    tone_high = level("out", F_HIGH)
+    for name, pair in (("source", tone_in), ("output", (tone_low, tone_high))):
+        if not abs(pair[0] - pair[1]) <= MAX_IMBALANCE_DB:
+            raise MeasureError(
+                f"{path}: {name} tones are {pair[0]:.4g} and {pair[1]:.4g} dBm, "
+                f"more than {MAX_IMBALANCE_DB:g} dB apart (a missing tone?)"
+            )
+    imd3_low = level("out", F_IMD3_LOW) - tone_low
+    imd3_high = level("out", F_IMD3_HIGH) - tone_high
+
+    figures = {
+        "tone_out_dbm": (tone_low + tone_high) / 2.0,
+        "imd3_dbc": max(imd3_low, imd3_high),
+        "imd3_low_dbc": imd3_low,
+        "imd3_high_dbc": imd3_high,
+        "gate_ripple_mv": 1e3 * abs(phasor(time, data["gate"][window], ENVELOPE_HZ)),
+        "lin_drain_ripple_mv": 1e3 * abs(phasor(time, data["lin_drain"][window], ENVELOPE_HZ)),
+        "tone_low_out_dbm": tone_low,
+        "tone_high_out_dbm": tone_high,
+        "tone_in_dbm": (tone_in[0] + tone_in[1]) / 2.0,
+        "window_ns": (time[-1] - time[0] + (time[1] - time[0])) * 1e9,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: {name} is not a finite number")
+    return {name: float(value) for name, value in figures.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(folder)
+    except MeasureError as err:
+        print(f"two_tone: error: {err}", file=sys.stderr)
+        return 1
+    print(format_figures(figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

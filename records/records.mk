@@ -1,0 +1,56 @@
+# Recorded runs outside CI: make records, or one of the targets below
+
+RECORDS_CONFIG := records/records.toml
+RECORDS_RESULTS := records/results
+RECORDS_CORNERS := tt slow_hot slow_cold fast_cold fast_hot_low
+
+RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
+	records-vctrl-sweep records-lin-disable-open
+
+.PHONY: records $(RECORDS_TARGETS)
+
+# Keep to one simulation at a time, even under make -j.
+.NOTPARALLEL: records $(RECORDS_TARGETS)
+
+records: $(RECORDS_TARGETS)
+
+# BENCH CORNER: name=number, name=number ...
+figures_line = ^$(1) $$corner: [a-z0-9_]+=[-+.0-9e]+(, [a-z0-9_]+=[-+.0-9e]+)*$$
+
+# record_bench: bench, target name, corners
+# Every run appends what signoff prints, errors included, to the bench's results file. We also
+# look for the figures line, because signoff sim exits with 0 when a deck prints no figures.
+define record_bench
+	@mkdir -p $(RECORDS_RESULTS)
+	@test -f $(RECORDS_RESULTS)/$(1).txt || \
+		echo "Written by make $(2) from $(RECORDS_CONFIG)." > $(RECORDS_RESULTS)/$(1).txt
+	@for corner in $(3); do \
+		log=$$(mktemp) || exit 1; \
+		echo "signoff sim $(RECORDS_CONFIG) $(1) --corner $$corner"; \
+		signoff sim $(RECORDS_CONFIG) $(1) --corner $$corner > $$log 2>&1; \
+		status=$$?; \
+		if [ $$status -eq 0 ] && ! grep -Eq "$(call figures_line,$(1))" $$log; then \
+			echo "records: $(1) printed no figures at $$corner" >> $$log; \
+			status=1; \
+		fi; \
+		cat $$log; \
+		cat $$log >> $(RECORDS_RESULTS)/$(1).txt; \
+		rm -f $$log; \
+		test $$status -eq 0 || exit $$status; \
+	done
+endef
+
+records-two-tone:
+	$(call record_bench,two_tone,$@,tt)
+
+records-phase-network:
+	$(call record_bench,phase_network,$@,tt)
+
+records-envelope-step:
+	$(call record_bench,envelope_step,$@,tt)
+
+records-vctrl-sweep:
+	$(call record_bench,vctrl_sweep,$@,$(RECORDS_CORNERS))
+
+records-lin-disable-open:
+	$(call record_bench,lin_disable_open,$@,tt)

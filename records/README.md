@@ -1,0 +1,53 @@
+# Recorded runs
+
+These benches look at the linearizer and the chain around it in more detail than the specification table does. They are too slow or too specific for CI, so we run them by hand and commit what they print. `make records` runs them all, one simulation at a time, and each target below runs one bench at its corners with `signoff sim records/records.toml BENCH --corner C`. Every run appends its output to `records/results/BENCH.txt`, and a run that prints no figures stops make.
+
+| Target | Bench | Corners | Deck |
+|---|---|---|---|
+| `records-two-tone` | two_tone | tt | whole chain, two tones, linearizer on |
+| `records-phase-network` | phase_network | tt | phase network with the linearizer as its load, AC |
+| `records-envelope-step` | envelope_step | tt | whole chain, carrier with a stepped envelope |
+| `records-vctrl-sweep` | vctrl_sweep | all five | whole chain, small-signal gain against vctrl |
+| `records-lin-disable-open` | lin_disable_open | tt | whole chain with lin_disable left open |
+
+The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py`.
+
+## Two tones
+
+Two equal tones at 2.43 and 2.45 GHz come from one 50 ohm source, so the third-order products sit at 2.41 and 2.47 GHz and the envelope repeats every 50 ns. The deck settles for 100 ns and keeps the next 100 ns on a 12.5 ps grid, and the post script takes exact-bin DFTs over that window. The available power per tone is `tone_dbm` in the deck. It was chosen from the tt compression figures for output tones 9 dB below OP1dB, so `tone_out_dbm` should be compared with OP1dB less 9 dB, and `tone_dbm` changed when the two differ.
+
+| Figure | Meaning |
+|---|---|
+| `tone_out_dbm` | mean of the two output tones, dBm into 50 ohm |
+| `imd3_dbc` | the worse of the two products below |
+| `imd3_low_dbc` | 2.41 GHz against the 2.43 GHz tone |
+| `imd3_high_dbc` | 2.47 GHz against the 2.45 GHz tone |
+| `gate_ripple_mv` | peak 20 MHz component at the power-stage gate (`xdut.gate`) |
+| `lin_drain_ripple_mv` | peak 20 MHz component of the linearizer drain (`xdut.lin_drain`) |
+| `tone_low_out_dbm`, `tone_high_out_dbm` | each output tone |
+| `tone_in_dbm` | available source power per tone, as a check of the deck |
+| `window_ns` | length of the analysed window |
+
+## Phase network
+
+The network is driven from an ideal AC source in place of the interstage node. The linearizer cell loads its output with vctrl at the bench value, and its drain is coupled back to the input through a copy of C_block, so the gate sees the same Miller capacitance as in the chain. The input impedance is taken from the network's own input current. At 2.44 GHz we expect close to 0 dB and close to 180 degrees from `gain_db` and `phase_deg`, which are out over in.
+
+## Envelope step
+
+The available power of a 2.44 GHz carrier steps from -25 dBm to -6.5 dBm, the tt input 1-dB point, with a 1 ns edge at 60 ns. The post script averages the linearizer drain over each carrier cycle and takes the output amplitude of each cycle. Times are measured from the midpoint of the source edge to the centre of the first cycle from which every later cycle stays in the band, so they resolve one carrier cycle (0.41 ns).
+
+| Figure | Meaning |
+|---|---|
+| `lin_drain_step_mv` | drain level over the last 20 ns less the level in the 10 ns before the step |
+| `lin_drain_settle_ns` | drain level within 10% of the step from its final value |
+| `out_settle_ns` | output amplitude within 0.1 dB of its final value |
+| `lin_drain_final_mv`, `out_final_dbm`, `in_final_dbm` | levels over the last 20 ns |
+| `step_ns` | midpoint of the source edge |
+
+## Gain against vctrl
+
+One deck alters the vctrl source from 1.0 to 1.8 V in 0.1 V steps and runs a one-point S-parameter analysis at 2.44 GHz at each value. `gain_db_vctrl_1p0` to `gain_db_vctrl_1p8` are |S21| in dB, and `gain_off_db` is |S21| with lin_disable high and vctrl back at the bench value.
+
+## lin_disable left open
+
+The deck holds two copies of the chain. `Xdut` has nothing on its lin_disable pin but the pull-down inside the linearizer, and `Xref` is driven low through 50 ohm as in the other benches. The pin level comes from a transient without RF, and `s21_difference_db` is the open copy's gain less the reference's, which should be zero.
