@@ -19,7 +19,7 @@ op
 let high = v(logic_level)
 set logic_high = $&high
 
-sp dec 100 0.1g 10g
+sp lin 496 0.1g 10g
 let s11r = real(s_1_1)
 let s11i = imag(s_1_1)
 let s21r = real(s_2_1)
@@ -31,7 +31,7 @@ let s22i = imag(s_2_2)
 wrdata sparams_on.dat s11r s11i s21r s21i s12r s12i s22r s22i
 
 alter vdis dc = $logic_high
-sp dec 100 0.1g 10g
+sp lin 496 0.1g 10g
 let s11r = real(s_1_1)
 let s11i = imag(s_1_1)
 let s21r = real(s_2_1)

@@ -12,7 +12,7 @@
 .options reltol=1e-4
 
 * available power steps from -25 dBm to the tt input 1-dB point, with a 1 ns linear edge in amplitude
-.param p_low=-25 p_high=-6.5 t_step=60n t_edge=1n carrier=2.44g
+.param p_low=-25 p_high=-7.9 t_step=60n t_edge=1n carrier=2.44g
 .param amp_low={sqrt(8*50*1e-3*10**(p_low/10))} amp_high={sqrt(8*50*1e-3*10**(p_high/10))}
 Bsrc src 0 V = ({amp_low} + ({amp_high}-{amp_low})*(uramp(time-{t_step}) - uramp(time-{t_step}-{t_edge}))/{t_edge})
 + * sin(2*3.141592653589793*{carrier}*time)

@@ -5,7 +5,7 @@ RECORDS_RESULTS := records/results
 RECORDS_CORNERS := tt slow_hot slow_cold fast_cold fast_hot_low
 
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
-	records-vctrl-sweep records-lin-disable-open
+	records-vctrl-sweep records-lin-disable-open records-ramp-rate
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -15,9 +15,9 @@ RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step 
 records: $(RECORDS_TARGETS)
 
 # BENCH CORNER: name=number, name=number ...
-figures_line = ^$(1) $$corner: [a-z0-9_]+=[-+.0-9e]+(, [a-z0-9_]+=[-+.0-9e]+)*$$
+figures_line = ^$(1) $$corner( [^:]*)?: [a-z0-9_]+=[-+.0-9e]+(, [a-z0-9_]+=[-+.0-9e]+)*$$
 
-# record_bench: bench, target name, corners
+# record_bench: bench, target name, corners, more signoff sim options
 # Every run appends what signoff prints, errors included, to the bench's results file. We also
 # look for the figures line, because signoff sim exits with 0 when a deck prints no figures.
 define record_bench
@@ -26,8 +26,8 @@ define record_bench
 		echo "Written by make $(2) from $(RECORDS_CONFIG)." > $(RECORDS_RESULTS)/$(1).txt
 	@for corner in $(3); do \
 		log=$$(mktemp) || exit 1; \
-		echo "signoff sim $(RECORDS_CONFIG) $(1) --corner $$corner"; \
-		signoff sim $(RECORDS_CONFIG) $(1) --corner $$corner > $$log 2>&1; \
+		echo "signoff sim $(RECORDS_CONFIG) $(1) --corner $$corner $(4)"; \
+		signoff sim $(RECORDS_CONFIG) $(1) --corner $$corner $(4) > $$log 2>&1; \
 		status=$$?; \
 		if [ $$status -eq 0 ] && ! grep -Eq "$(call figures_line,$(1))" $$log; then \
 			echo "records: $(1) printed no figures at $$corner" >> $$log; \
@@ -54,3 +54,7 @@ records-vctrl-sweep:
 
 records-lin-disable-open:
 	$(call record_bench,lin_disable_open,$@,tt)
+
+# the CI ramp is 1.6 us, so this halves its rate
+records-ramp-rate:
+	$(call record_bench,compression,$@,tt,--at ramp=3200n --samples 0)

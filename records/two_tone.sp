@@ -11,9 +11,10 @@
 * up to 0.2 dB from one step size to the next. With both, halving the step moves them by under 0.05 dB.
 .options reltol=1e-4
 
-* Available power per tone, set once from the tt compression figures (OP1dB 13.4 dBm, gain 20.9 dB)
-* for tones 9 dB below OP1dB. The post script prints the output per tone, so the level can be checked.
-.param tone_dbm=-16.5 f_low=2.43g f_high=2.45g
+* Available power per tone, set once from the tt compression figures (OP1dB 13.28 dBm at
+* 1.6 us ramp) for tones 9 dB below OP1dB. The gain per tone sits about 2 dB above small signal
+* there, so the level was found by two runs. The post script prints the output per tone to check it.
+.param tone_dbm=-20.1 f_low=2.43g f_high=2.45g
 .param tone_amp={sqrt(8*50*1e-3*10**(tone_dbm/10))}
 Bsrc src 0 V = {tone_amp}*(sin(2*3.141592653589793*{f_low}*time) + sin(2*3.141592653589793*{f_high}*time))
 Rsrc src rf_in 50

@@ -1,6 +1,6 @@
 * Cold-FET predistortion linearizer with a driven gate
 .subckt linearizer drain gate vctrl lin_disable vss
-* cold FET, about 600 ohm on-resistance at 0.6 V overdrive
+* cold FET, 690 ohm on-resistance at vctrl = 1.3 V (tt)
 XM1 drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * drain return, 40 kohm, so the drain DC level is free to rise with rectification
 XR1 drain vss vss sky130_fd_pr__res_high_po w=0.35 l=39.2

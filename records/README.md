@@ -34,7 +34,7 @@ The network is driven from an ideal AC source in place of the interstage node. T
 
 ## Envelope step
 
-The available power of a 2.44 GHz carrier steps from -25 dBm to -6.5 dBm, the tt input 1-dB point, with a 1 ns edge at 60 ns. The post script averages the linearizer drain over each carrier cycle and takes the output amplitude of each cycle. Times are measured from the midpoint of the source edge to the centre of the first cycle from which every later cycle stays in the band, so they resolve one carrier cycle (0.41 ns).
+The available power of a 2.44 GHz carrier steps from -25 dBm to -7.9 dBm, the tt input 1-dB point, with a 1 ns edge at 60 ns. The post script averages the linearizer drain over each carrier cycle and takes the output amplitude of each cycle. Times are measured from the midpoint of the source edge to the centre of the first cycle from which every later cycle stays in the band, so they resolve one carrier cycle (0.41 ns).
 
 | Figure | Meaning |
 |---|---|
