@@ -29,10 +29,10 @@ not built yet and stand in ``signoff/pending``.
      - At the ramp top (3 dB past the input 1-dB point) the nfet_01v8 gate reaches 1.83 V
        gate to source at tt and 1.89 V at slow_cold.
      - serious
-     - The input device is 1000 um, so it is biased near 0.72 V and needs less swing. The
-       cascode reference is lowered so the cascode source sits near 0.75 V, which bounds the
+     - The cascode reference is lowered so the cascode source sits near 0.76 V, which bounds the
        gate-drain and drain-source voltages when the input device is cut off. C_dc divides the
-       interstage swing down to about 0.42 of it at ``gate``.
+       interstage swing down to about 0.45 of it at ``gate``. The worst case is now 1.46 V
+       (tt).
      - ``thin_oxide`` row at every corner (largest of gate-source, gate-drain and drain-source
        up to 3 dB past each state's input 1-dB point).
    * - R3
@@ -74,7 +74,7 @@ not built yet and stand in ``signoff/pending``.
      - A thin-oxide disable switch would see 1.98 V at fast_cold, and an open lin_disable
        would float.
      - minor
-     - The switch is an nfet_g5v0d10v5 and lin_disable has a 93 kohm pull-down.
+     - The switch is an nfet_g5v0d10v5 and lin_disable has a 100 kohm pull-down.
      - ``thin_oxide`` row; ``make records-lin-disable-open``.
    * - R9
      - The nfet_g5v0d10v5 threshold moves by +84 mV at -40 C and -73 mV at 85 C before
@@ -88,8 +88,8 @@ not built yet and stand in ``signoff/pending``.
      - The linearizer expands the gain well before the power stage compresses, against a flat
        gain budget.
      - minor
-     - Expansion is budgeted at +1 dB or less and printed. It is not met yet (see the design
-       notes), and IMD3 rests on it.
+     - Expansion is budgeted at +1 dB or less and printed. It is not met yet (2.4 dB at tt, see
+       the design notes), and IMD3 rests on it.
      - ``gain_expansion_db`` printed by the compression bench; ``imd3`` row (pending).
    * - S1
      - The model's driver section sees a fixed load and its power section starts from the

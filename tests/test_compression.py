@@ -3,14 +3,12 @@
 import csv
 import math
 import pathlib
-import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 import compression
+from conftest import check_command_line, run_main
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "compression.py"
 CARRIER_HZ = 2.44e9
@@ -122,15 +120,7 @@ def write_pair(folder, on=None, off=None):
 
 
 def run(folder, monkeypatch, capsys):
-    """Exit status, printed figures and stderr of main() on folder."""
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = compression.main([])
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, err
+    return run_main(compression, folder, monkeypatch, capsys)
 
 
 def assert_fails(folder, monkeypatch, capsys, words):
@@ -354,13 +344,4 @@ def test_cycle_table_is_written(tmp_path, monkeypatch, capsys):
 
 def test_command_line(tmp_path):
     write_pair(tmp_path)
-    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == NAMES
-    assert all(re.fullmatch(r"\w+ = -?\d+\.\d{4}", line) for line in lines)
-    (tmp_path / "compression_on.dat").unlink()
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
-    assert done.returncode != 0 and done.stdout == ""
-    assert "compression_on.dat" in done.stderr
+    check_command_line(SCRIPT, tmp_path, NAMES, "compression_on.dat")

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "records" / "post"))
 
 import envelope_step  # noqa: E402
 import two_tone  # noqa: E402
+from conftest import run_main  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -24,14 +25,7 @@ def write_dat(path, columns, names):
 
 
 def run(module, folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = module.main([])
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, err
+    return run_main(module, folder, monkeypatch, capsys)
 
 
 def assert_fails(module, folder, monkeypatch, capsys, words):

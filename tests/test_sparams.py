@@ -1,15 +1,13 @@
 """Tests of sparams.py on two-ports with known S-parameters and stability."""
 
 import pathlib
-import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 import skrf
 
 import sparams
+from conftest import check_command_line, run_main
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "sparams.py"
 FREQUENCY = np.linspace(0.1e9, 10e9, 199)  # 50 MHz steps, with 2.44 GHz between two points
@@ -55,14 +53,7 @@ def write_pair(folder, on, off):
 
 
 def run(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = sparams.main([])
-    out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures, err
+    return run_main(sparams, folder, monkeypatch, capsys)
 
 
 def assert_fails(folder, monkeypatch, capsys, words):
@@ -215,13 +206,4 @@ def test_perfect_match_has_no_return_loss_figure(tmp_path, monkeypatch, capsys):
 
 def test_command_line(tmp_path):
     write_pair(tmp_path, AMPLIFIER, ATTENUATOR)
-    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == NAMES
-    assert all(re.fullmatch(r"\w+ = -?\d+\.\d{4}", line) for line in lines)
-    (tmp_path / "sparams_off.dat").unlink()
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=env, capture_output=True, text=True)
-    assert done.returncode != 0 and done.stdout == ""
-    assert "sparams_off.dat" in done.stderr
+    check_command_line(SCRIPT, tmp_path, NAMES, "sparams_off.dat")

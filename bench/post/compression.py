@@ -10,7 +10,7 @@ import numpy as np
 CARRIER_HZ = 2.44e9
 R_SOURCE = 50.0
 R_LOAD = 50.0
-SKIP_CYCLES = 8           # start-up cycles left out
+SKIP_CYCLES = 32          # start-up cycles left out; the bias networks settle in about 20
 REFERENCE_CYCLES = 10     # analysed cycles averaged for the small-signal gain and phase
 COMPRESSION_DB = 1.0
 OVERDRIVE_DB = 3.0        # thin-oxide stress is read up to ip1db plus this much
@@ -257,10 +257,7 @@ def measure(folder):
         "pdc_op1db_mw": on["pdc_op1db_mw"],
         "ramp_top_dbm": ramp_top["on"],
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasureError(f"{name} is not a finite number")
-    return {name: float(value) for name, value in figures.items()}
+    return finite(figures)
 
 
 def format_figures(figures):
@@ -274,17 +271,30 @@ def format_figures(figures):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def finite(figures, where=""):
+    prefix = f"{where}: " if where else ""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{prefix}{name} is not a finite number")
+    return {name: float(value) for name, value in figures.items()}
+
+
+def run_post(tool, measure, description, argv=None):
+    """Command line shared by the post scripts: figures from SIGNOFF_DIR, exit 1 on any error."""
+    parser = argparse.ArgumentParser(description=description)
     parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = measure(folder)
     except MeasureError as error:
-        print(f"compression: error: {error}", file=sys.stderr)
+        print(f"{tool}: error: {error}", file=sys.stderr)
         return 1
     print(format_figures(figures))
     return 0
+
+
+def main(argv=None):
+    return run_post("compression", measure, __doc__, argv)
 
 
 if __name__ == "__main__":

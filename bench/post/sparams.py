@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """S-parameter and stability figures of the PA driver from the ngspice AC sweeps."""
 
-import argparse
 import os
 import sys
 
 import numpy as np
 import skrf
 
-from compression import MeasureError, format_figures, read_wrdata
+from compression import MeasureError, finite, read_wrdata, run_post
 
 CARRIER_HZ = 2.44e9
 Z0 = 50.0
@@ -119,23 +118,11 @@ def measure(folder):
         "kmin_off": results["off"]["kmin"],
         "kmin_freq_ghz": results[worst]["kmin_freq_hz"] / 1e9,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasureError(f"{name} is not a finite number")
-    return {name: float(value) for name, value in figures.items()}
+    return finite(figures)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(folder)
-    except MeasureError as error:
-        print(f"sparams: error: {error}", file=sys.stderr)
-        return 1
-    print(format_figures(figures))
-    return 0
+    return run_post("sparams", measure, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Settling of the linearizer drain level and the output after an envelope step, from envelope_step.dat."""
 
-import argparse
 import os
 import pathlib
 import sys
@@ -10,7 +9,7 @@ import numpy as np
 
 # The wrdata reader, the carrier grid check and the figure format are shared with the CI post scripts.
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "bench" / "post"))
-from compression import MeasureError, format_figures, read_wrdata, samples_per_period  # noqa: E402
+from compression import MeasureError, finite, read_wrdata, run_post, samples_per_period  # noqa: E402
 
 CARRIER_HZ = 2.44e9
 R_SOURCE = 50.0
@@ -122,23 +121,11 @@ def measure(folder):
         "in_final_dbm": np.mean(in_dbm[final]),
         "step_ns": 1e9 * t_step,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasureError(f"{path}: {name} is not a finite number")
-    return {name: float(value) for name, value in figures.items()}
+    return finite(figures, path)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(folder)
-    except MeasureError as err:
-        print(f"envelope_step: error: {err}", file=sys.stderr)
-        return 1
-    print(format_figures(figures))
-    return 0
+    return run_post("envelope_step", measure, __doc__, argv)
 
 
 if __name__ == "__main__":

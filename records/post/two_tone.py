@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Two-tone intermodulation and envelope ripple of the PA driver from two_tone.dat."""
 
-import argparse
 import os
 import pathlib
 import sys
@@ -10,7 +9,7 @@ import numpy as np
 
 # The wrdata reader and the figure format are shared with the CI post scripts.
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "bench" / "post"))
-from compression import MeasureError, format_figures, read_wrdata  # noqa: E402
+from compression import MeasureError, finite, read_wrdata, run_post  # noqa: E402
 
 F_LOW = 2.43e9
 F_HIGH = 2.45e9
@@ -99,23 +98,11 @@ def measure(folder):
         "tone_in_dbm": (tone_in[0] + tone_in[1]) / 2.0,
         "window_ns": (time[-1] - time[0] + (time[1] - time[0])) * 1e9,
     }
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasureError(f"{path}: {name} is not a finite number")
-    return {name: float(value) for name, value in figures.items()}
+    return finite(figures, path)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(folder)
-    except MeasureError as err:
-        print(f"two_tone: error: {err}", file=sys.stderr)
-        return 1
-    print(format_figures(figures))
-    return 0
+    return run_post("two_tone", measure, __doc__, argv)
 
 
 if __name__ == "__main__":
