@@ -17,7 +17,7 @@ XN2 vbias_ps vbias_ps vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45
 XN3 vcas vcas nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
 XN4 nstack nstack vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* bias bypass
+* bias bypass, 1 pF each, so the gate feed resistors see an RF ground
 XC1 vbias_gs vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XC2 vbias_ps vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -61,6 +61,8 @@ def ramp(curve, out_scale=1.0, i_scale=1.0, phase_sign=1.0, offset_deg=178.5,
         "vsup": np.full_like(t, VDD),
         "gate": 0.6 + 0.5 * amplitude * np.cos(wt) if gate is None else gate(wt),
         "mid": 1.2 - 0.5 * out_amplitude * np.cos(wt) if mid is None else mid(wt),
+        "replica": np.full_like(t, 0.3),
+        "stack": np.full_like(t, 0.2),
     }
 
 
@@ -74,8 +76,10 @@ def expected(curve, out_scale=1.0, i_scale=1.0):
     pout = out_amplitude ** 2 / 100
     pdc = VDD * i_scale * (curve["i0"] + curve["c"] * out_amplitude / out_scale)
 
-    # small-signal phase over analysed cycles 8 to 17
-    reference_amplitude = source_amplitude(PIN_START + DB_PER_CYCLE * (np.arange(8, 18) + 0.5))
+    # small-signal phase over the reference cycles
+    first = compression.SKIP_CYCLES
+    reference = np.arange(first, first + compression.REFERENCE_CYCLES)
+    reference_amplitude = source_amplitude(PIN_START + DB_PER_CYCLE * (reference + 0.5))
     return {
         "ip1db_dbm": to_dbm(available),
         "op1db_dbm": to_dbm(pout),
@@ -234,6 +238,17 @@ def test_thin_oxide_counts_gate_to_drain(tmp_path, monkeypatch, capsys):
     write_pair(tmp_path, on=on, off=off)
     _, got, _ = run(tmp_path, monkeypatch, capsys)
     assert got["thin_oxide_max_v"] == pytest.approx(2.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("node", ["replica", "stack"])
+def test_thin_oxide_counts_the_bias_diodes(tmp_path, monkeypatch, capsys, node):
+    # the power device stays at 0.5 V, and one bias diode rises to 1.7 V in the off file
+    on = ramp(CURVE, gate=lambda wt: 0.5 + 0 * wt, mid=lambda wt: 0 * wt)
+    off = ramp(CURVE_OFF, gate=lambda wt: 0.5 + 0 * wt, mid=lambda wt: 0 * wt)
+    off[node] = np.full_like(off["time"], 1.7)
+    write_pair(tmp_path, on=on, off=off)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["thin_oxide_max_v"] == pytest.approx(1.7, abs=1e-3)
 
 
 def test_thin_oxide_stops_3db_past_ip1db(tmp_path, monkeypatch, capsys):

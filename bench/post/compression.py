@@ -19,7 +19,7 @@ PERIOD_TOLERANCE = 0.002  # relative distance of samples per period from a whole
 MIN_SAMPLES_PER_PERIOD = 8
 
 # ngspice wrdata files with a header line, one per linearizer state, read from SIGNOFF_DIR
-COLUMNS = ("time", "src", "out", "isup", "vsup", "gate", "mid")
+COLUMNS = ("time", "src", "out", "isup", "vsup", "gate", "mid", "replica", "stack")
 STATES = (("on", "compression_on.dat"), ("off", "compression_off.dat"))
 CSV_NAME = "compression_cycles.csv"
 
@@ -198,9 +198,11 @@ def thin_oxide_max(data, table, ip1db):
     last = above[0]
     end = (table["cycle"][last] + 1) * samples_per_period(data["time"])
 
-    # source and bulk sit at 0 V
+    # source and bulk sit at 0 V; the two bias diodes have the gate on the drain
     gate, mid = data["gate"][:end], data["mid"][:end]
-    stress = max(np.max(np.abs(gate)), np.max(np.abs(mid)), np.max(np.abs(gate - mid)))
+    replica, stack = data["replica"][:end], data["stack"][:end]
+    stress = max(np.max(np.abs(gate)), np.max(np.abs(mid)), np.max(np.abs(gate - mid)),
+                 np.max(np.abs(replica)), np.max(np.abs(stack)))
     return float(stress), float(table["pin_dbm"][last])
 
 
