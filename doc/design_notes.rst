@@ -27,7 +27,7 @@ The circuit as it stands
      - no DC path
    * - linearizer
      - nfet_g5v0d10v5 10/0.5 um, 40 kohm drain return, 2 x 20 kohm gate feed, 2/0.5 um disable switch
-     - vctrl = 1.3 V, R_on = 690 ohm
+     - vctrl = 1.3 V, R_on = 690 ohm (device alone, 10 mV on the drain)
    * - power_stage
      - nfet_01v8 700/0.15 um under nfet_g5v0d10v5 800/0.5 um, 5 kohm gate feed, 2 pF cascode bypass
      - 11.3 mA, gate 0.80 V, cascode gate 1.95 V, cascode source 0.76 V

@@ -68,7 +68,9 @@ not built yet and stand in ``signoff/pending``.
    * - R7
      - Psat at 3.0 V was overstated (14.2 dBm at the output, knee near 1.03 V at slow_hot).
      - minor
-     - The output match presents about 62 ohm at the drain.
+     - The output match presents 55 ohm at the drain (network alone, by hand), in parallel with
+       an inductive arm that the cascode drain capacitance tunes out. That is below the 60 to
+       65 ohm of the plan, and it is kept because OP1dB still has 1.5 dB to spare at slow_hot.
      - ``psat_dbm`` printed at every corner; ``op1db`` row.
    * - R8
      - A thin-oxide disable switch would see 1.98 V at fast_cold, and an open lin_disable
