@@ -148,7 +148,7 @@ Failures and their fixes
        ramp)
      - The cascode source rose to 1.9 V when the input device cut off, and the gate swung 1 V.
      - Lower cascode reference (a 1.8 V diode under the cascode replica), so the cascode source
-       sits near 0.76 V. C_dc divides the swing at ``gate`` to about 0.45 of the interstage.
+       sits near 0.76 V. C_dc divides the swing at ``gate`` to about a third of the interstage at small signal.
    * - Compression figures moved by 0.5 dB (disabled state) between a 100 ns and a 200 ns ramp
      - The disabled FET's drain DC settles through 40 kohm and the FET's weak conduction near
        the troughs, far slower than a carrier cycle.

@@ -31,7 +31,7 @@ not built yet and stand in ``signoff/pending``.
      - serious
      - The cascode reference is lowered so the cascode source sits near 0.76 V, which bounds the
        gate-drain and drain-source voltages when the input device is cut off. C_dc divides the
-       interstage swing down to about 0.45 of it at ``gate``. The worst case is now 1.46 V
+       interstage swing down to about a third of it at ``gate`` (small signal). The worst case is now 1.46 V
        (tt).
      - ``thin_oxide`` row at every corner (largest of gate-source, gate-drain and drain-source
        up to 3 dB past each state's input 1-dB point).

@@ -13,7 +13,8 @@ XP3 vcas ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=4 ad=2.32 as=3.4
 XN1 vbias_gs vbias_gs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * power-stage replica, one 5 um finger of 140
 XN2 vbias_ps vbias_ps vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* cascode reference: a cascode replica with its source lifted by a long diode, so the cascode tracks its threshold and body effect
+* cascode reference: a cascode replica (4.4 um, near the cascode current density) with its source lifted
+* by a 1.8 V diode, so the cascode tracks its threshold and body effect and its source sits near 0.76 V
 XN3 vcas vcas nstack vss sky130_fd_pr__nfet_g5v0d10v5 w=4.4 l=0.5 ad=1.28 as=1.28 pd=9.38 ps=9.38
 XN4 nstack nstack vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -2,8 +2,8 @@
 .subckt interstage vdd interstage gate lin_drain vss
 * resonates interstage with the power-stage input through C_dc
 XL1 vdd interstage inductor l=7.8n
-* C_dc, 0.6 pF against about 0.8 pF of power-stage input, so the thin-oxide gate sees about
-* 0.45 of the interstage swing and the linearizer the whole of it
+* C_dc, 0.6 pF against about 1.25 pF of power-stage input with Miller, so the thin-oxide gate
+* sees a third of the interstage swing at small signal and the linearizer the whole of it
 XC1 interstage gate sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 * C_block, 0.45 pF: 145 ohm at the carrier against R_on of 690 ohm, and 0.31 ns with R_on
 XC2 interstage lin_drain sky130_fd_pr__cap_mim_m3_1 w=15 l=15
