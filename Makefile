@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 TT_BENCHES := sparams compression quiescent
 PYTHON ?= python3
 
-.PHONY: all results check test signoff tools plots
+.PHONY: all results check test signoff tools plots layout
 
 all: results
 
@@ -17,7 +17,7 @@ results: tools
 	@head -n 2 build/signoff/pa_driver.sim.sparams/spec/table.md
 	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/pa_driver.sim.$$bench/spec/table.md; done
 
-check: tools test signoff
+check: tools test layout signoff
 
 # committed PNGs in doc/ come from here
 plots: results
@@ -32,9 +32,23 @@ signoff: tools
 		signoff run $$config || exit 1; \
 	done
 
+# drawn core: one Magic Tcl script a cell, GDS in build/layout
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# Magic exits with 0 after a script error, so we also check for the GDS
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@" >&2; exit 1; }
+	@echo "layout: $@"
+
 # nothing is compiled; the tools and the kit must be on this machine
 tools:
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff magic; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A" >&2; exit 1; }
