@@ -3,9 +3,11 @@
 RECORDS_CONFIG := records/records.toml
 RECORDS_RESULTS := records/results
 RECORDS_CORNERS := tt slow_hot slow_cold fast_cold fast_hot_low
+CROSSING_CORNERS := fast_hot_low slow_hot_low_passives fast_cold_high_passives
 
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
-	records-vctrl-sweep records-lin-disable-open records-ramp-rate
+	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
+	records-mismatch records-crossings
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -40,8 +42,23 @@ define record_bench
 	done
 endef
 
+# each corner sets its own tone level from its own compression run
 records-two-tone:
-	$(call record_bench,two_tone,$@,tt)
+	$(call record_bench,two_tone,$@,$(RECORDS_CORNERS))
+
+# the 20 MHz run at fast_cold is part of records-two-tone
+records-two-tone-spacing:
+	$(call record_bench,two_tone_2mhz,$@,fast_cold)
+
+# ten fixed-seed samples, five simulations at a time
+records-mismatch:
+	$(call record_bench,compression,$@,tt,--samples 10 -j 5)
+
+# the shortest bench of each block at the crossings, and the ramp where a block stops working
+records-crossings:
+	$(call record_bench,sparams,$@,$(CROSSING_CORNERS))
+	$(call record_bench,quiescent,$@,$(CROSSING_CORNERS))
+	$(call record_bench,compression,$@,$(CROSSING_CORNERS))
 
 records-phase-network:
 	$(call record_bench,phase_network,$@,tt)

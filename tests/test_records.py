@@ -46,15 +46,17 @@ def dbm(peak_volts, resistance=50.0):
 
 F1, F2 = 2.43e9, 2.45e9
 STEP = 12.5e-12
-TONE = {"low": 0.70, "high": 0.98, "im_low": 0.030, "im_high": 0.012, "gate": 0.0075, "drain": 0.33}
+TONE = {"low": 0.70, "high": 0.98, "im_low": 0.030, "im_high": 0.012, "gate": 0.0075, "drain": 0.33,
+        "vcas": 0.0021}
 
 
-def two_tone_record(start=100e-9, stop=200e-9, step=STEP, **changes):
+def two_tone_record(start=100e-9, stop=200e-9, step=STEP, spacing=F2 - F1, **changes):
     """Deck-like record: tones, third-order products, harmonics and envelope-rate ripple."""
     level = dict(TONE, **changes)
     t = np.arange(int(round((stop - start) / step)) + 1) * step + start
     src_amp = math.sqrt(8 * 50 * 1e-3 * 10 ** (-16.5 / 10))
-    envelope = 2 * np.pi * (F2 - F1) * t
+    F1, F2 = 2.44e9 - spacing / 2, 2.44e9 + spacing / 2
+    envelope = 2 * np.pi * spacing * t
     return {
         "time": t,
         "src": src_amp * (np.sin(2 * np.pi * F1 * t) + np.sin(2 * np.pi * F2 * t)),
@@ -67,6 +69,7 @@ def two_tone_record(start=100e-9, stop=200e-9, step=STEP, **changes):
         "gate": 0.75 + level["gate"] * np.cos(envelope + 0.6) + 0.3 * np.cos(2 * np.pi * F2 * t),
         "lin_drain": 0.40 + level["drain"] * np.sin(envelope) + 0.04 * np.cos(2 * envelope)
         + 0.5 * np.cos(2 * np.pi * F1 * t),
+        "vcas": 1.9 + level["vcas"] * np.cos(envelope - 1.2) + 0.01 * np.cos(2 * np.pi * F2 * t),
     }
 
 
@@ -86,6 +89,8 @@ def test_two_tone_figures_are_known(tmp_path, monkeypatch, capsys):
     assert got["imd3_high_dbc"] == pytest.approx(20 * math.log10(TONE["im_high"] / TONE["high"]), abs=0.01)
     assert got["gate_ripple_mv"] == pytest.approx(1e3 * TONE["gate"], rel=0.002)
     assert got["lin_drain_ripple_mv"] == pytest.approx(1e3 * TONE["drain"], rel=0.002)
+    assert got["vcas_ripple_mv"] == pytest.approx(1e3 * TONE["vcas"], rel=0.002)
+    assert got["product_split_db"] == pytest.approx(abs(got["imd3_low_dbc"] - got["imd3_high_dbc"]), abs=1e-9)
     assert got["tone_in_dbm"] == pytest.approx(-16.5, abs=0.01)
     assert got["window_ns"] == pytest.approx(100.0)
 
@@ -117,6 +122,22 @@ def test_two_tone_reports_the_worse_product(tmp_path, monkeypatch, capsys, worse
     assert got["imd3_dbc"] == got[side]
     assert got["imd3_dbc"] > max(got["imd3_low_dbc"], got["imd3_high_dbc"]) - 1e-9
     assert got["imd3_dbc"] < 0
+
+
+def test_two_tone_at_2_mhz_spacing_needs_its_own_window(tmp_path, monkeypatch, capsys):
+    record = two_tone_record(stop=1100e-9, spacing=2e6, im_low=0.02, im_high=0.006)
+    write_two_tone(tmp_path, record)
+    got = two_tone.measure(str(tmp_path), spacing=2e6)
+    assert got["window_ns"] == pytest.approx(1000.0)
+    assert got["imd3_low_dbc"] == pytest.approx(20 * math.log10(0.02 / TONE["low"]), abs=0.01)
+    assert got["imd3_high_dbc"] == pytest.approx(20 * math.log10(0.006 / TONE["high"]), abs=0.01)
+    assert got["lin_drain_ripple_mv"] == pytest.approx(1e3 * TONE["drain"], rel=0.002)
+
+
+def test_two_tone_short_record_at_2_mhz_fails(tmp_path, monkeypatch, capsys):
+    write_two_tone(tmp_path, two_tone_record(stop=900e-9, spacing=2e6))
+    with pytest.raises(two_tone.MeasureError, match="less than two envelope periods"):
+        two_tone.measure(str(tmp_path), spacing=2e6)
 
 
 def test_two_tone_ignores_even_order_content_next_to_the_tones(tmp_path, monkeypatch, capsys):
