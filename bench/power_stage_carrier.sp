@@ -1,4 +1,4 @@
-* Power stage at the carrier: cascode gate swing over gate swing, bias from a replica finger
+* Power stage cascode gate swing at the carrier, biased from a replica finger
 Vdd vdd 0 {vdd}
 
 * 75 uA into one 5 um input finger, 1 Mohm beside it
@@ -26,7 +26,7 @@ meas tran idrain avg i(vsense) from=1.5u to=2u
 let idle_ma = 1e3 * idrain
 print idle_ma
 
-* a bypass that is missing or cut off lets vcas follow mid; a stage that does not conduct leaves it still
+* swing at the cascode gate
 ac lin 1 2.44g 2.44g
 let vcas_ratio = mag(v(vcas)) / mag(v(gate))
 let gm_ms = 1e3 * mag(i(vsense)) / mag(v(gate))
