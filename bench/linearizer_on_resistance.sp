@@ -1,8 +1,8 @@
-* Linearizer drain resistance with the cold FET on, vctrl 1.3 V and lin_disable low
+* Linearizer drain resistance with the cold FET on, vctrl 1.2 V and lin_disable low
 Vdd vdd 0 {vdd}
 
 * vctrl through 1 kohm and lin_disable through 50 ohm, as in the chain's benches
-Vc vc_src 0 1.3
+Vc vc_src 0 1.2
 Rc vc_src vctrl 1k
 Vdis dis_src 0 0
 Rdis dis_src lin_disable 50

@@ -1,5 +1,5 @@
 * Pin drivers shared by the benches: supply, bias current, control voltage, disable input
-.param vctrl_set=1.3
+.param vctrl_set=1.2
 
 Vdd vdd 0 {vdd}
 * bench bias current with 1 Mohm beside it
