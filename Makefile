@@ -3,12 +3,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 TT_BENCHES := sparams compression quiescent
 PYTHON ?= python3
 
-.PHONY: all results check test signoff tools plots layout
+.PHONY: all results check test signoff tools plots layout layout-plots
 
 all: results
 
 # typical corner, schematic, one bench at a time
-results: tools
+results: tools layout build/extracted/power_stage.merged.spice
 	@mkdir -p build
 	@for bench in $(TT_BENCHES); do \
 		signoff sim signoff/pa_driver.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log 2>&1 || { cat build/$$bench.tt.log; exit 1; }; \
@@ -23,10 +23,15 @@ check: tools test layout signoff
 plots: results
 	$(PYTHON) doc/plots.py
 
+# KLayout's Python module is in the EDA tools' own Python
+PYTHON_EXE ?= python3
+layout-plots: layout
+	$(PYTHON_EXE) doc/layout_plots.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools
+signoff: tools layout build/extracted/power_stage.merged.spice
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -45,6 +50,12 @@ build/layout/%.gds: layout/%.tcl
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@" >&2; exit 1; }
 	@echo "layout: $@"
+
+# The chain simulates the power stage's extraction with its 220 fingers merged into two devices,
+# because as separate devices its compression transient runs 19 times slower.
+build/extracted/power_stage.merged.spice: build/layout/power_stage.gds layout/merge_fingers.py spice/power_stage.spice
+	@signoff extract signoff/power_stage.toml power_stage
+	@$(PYTHON) layout/merge_fingers.py build/extracted/power_stage.spice $@
 
 # nothing is compiled; the tools and the kit must be on this machine
 tools:

@@ -57,7 +57,8 @@ def merge(text):
             if key not in parameters:
                 raise NetlistError(f"line {number}: {name} has no {key}")
 
-        # drain and source swap from finger to finger
+        # Drain and source swap from finger to finger, so a reversed finger's areas are swapped
+        # to follow the first finger's orientation.
         drain, gate, source, bulk = nets
         key = (model, parameters["l"], frozenset((drain, source)), gate, bulk)
         if key not in groups:
@@ -65,6 +66,9 @@ def merge(text):
             order.append(key)
             kept.append(key)
         group = groups[key]
+        if drain != source and drain == group["nets"][2]:
+            parameters["ad"], parameters["as"] = parameters["as"], parameters["ad"]
+            parameters["pd"], parameters["ps"] = parameters["ps"], parameters["pd"]
         for name_summed in SUMMED:
             group["parameters"][name_summed] += parameters[name_summed]
         group["fingers"] += int(round(parameters.get("nf", 1.0)))
