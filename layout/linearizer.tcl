@@ -8,10 +8,14 @@ set cold_length 0.5
 set switch_width 2
 set switch_length 0.5
 
-# R1 takes 2 segments, R2 and R3 one each, R4 five. Every extra segment adds a head pair worth
-# about 0.97 um of body, so 19.1 um segments keep 40 and 100 kohm within 0.1 %.
+# R2 and R3 take one segment each, R4 five. Every extra segment adds a head pair worth
+# about 0.97 um of body, so 19.1 um segments keep 100 kohm within 0.1 %.
 set segment_width 0.35
 set segment_length 19.1
+
+# drain return R1, 1.57 kohm
+set return_width 1.41
+set return_length 5.6
 
 # HV ring centre line to the FET diffusion. Nearer than 1.4 um the ring's hvi comes within the
 # 0.7 um hvi spacing of the FET's, which sits in the generator's own cell. Magic then either
@@ -84,12 +88,12 @@ if {[catch {
     units microns
     load linearizer
 
-    # resistor array, left to right R3, R2, R1 (2 segments), R4 (5 segments)
+    # resistor array, left to right R3, R2, R4 (5 segments)
     set array [place XR sky130_fd_pr__res_high_po_0p35 0 0 \
-        w $segment_width l $segment_length nx 9 viagt 100]
+        w $segment_width l $segment_length nx 7 viagt 100]
     lassign [cellname list property $array FIXED_BBOX] ring_left ring_bottom ring_right ring_top
-    for {set i 0} {$i < 9} {incr i} {
-        set segment($i) [expr {($i - 4) * ($segment_width + 0.48)}]
+    for {set i 0} {$i < 7} {incr i} {
+        set segment($i) [expr {($i - 3) * ($segment_width + 0.48)}]
     }
 
     # levels on the end pads, from the body outwards
@@ -117,6 +121,7 @@ if {[catch {
     set cold_y [expr {$pad_gate - $finger_width / 2.0 - 0.12}]
     set cold_top [expr {$cold_y + $finger_width / 2.0 - 0.155}]
     set cold_bottom [expr {$cold_top - $finger_width}]
+    set bar_top [expr {$cold_bottom - 0.2}]
     place XM1 sky130_fd_pr__nfet_g5v0d10v5 $column $cold_y \
         w $finger_width l $cold_length nf $cold_fingers guard 0 botc 0
 
@@ -127,8 +132,15 @@ if {[catch {
     set switch_gate [expr {$switch_bottom - 0.275}]
     place XM2 sky130_fd_pr__nfet_g5v0d10v5 $column $switch_y \
         w $switch_width l $switch_length nf 1 guard 0 topc 0 botc 1
-    if {$cold_bottom - 0.6 < $switch_top + 1.0} {
-        stop "the cold FET no longer fits above the switch"
+
+    # R1 right under the cold FET, its top head 0.14 um below the source bar
+    # Head metal reaches 2.05 um past each end of the body, and rpm 2.28 um.
+    set return_top [expr {$bar_top - $source_bar - 0.14 - 2.05}]
+    set return_bottom [expr {$return_top - $return_length}]
+    place XR1 sky130_fd_pr__res_high_po_1p41 $column [expr {$return_top - $return_length / 2.0}] \
+        w $return_width l $return_length guard 0
+    if {$return_bottom - 2.28 < $switch_top + 1.0} {
+        stop "R1 no longer fits above the switch"
     }
 
     # guard ring
@@ -157,7 +169,6 @@ if {[catch {
         [expr {$ring_right - 0.025}] [expr {$ring_top + $vss_width / 2.0}]
 
     # cold FET sources down to a bar, drains up on met2
-    set bar_top [expr {$cold_bottom - 0.2}]
     set strip_left [expr {$column - $cold_fingers * $cold_pitch / 2.0}]
     for {set k 0} {$k <= $cold_fingers} {incr k} {
         set x [expr {$strip_left + $k * $cold_pitch}]
@@ -173,6 +184,7 @@ if {[catch {
         if {![info exists first_drain]} {
             set first_drain $x
         }
+        set last_drain $x
     }
     rect m1 $fet_left [expr {$bar_top - $source_bar}] [expr {$last_source + 0.115}] $bar_top
 
@@ -181,25 +193,30 @@ if {[catch {
     pin gate m1 $gate_left [expr {$pad_gate - 0.115}] \
         [expr {$segment(0) + 0.125}] [expr {$pad_gate + 0.115}]
 
-    # drain bus to R1
-    via1 $segment(2) $pad_inner
-    pin drain m2 [expr {$first_drain - 0.145}] [expr {$pad_inner - $drain_bus / 2.0}] \
-        [expr {$segment(2) + 0.16}] [expr {$pad_inner + $drain_bus / 2.0}]
+    # drain straight down over the source bar to the top head of R1
+    set drain_via [expr {$return_top + 2.05 - 0.16}]
+    via1 $column $drain_via
+    pin drain m2 [expr {$first_drain - $drain_bus / 2.0}] [expr {$drain_via - 0.16}] \
+        [expr {$last_drain + $drain_bus / 2.0}] $cold_bottom
+
+    # bottom head of R1 to the vss strap on the ring
+    set return_vss [expr {$return_bottom - 1.0}]
+    rect m1 $fet_left [expr {$return_vss - $vss_width / 2.0}] \
+        $column [expr {$return_vss + $vss_width / 2.0}]
 
     # vctrl up from R2
     via1 $segment(1) $pad_outer
     pin vctrl m2 [expr {$segment(1) - 0.16}] [expr {$pad_outer - 0.16}] \
         [expr {$segment(1) + 0.16}] [expr {$ring_top + $vss_width / 2.0}]
 
-    # top joins: R1 and R4 to vss, then the folds of R4
-    rect m1 [expr {$segment(3) - 0.125}] $pad_outer [expr {$segment(4) + 0.125}] $pad_end
-    rect m1 [expr {$segment(3) - 0.125}] $pad_outer [expr {$segment(3) + 0.125}] $ring_top
-    foreach {a b} {5 6 7 8} {
+    # top joins: R4 to vss, then the folds of R4
+    rect m1 [expr {$segment(2) - 0.125}] $pad_outer [expr {$segment(2) + 0.125}] $ring_top
+    foreach {a b} {3 4 5 6} {
         rect m1 [expr {$segment($a) - 0.125}] $pad_outer [expr {$segment($b) + 0.125}] $pad_end
     }
 
-    # bottom joins: gbias, the middle of R1, the folds of R4
-    foreach {a b} {0 1 2 3 4 5 6 7} {
+    # bottom joins: gbias, the folds of R4
+    foreach {a b} {0 1 2 3 4 5} {
         rect m1 [expr {$segment($a) - 0.125}] [expr {-$pad_end}] \
             [expr {$segment($b) + 0.125}] [expr {-$pad_outer}]
     }
@@ -215,9 +232,9 @@ if {[catch {
     # lin_disable from the end of R4 to the switch gate
     set disable_y [expr {$switch_gate - 0.215}]
     via1 $column $disable_y
-    via1 $segment(8) $disable_y
+    via1 $segment(6) $disable_y
     pin lin_disable m2 [expr {$column - 0.16}] [expr {$disable_y - 0.16}] \
-        [expr {$segment(8) + 0.16}] [expr {$disable_y + 0.16}]
+        [expr {$segment(6) + 0.16}] [expr {$disable_y + 0.16}]
 
     gds write build/layout/linearizer.gds
 } message]} {
