@@ -2,10 +2,12 @@ Design notes
 ============
 
 These notes keep what the simulations taught us: each failure with its cause and fix, each attempt
-at a missed limit, and the recorded runs that sit outside CI. Every figure here is from the
-schematic (transistors with junction areas and estimated wire loads, kit passives, Q = 10 inductor
-models). Nothing is drawn or extracted yet. Unless a line says otherwise, a figure comes from
-``signoff run signoff/pa_driver.toml`` or ``signoff sim`` on the commit that adds these notes.
+at a missed limit, and the recorded runs that sit outside CI. A figure says where it comes from.
+"Extracted" means the chain with the drawn core (power stage, linearizer and bias) extracted by
+Magic with capacitance only and the gain stage and passive networks as schematics, from
+``signoff run signoff/pa_driver.toml``. "Schematic" means every block as its hand-written netlist,
+from ``signoff sim ... --schematic`` or the recorded runs of ``records/records.toml``, which have no
+layout. Each figure comes from the commit that adds it to these notes.
 
 The circuit as it stands
 ------------------------
@@ -20,16 +22,18 @@ The circuit as it stands
      - nfet_g5v0d10v5 100/0.5 um, 1 kohm gate feed
      - 3.0 mA, gate 1.17 V
    * - interstage
-     - L_load 7.8 nH, C_dc 0.6 pF, C_block 0.45 pF
+     - L_load 7.8 nH, C_dc 0.6 pF, C_block 0.9 pF
      - ``interstage`` at vdd
    * - phase_network
      - two high-pass tees, Z0 = 275 ohm (17.9 nH, 0.237 pF, 0.118 pF in the middle)
      - no DC path
    * - linearizer
-     - nfet_g5v0d10v5 10/0.5 um, 40 kohm drain return, 2 x 20 kohm gate feed, 2/0.5 um disable switch
-     - vctrl = 1.3 V, R_on = 690 ohm (device alone, 10 mV on the drain)
+     - nfet_g5v0d10v5 10/0.5 um, 1.57 kohm drain return, 2 x 20 kohm gate feed, 2/0.5 um disable
+       switch
+     - vctrl = 1.2 V, R_on = 880 ohm (device alone, 5 mV on the drain)
    * - power_stage
-     - nfet_01v8 700/0.15 um under nfet_g5v0d10v5 800/0.5 um, 5 kohm gate feed, 2 pF cascode bypass
+     - nfet_01v8 700/0.15 um under nfet_g5v0d10v5 800/0.5 um, 5 kohm gate feed, 4 pF cascode bypass
+       in eight units
      - 11.3 mA, gate 0.80 V, cascode gate 1.95 V, cascode source 0.76 V
    * - bias
      - pfet_g5v0d10v5 mirror in 12.5 uA units, replicas 40:1 and 140:1, two-diode cascode reference
@@ -43,10 +47,12 @@ The quiescent power is 48.0 mW at tt (``quiescent`` bench).
 Figures at the four corners
 ---------------------------
 
-From ``signoff run signoff/pa_driver.toml`` (schematic). The linearizer is on unless the name says
-``off``. The compression figures come from one 1.6 us ramp for each linearizer state.
+Both columns of each cell come from the same commit: the extracted chain from ``signoff run
+signoff/pa_driver.toml`` and the schematic from ``signoff sim signoff/pa_driver.toml compression
+sparams quiescent --schematic``. The linearizer is on unless the name says ``off``. The
+compression figures come from one 1.6 us ramp for each linearizer state.
 
-.. list-table::
+.. list-table:: extracted / schematic
    :header-rows: 1
 
    * - Figure
@@ -55,63 +61,76 @@ From ``signoff run signoff/pa_driver.toml`` (schematic). The linearizer is on un
      - slow_cold
      - fast_cold
    * - s21_db
-     - 22.02
-     - 20.02
-     - 23.63
-     - 22.72
+     - 20.83 / 21.68
+     - 19.16 / 20.32
+     - 23.16 / 24.29
+     - 21.34 / 21.97
    * - kmin (both states)
-     - 3.04
-     - 3.56
-     - 2.19
-     - 2.73
-   * - s11_db, s22_db
-     - -6.6, -4.5
-     - -7.1, -4.0
-     - -7.7, -4.3
-     - -4.9, -5.4
+     - 2.58 / 3.73
+     - 2.64 / 4.30
+     - 1.86 / 2.64
+     - 2.77 / 3.44
+   * - s11_db, s22_db (extracted)
+     - -6.3, -3.7
+     - -6.9, -3.4
+     - -7.5, -3.7
+     - -4.7, -4.5
    * - op1db_dbm
-     - 13.27
-     - 11.53
-     - 13.97
-     - 13.86
+     - 13.50 / 13.32
+     - 11.63 / 11.55
+     - 13.89 / 13.81
+     - 13.83 / 13.36
    * - op1db_off_dbm
-     - 9.57
-     - 9.43
-     - 10.91
-     - 7.27
+     - 8.79 / 9.20
+     - 8.57 / 8.44
+     - 10.03 / 9.96
+     - 8.01 / 8.16
+   * - op1db_extension_db
+     - 4.71 / 4.12
+     - 3.06 / 3.11
+     - 3.87 / 3.85
+     - 5.83 / 5.20
    * - psat_dbm
-     - 14.36
-     - 13.28
-     - 15.49
-     - 15.00
+     - 15.44 / 15.36
+     - 14.01 / 14.02
+     - 16.56 / 16.53
+     - 16.30 / 16.26
    * - pae_pct
-     - 23.2
-     - 19.4
-     - 28.1
-     - 24.4
+     - 25.2 / 24.5
+     - 20.1 / 19.9
+     - 29.0 / 28.5
+     - 25.2 / 23.2
    * - ampm_deg
-     - 2.5
-     - 6.8
-     - 9.6
-     - 18.4
+     - 0.8 / 1.0
+     - 2.9 / 2.9
+     - 3.6 / 4.1
+     - 9.3 / 9.8
    * - gain_expansion_db
-     - 2.40
-     - 1.01
-     - 1.40
-     - 2.25
+     - 1.08 / 1.11
+     - 0.47 / 0.54
+     - 0.55 / 0.62
+     - 1.03 / 0.82
    * - thin_oxide_max_v
-     - 1.46
-     - 1.30
-     - 1.40
-     - 1.35
+     - 1.27 / 1.29
+     - 1.21 / 1.23
+     - 1.26 / 1.29
+     - 1.16 / 1.14
 
-Two budgets of the plan are not met, although no row fails on them. The gain expands by up to
-2.4 dB before it compresses (budget +1 dB), and AM-PM reaches 18.4 degrees at fast_cold (budget
-10 degrees at every corner). Both feed the IMD3 of the model, which is not built yet, so they are
-the first things to look at when the imd3 row is run. Note also that the input and output return
-losses are only 5 to 8 dB, and that the gain has a second peak of about 20 dB near 4.6 GHz, where
-K is lowest (``doc/sparams_tt.png``). No row asks for either, but the second peak sits close to the
-second harmonic and should be looked at with the output match.
+The quiescent power is 48.0 mW at tt on both netlists (2.99 mA in the gain stage, 11.31 mA in the
+power stage, 0.24 mA in the bias), and 45.3 to 52.2 mW over the ten mismatch samples of the
+extracted chain.
+
+Extraction costs 0.6 to 1.2 dB of small-signal gain and lowers K, most at slow_cold (2.64 to 1.86,
+at 4.46 GHz). The power stage's wiring adds about 0.56 pF, of which 127 fF sits from ``mid`` to
+vss and 105 fF from the drain to ``mid``. OP1dB rises by 0.1 to 0.5 dB and the extension at tt
+by 0.6 dB, because the slightly lower gain moves the linearizer's expansion closer to the power
+stage's compression. Every locked row that is built is met on the extracted chain.
+
+Two budgets of the plan are still missed, although no row fails on them. The gain expands by up to
+1.08 dB before it compresses (tt, budget +1 dB), and the transistor two-tone at fast_cold gives
+-28.5 dBc (budget -31 dBc, see the corner closure below). The input and output return losses are
+only 4 to 8 dB, and the gain has a second peak near 4.5 to 5 GHz, where K is lowest. No row asks
+for either.
 
 How the linearizer behaves on transistors
 -----------------------------------------
@@ -173,6 +192,30 @@ Failures and their fixes
    * - A 1200 um nfet_g5v0d10v5 has no model
      - ngspice bins on the total width, and the widest bin ends at 1010 um.
      - Every device stays under 1000 um total width.
+   * - A 0.35 um wide res_high_po, 1.47 um long, meant as a 1.5 kohm drain return, was 2.43 kohm
+     - The heads of a narrow high-poly resistor add about 1.5 kohm, which the sheet resistance alone
+       leaves out.
+     - The return is 1.41 um wide (heads about 0.28 kohm), 1.57 kohm from a kit run. The attempts
+       below give each return as simulated.
+   * - The chain's compression transient took 14.5 minutes with the extracted power stage, against
+       45 s on the schematic
+     - Magic extracts the 140 input and 80 cascode fingers as 220 separate devices.
+     - ``layout/merge_fingers.py`` merges the parallel fingers of the extraction into one device
+       each (widths, junction areas and perimeters summed, ``nf`` counted) and keeps every
+       capacitor. ``signoff/pa_driver.toml`` simulates that netlist, which signoff matches against
+       the schematic. The transient now takes about 1.5 minutes. The merged devices are binned as
+       the schematic's, while separate 5 um fingers gave up to 3.6 % more idle current in the power
+       stage's own bench, because the models bin on width.
+   * - Without the estimated wire loads the linearizer schematic moved AM-PM at tt from 2.5 to
+       4.75 degrees (circuit before the corner closure)
+     - The interstage had been tuned with the 10 fF estimates at the linearizer's nodes.
+     - The corner closure below retuned the branch. AM-PM at tt is now 1.0 degree on the schematic
+       and 0.8 degree extracted.
+   * - The power stage's own row (cascode gate swing over gate swing, 0.2 to 0.6) read 0.19 at
+       slow_cold
+     - The window was set for the 2 pF bypass, and the 4 pF bypass halves the cascode gate swing.
+     - The window is 0.1 to 0.5. The cell gives 0.19 to 0.25, a missing bypass 1.7 or more, and an
+       open strap or a missing transistor 0.05 or less.
 
 Attempts at the extension row
 -----------------------------
@@ -207,12 +250,216 @@ came from the interstage node, where the linearizer's falling conductance turns 
 the node is off resonance. Retuning L_load (6.6 nH to 7 nH, then 7.8 nH with the final power
 stage) brought it to 2.5 degrees.
 
+Corner closure
+--------------
+
+With the circuit of the first review, the transistor two-tone (each output tone at the corner's
+own OP1dB less 9 dB) gave -30.4 dBc at tt, -31.7 dBc at slow_cold (products -41.0 and -31.7 dBc)
+and -26.3 dBc at fast_cold (-26.3 and -28.4 dBc). AM-PM reached 18.4 degrees at fast_cold and
+the gain expanded by 2.4 dB at tt. The plan's budgets are -31 dBc for the worse product, products
+within 1 dB, 10 degrees and +1 dB at every corner.
+
+We looked for the cause before changing sizes. An AC run with a current injected at
+``interstage`` puts the node's resonance at 2.36 GHz at tt, 2.45 GHz at fast_cold and 2.26 GHz at
+both slow corners, with about 300 ohm at resonance (loaded Q near 2.6), because the MIMs move by
+11 % at the cap corners. Splitting the fast_cold ramp at ``gate`` showed the driver turning the
+phase by +20.6 degrees up to -9.5 dBm of input while the power stage added -3.6 degrees, and with
+the linearizer disabled the driver moved by only +4.2 degrees. So most of the AM-PM came from the
+linearizer branch. As the cold FET leaves triode, the branch's susceptance through C_block falls,
+and at fast_cold the node sits on resonance, where nothing cancels that. At tt the node is 3 %
+below the carrier, and the phase of the falling conductance cancels most of it. A 2 MHz two-tone
+at fast_cold gave -26.9 and -27.2 dBc, so most of the miss was static.
+
+Each attempt below was a set of schematic runs at the corners named, in a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Drain return 40 kohm to 3.9 kohm (0.35 x 2.94 um), to cut the self-bias time constant.
+       Alongside on the old circuit: vctrl 1.4 V, L_load 8.1 nH, C_block 0.9 pF alone, a
+       6.9 kohm return.
+     - fast_cold -27.4 / -30.7 dBc, AM-PM 14.8 degrees. tt -34.1 dBc, slow_cold -33.0 dBc,
+       expansion at tt 1.75 dB. Of the others only L_load 8.1 nH helped (16.3 degrees at
+       fast_cold), and it doubled AM-PM at tt.
+   * - 2
+     - Attempt 1 with C_block 0.9 pF, so the branch's susceptance changes less, and vctrl 1.2 V,
+       so the FET has less to give. Alongside: L_load 8.1 nH, a 7 um cold FET, the cascode
+       reference at four times the current, a 2 x 5 kohm gate feed.
+     - fast_cold -30.4 / -41.4 dBc, AM-PM 8.9 degrees, and -34.0 / -35.3 dBc at 2 MHz. tt
+       -37.3 dBc, slow_cold -32.5 dBc, slow_hot -35.2 dBc. OP1dB at slow_hot fell to 10.98 dBm,
+       too close to the limit before extraction. None of the others did better at fast_cold.
+   * - 3
+     - A return whose time constant with C_block is 1.5 ns or less, and a larger cascode bypass
+       for OP1dB. Returns of 2.43, 1.94 and 1.57 kohm, bypasses of 2, 4 and 8 pF, vctrl of 1.15,
+       1.2, 1.25 and 1.3 V.
+     - With 2.43 kohm and 2 pF, fast_cold gave -31.0 dBc but slow_hot only 10.77 dBm. The bypass
+       lifts OP1dB by about 1 dB at 4 pF and 1.5 dB at 8 pF, and costs 1 to 2 dB of IMD3 at
+       fast_cold. Kept: 1.57 kohm (1.41 ns), 4 pF, 1.2 V, giving -28.6 / -33.0 dBc at fast_cold
+       and 11.6 dBm at slow_hot. vctrl 1.25 and 1.3 V gave -27.9 and -27.3 dBc at fast_cold.
+
+The kept circuit changed the plan's linearizer section, so the change was reviewed before it was
+drawn (``doc/design_review.rst``, rows T1 to T4). After the three attempts the corners stand as
+follows, from ``make records-two-tone`` and ``make records-two-tone-spacing`` (schematic). Each
+corner sets its tone level from its own compression run, and the mean output tone is within
+0.1 dB of OP1dB less 9 dB. The two tones differ by up to 0.65 dB (fast_cold), which is the chain's
+gain slope and memory, so a single tone can be 0.35 dB off its target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB
+     - tone out
+     - IMD3 lower / upper
+     - ripple at gate, vcas, lin_drain
+   * - tt
+     - 13.32 dBm
+     - 4.31 dBm
+     - -39.9 / -41.0 dBc
+     - 2.5, 3.4, 119 mV
+   * - slow_hot
+     - 11.55 dBm
+     - 2.54 dBm
+     - -44.9 / -36.6 dBc
+     - 2.1, 2.7, 88 mV
+   * - slow_cold
+     - 13.81 dBm
+     - 4.79 dBm
+     - -33.9 / -32.0 dBc
+     - 2.5, 3.5, 108 mV
+   * - fast_cold
+     - 13.36 dBm
+     - 4.31 dBm
+     - -28.5 / -33.0 dBc
+     - 1.9, 3.0, 123 mV
+   * - fast_hot_low
+     - 10.64 dBm
+     - 1.62 dBm
+     - -31.9 / -36.6 dBc
+     - 1.6, 1.9, 105 mV
+   * - fast_cold, 2 MHz
+     - 13.36 dBm
+     - 4.31 dBm
+     - -30.6 / -31.2 dBc
+     - 0.3, 4.1, 123 mV
+   * - slow_hot, 2 MHz
+     - 11.55 dBm
+     - 2.48 dBm
+     - -44.9 / -41.9 dBc
+     - 0.4, 1.8, 87 mV
+
+The worse product meets the -31 dBc budget at every corner but fast_cold, where it is -28.5 dBc.
+That is a missed budget, not a miss of the -28 dBc row, which the model judges. AM-PM is within
+10 degrees at every corner (9.8 degrees at fast_cold on the schematic, 9.3 extracted). The
+expansion misses +1 dB by 0.1 dB at tt (1.11 dB schematic, 1.08 dB extracted) and at fast_cold
+extracted (1.03 dB). The products lie within 1 dB of each other only at tt (1.06 dB, just over).
+At 2 MHz spacing they come together (0.6 dB at fast_cold, 3.1 dB at slow_hot against 8.4 dB at
+20 MHz), so the split is memory at the envelope rate. Its source is not found yet. The power-stage
+gate feed is not it: a copy with a 20 kohm feed (four times the time constant) gave -30.9 dBc
+against -31.0 dBc, with a smaller split. A copy with an 8 pF cascode bypass changed the static
+curve too much to tell. The review of the change (T2) showed that the lin_drain ripple follows the
+envelope within 4 degrees in both the old and the new circuit, so the 40 kohm return never set its
+time constant. The smaller return works as a static correction, because it halves the drain's DC
+lift.
+
+Crossings
+---------
+
+The shortest bench of each block ran once at the crossings that the specification's ranges allow,
+from ``make records-crossings`` (schematic). slow_cold is a CI corner already.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, K
+     - Quiescent
+     - OP1dB, extension
+     - AM-PM, thin oxide
+   * - fast_hot_low (ff, 3.0 V, 85 C, passives low)
+     - 16.3 dB, 5.48
+     - 42.6 mW
+     - 10.64 dBm, 4.05 dB
+     - 7.6 degrees, 1.13 V
+   * - slow_hot_low_passives (ss, 3.0 V, 85 C, passives low)
+     - 17.6 dB, 6.48
+     - 43.3 mW
+     - 10.78 dBm, 2.12 dB
+     - 5.6 degrees, 1.15 V
+   * - fast_cold_high_passives (ff, 3.6 V, -40 C, passives high)
+     - 24.3 dB, 2.02
+     - 54.5 mW
+     - 14.50 dBm, 6.46 dB
+     - 6.0 degrees, 1.25 V
+
+No block stops working at a crossing and no row of the locked table would fail there. The thinnest
+margins are OP1dB at fast_hot_low (0.64 dB, before extraction) and the extension at
+slow_hot_low_passives (0.12 dB over 2 dB, although that row is held at tt only), because low
+passives and a slow or hot device both pull the interstage off the carrier. A first run of
+``make records-crossings`` also drew ten mismatch samples at fast_hot_low, because the target did
+not yet pass ``--samples 0``. They gave OP1dB from 10.46 to 10.77 dBm, and that run is not kept in
+``records/results``.
+
+Mismatch
+--------
+
+``make records-mismatch`` ran the compression bench on ten fixed-seed samples at tt (schematic).
+OP1dB spreads from 13.27 to 13.37 dBm (sigma 0.04 dB), the extension from 4.00 to 4.15 dB and PAE
+from 24.2 to 24.9 %, so the mirrors' mismatch moves the class-AB currents too little to matter
+here. The extracted chain's quiescent power spreads from 45.3 to 52.2 mW over the ten samples of
+the ``quiescent_power_mismatch`` row.
+
+The drawn core
+--------------
+
+Each cell is one Magic Tcl script in ``layout/``, built by ``make layout`` into ``build/layout``.
+Each has its own configuration of kind analog with one row of the project's own, and ``signoff run``
+on it passes DRC (KLayout and Magic), LVS and its row on the extracted cell at four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring
+     - Own row
+     - Extracted, at tt / slow_hot / slow_cold / fast_cold
+   * - power_stage
+     - 5513 um2
+     - 0.56 pF
+     - cascode gate swing over gate swing, 0.1 to 0.5
+     - 0.222, 0.215, 0.193, 0.248
+   * - linearizer
+     - 342 um2
+     - 12 fF
+     - drain to vss with the FET on, 300 to 900 ohm
+     - 562, 699, 617, 430 ohm
+   * - bias
+     - 2107 um2
+     - 196 fF
+     - supply current over bench current, 4.48 to 4.8
+     - 4.635, 4.572, 4.524, 4.691
+
+The power stage faces its input and cascode finger rows across the ``mid`` strap, with the source
+and drain on 6 um straps of metal 1 to 3 sized by the kit's current-density figures for 80 mA
+peak and 30 mA average at 90 C, and the eight bypass units beside the cascode gate. The linearizer
+puts the cold FET, the switch and the 1.57 kohm return inside one guard ring, with the return
+right under the FET's drain, and the feed and pull-down resistors as straight segments beside it.
+The bias interleaves its twenty mirror units symmetrically about the row's centre with a dummy at
+each end. The planted layout fault leaves out the via where vctrl meets its feed resistor, and the
+linearizer's LVS catches it.
+
 Recorded runs
 -------------
 
 These runs are make targets (``records/records.mk``), each writing what it printed to
-``records/results``. They were run once on the commit that adds these notes, at tt unless a corner
-is named.
+``records/results``. They ran once on the closed circuit (schematic), at tt unless a corner is
+named. The two-tone, spacing, crossing and mismatch runs are in the sections above.
 
 .. list-table::
    :header-rows: 1
@@ -222,39 +469,34 @@ is named.
      - Result
      - Covers
    * - ``make records-phase-network``
-     - Input impedance 532 - j704 ohm at 2.44 GHz, which is 1.46 kohm in parallel with 0.06 pF.
-       The output is -0.07 dB and 177.4 degrees from the input.
+     - Input impedance 652 - j732 ohm at 2.44 GHz, which is 1.47 kohm in parallel with 0.05 pF.
+       The output is -0.09 dB and 177.9 degrees from the input.
      - R1
-   * - ``make records-two-tone``
-     - Tones at 4.29 dBm each at the output (OP1dB less 9 dB is 4.28 dBm). IMD3 is -30.9 dBc
-       (-31.6 dBc at 2.41 GHz, -30.9 dBc at 2.47 GHz). The 20 MHz ripple is 3.2 mV at ``gate``
-       and 202 mV on the linearizer drain.
-     - R3, R4, R6
    * - ``make records-envelope-step``
-     - For a step from -25 dBm to -7.9 dBm, the linearizer drain moves by 861 mV and settles
-       within 10% in 4.0 ns, and the output settles within 0.1 dB in 7.7 ns.
-     - R3
+     - For a step from -25 dBm to -7.9 dBm, the linearizer drain moves by 413 mV and settles
+       within 10 % in 3.2 ns, and the output settles within 0.1 dB in 12.2 ns.
+     - R3, T1
    * - ``make records-vctrl-sweep``
-     - At vctrl = 1.3 V the linearizer costs 4.7 dB of small-signal gain at tt (22.0 dB against
-       26.7 dB disabled), and 17.4 to 23.6 dB is left over the five corners. Each 0.1 V of vctrl
-       moves the gain by 0.3 to 1 dB.
+     - At vctrl = 1.2 V the linearizer costs 3.3 dB of small-signal gain at tt (21.7 dB against
+       25.0 dB disabled), and 16.3 to 24.3 dB is left over the five corners. Each 0.1 V of vctrl
+       moves the gain by 0.3 to 0.9 dB.
      - R9
    * - ``make records-lin-disable-open``
      - The open pin sits at 0 V and the gain equals the driven-low copy's within 0.001 dB.
      - R8
    * - ``make records-ramp-rate``
-     - At a 3.2 us ramp OP1dB is 13.28 dBm (13.27 dBm at 1.6 us) and the disabled OP1dB is
-       9.62 dBm (9.57 dBm).
+     - At a 3.2 us ramp OP1dB is 13.34 dBm (13.32 dBm at 1.6 us) and the disabled OP1dB is
+       9.21 dBm (9.20 dBm).
      - ramp rate
 
-The two-tone IMD3 on transistors meets the -28 dBc of the imd3 row, but that row is judged on the
-model, which is not built yet. The small-signal linearizer loss of 4.7 dB is above the 2.5 to
-3.5 dB of the plan. We kept it, because a smaller loss gave too little extension.
+The small-signal linearizer loss is now inside the plan's 2.5 to 3.5 dB. The transistor
+two-tone meets the -28 dBc of the imd3 row at every corner, but that row is judged on the model,
+which is not built yet.
 
 Not run yet
 -----------
 
-The corner crossings (slow and cold, fast and hot at 3.0 V against the shortest bench of each
-block, and passives against transistors) have not been run. Only the vctrl sweep has covered
-fast_hot_low so far. Nothing is drawn or extracted, and the model and its IMD3 are not built. Each
-of these stands in ``signoff/pending``.
+The model and its IMD3 are not built, so the imd3 and model_agreement rows stand in
+``signoff/pending`` with the model's circuit fault and the datasheet. The recorded two-tone,
+crossing and mismatch runs use the schematic, because ``records/records.toml`` has no layout.
+The source of the envelope memory that splits the IMD3 products (C3) is not found yet.

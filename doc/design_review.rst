@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by hand calculation only (square-law FET,
 ABCD matrices of the networks with Q = 10 inductors, kit model parameters). A second reading of
-the plan added the last row. Each row gives the case that failed, how serious it is, what was
+the plan added S1 to S4 and the corner cases C1 to C3, which were measured on the first circuit.
+The corner closure changed the linearizer, and its change was read by a reviewer who had only the
+specification and the change, working by hand and with short ngspice decks of its own (T1 to T4). Each row gives the case that failed, how serious it is, what was
 changed, and the test or run that now covers it. Rows marked *pending* wait for a part that is
 not built yet and stand in ``signoff/pending``.
 
@@ -31,15 +33,16 @@ not built yet and stand in ``signoff/pending``.
      - serious
      - The cascode reference is lowered so the cascode source sits near 0.76 V, which bounds the
        gate-drain and drain-source voltages when the input device is cut off. C_dc divides the
-       interstage swing down to about a third of it at ``gate`` (small signal). The worst case is now 1.46 V
-       (tt).
+       interstage swing down to about a third of it at ``gate`` (small signal). The worst case is now 1.27 V
+       (tt, extracted).
      - ``thin_oxide`` row at every corner (largest of gate-source, gate-drain and drain-source
        up to 3 dB past each state's input 1-dB point).
    * - R3
      - Once the linearizer drain rectifies, the conductance that restores its DC level falls,
        and the self-bias lags a 20 MHz two-tone envelope by 38 to 51 degrees.
      - serious
-     - C_block is 0.45 pF, so C_block times the small-signal on-resistance stays under 0.5 ns.
+     - C_block is 0.9 pF. With the FET's 880 ohm beside the 1.57 kohm return (564 ohm) the time
+       constant is 0.51 ns at tt (T1).
      - ``make records-envelope-step`` (drain DC settling); ``make records-two-tone`` (IMD3 on
        transistors at tt).
    * - R4
@@ -82,16 +85,16 @@ not built yet and stand in ``signoff/pending``.
      - The nfet_g5v0d10v5 threshold moves by +84 mV at -40 C and -73 mV at 85 C before
        process, so one vctrl may not serve every corner.
      - minor
-     - vctrl is 1.3 V at every corner, chosen from the corner runs of the compression bench
-       and the recorded sweep.
+     - vctrl is 1.2 V at every corner, chosen in the corner closure from the two-tone and
+       compression runs and the recorded sweep.
      - ``make records-vctrl-sweep`` (four corners and fast, hot at 3.0 V); ``op1db`` row at
        every corner.
    * - R10
      - The linearizer expands the gain well before the power stage compresses, against a flat
        gain budget.
      - minor
-     - Expansion is budgeted at +1 dB or less and printed. It is not met yet (2.4 dB at tt, see
-       the design notes), and IMD3 rests on it.
+     - Expansion is budgeted at +1 dB or less and printed. It is 1.08 dB at tt (extracted), 0.1 dB
+       over, and IMD3 rests on it (C2).
      - ``gain_expansion_db`` printed by the compression bench; ``imd3`` row (pending).
    * - S1
      - The model's driver section sees a fixed load and its power section starts from the
@@ -104,3 +107,86 @@ not built yet and stand in ``signoff/pending``.
        the chain in phase as well as power. *Pending*: the model bench is not built yet, and
        the rule stands in its pending row.
      - ``imd3`` and ``model_agreement`` rows (pending).
+   * - C1
+     - Transistor two-tone at fast_cold, each output tone at that corner's OP1dB less 9 dB:
+       -26.3 dBc on the lower product (upper -28.4 dBc), so a static model landing between the two
+       could pass the -28 dBc row while the chain misses it.
+     - serious
+     - Three recorded attempts (``doc/design_notes.rst``, corner closure): 1.57 kohm drain return,
+       0.9 pF C_block, vctrl 1.2 V, 4 pF cascode bypass. fast_cold now gives -28.5 dBc, a missed
+       budget against -31 dBc. The other four corners give -31.9 dBc or better.
+     - ``make records-two-tone`` at tt, slow_hot, slow_cold, fast_cold and fast_hot_low, each
+       level set from the corner's own compression run.
+   * - C2
+     - AM-PM from small signal to OP1dB reached 18.4 degrees at fast_cold and the gain expanded by
+       2.4 dB at tt, against budgets of 10 degrees and +1 dB. The interstage resonates at the
+       carrier at fast_cold, where the falling susceptance of the linearizer branch turns into
+       phase.
+     - serious
+     - The larger C_block and the lower vctrl and return. AM-PM is 9.3 degrees at fast_cold
+       (extracted). Expansion is 1.08 dB at tt and 1.03 dB at fast_cold (extracted), 0.1 dB over
+       the budget, written down as missed.
+     - ``ampm_deg`` and ``gain_expansion_db`` printed by the compression bench at every corner of
+       ``signoff run signoff/pa_driver.toml``.
+   * - C3
+     - The two IMD3 products split by 2.1 dB at fast_cold and 9.3 dB at slow_cold, against a
+       budget of 1 dB.
+     - serious
+     - Not met. The split is 1.1 to 8.4 dB over the corners. At 2 MHz spacing it falls to 0.6 dB
+       at fast_cold and 3.1 dB at slow_hot, so it is envelope memory, whose source is still open.
+       The model that judges IMD3 must be compared with the worse product (S3).
+     - ``make records-two-tone-spacing`` (fast_cold and slow_hot at 2 MHz) beside
+       ``make records-two-tone``.
+   * - S2
+     - The bias nodes that the 20 MHz envelope reaches (linearizer drain, power-stage gate feed,
+       vcas) have time constants near 8 to 18 ns and could split the products.
+     - serious
+     - The drain return is 1.57 kohm (1.41 ns with C_block at tt). A copy with a four times slower
+       gate feed split the products no more. vcas keeps about 9 ns (T3). The products still split
+       (C3).
+     - ``make records-two-tone`` prints the envelope ripple at ``gate``, vcas and the linearizer
+       drain; ``make records-two-tone-spacing``.
+   * - S3
+     - A static model can pass the imd3 row where the chain's worse product misses it.
+     - serious
+     - The corners are closed on the transistor two-tone (C1). The model's side, within 1.5 dB of
+       the worse transistor product, waits for the model. *Pending*.
+     - ``make records-two-tone``; the model bench (pending).
+   * - S4
+     - The 31.6 um vcas bypass MIM is larger than the kit generator's 30 um and fails LVS.
+     - serious
+     - The bypass is eight 15.8 um units (4 pF) in the schematic and the layout.
+     - ``lvs`` of ``signoff run signoff/power_stage.toml``; ``stability`` row (kmin) on the
+       extracted chain at every corner, 1.86 at slow_cold.
+   * - T1
+     - The 1.41 ns time constant of the drain return with C_block holds only at nominal passives.
+       At res and cap high and 85 C it is 1833 ohm times 1.012 pF, 1.86 ns.
+     - minor
+     - The FET's channel sits beside the return while it conducts (630 to 1130 ohm over the
+       corners), so the restoring time constant is under 1 ns. The budget is stated with the
+       channel in parallel.
+     - ``make records-envelope-step``: the drain settles within 10 % in 3.2 ns at tt.
+   * - T2
+     - The stated cause of the product split is wrong. The drain ripple follows the envelope
+       within 4 degrees in both the old and the new circuit, so the 40 kohm return never set its
+       time constant, and the split at fast_cold grew from 2.1 to 4.4 dB.
+     - minor
+     - The notes describe the new return as a static correction (half the DC lift). The split's
+       source stays open (C3).
+     - ``make records-two-tone-spacing`` at fast_cold and slow_hot.
+   * - T3
+     - The 4 pF vcas bypass breaks the rule of 1.5 ns for every bias node (about 9 ns with the
+       diode reference).
+     - minor
+     - Kept, because the reviewer's cascode two-tone and the chain's both show less vcas ripple
+       (11 to 3.5 mV) and a better IMD3 than with 2 pF. The rule is read as a ripple limit for
+       vcas.
+     - ``vcas_ripple_mv`` of ``make records-two-tone``.
+   * - T4
+     - The change was measured at too few crossings, and OP1dB at ff, 3.0 V, 85 C was only 10.7 dBm
+       on the schematic.
+     - minor
+     - The crossings were run (``doc/design_notes.rst``). fast_hot_low gives 10.6 dBm on the
+       schematic, above the limit by 0.6 dB before extraction. It is not a corner of the locked
+       table and is written down as the thinnest margin.
+     - ``make records-crossings``.

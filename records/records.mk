@@ -46,9 +46,9 @@ endef
 records-two-tone:
 	$(call record_bench,two_tone,$@,$(RECORDS_CORNERS))
 
-# the 20 MHz run at fast_cold is part of records-two-tone
+# the 20 MHz runs are part of records-two-tone
 records-two-tone-spacing:
-	$(call record_bench,two_tone_2mhz,$@,fast_cold)
+	$(call record_bench,two_tone_2mhz,$@,fast_cold slow_hot)
 
 # ten fixed-seed samples, five simulations at a time
 records-mismatch:
@@ -56,9 +56,9 @@ records-mismatch:
 
 # the shortest bench of each block at the crossings, and the ramp where a block stops working
 records-crossings:
-	$(call record_bench,sparams,$@,$(CROSSING_CORNERS))
-	$(call record_bench,quiescent,$@,$(CROSSING_CORNERS))
-	$(call record_bench,compression,$@,$(CROSSING_CORNERS))
+	$(call record_bench,sparams,$@,$(CROSSING_CORNERS),--samples 0)
+	$(call record_bench,quiescent,$@,$(CROSSING_CORNERS),--samples 0)
+	$(call record_bench,compression,$@,$(CROSSING_CORNERS),--samples 0)
 
 records-phase-network:
 	$(call record_bench,phase_network,$@,tt)
