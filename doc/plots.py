@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves at tt from the last `make results` run (schematic)."""
+"""Datasheet curves at tt from the last `make results` run (drawn core extracted)."""
 
 import csv
 import os
@@ -36,7 +36,7 @@ def compression_plot(folder):
     gain_axis.legend()
     gain_axis.grid(True)
     phase_axis.grid(True)
-    figure.suptitle("Compression at tt, 1.6 us ramp, schematic (make plots)", fontsize=10)
+    figure.suptitle("Compression at tt, 1.6 us ramp, drawn core extracted (make plots)", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "compression_tt.png"), dpi=80)
 
@@ -56,7 +56,7 @@ def sparams_plot(folder):
     gain_axis.legend()
     gain_axis.grid(True)
     k_axis.grid(True, which="both")
-    figure.suptitle("S-parameters at tt, schematic (make plots)", fontsize=10)
+    figure.suptitle("S-parameters at tt, drawn core extracted (make plots)", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "sparams_tt.png"), dpi=80)
 
