@@ -18,30 +18,36 @@ rf_in --[input match]--> gain_stage --> interstage --C_dc--> gate --> power_stag
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, kit resistors and MIM capacitors, inductors as Q = 10 models), made by `signoff run signoff/pa_driver.toml` in CI. Nothing is extracted yet, although the specification holds most rows on the extracted core. The worst corner is named.
+Every row of the specification that holds on the extracted core is judged with the power stage, the linearizer and the bias drawn and extracted by Magic (capacitance only), and with the gain stage and the passive networks as schematics (transistors with junction areas and estimated wire loads, kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from `signoff run signoff/pa_driver.toml` in CI, which names the worst corner. Its table says "met on the schematic" for these rows because the gain stage is not drawn.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| function_tt: OP1dB, linearizer on | at least 10 dBm | 13.3 dBm | tt | schematic |
-| op1db: OP1dB, linearizer on | at least 10 dBm | 11.5 dBm | slow_hot | schematic |
-| gain: small-signal gain | at least 12 dB | 20.0 dB | slow_hot | schematic |
-| op1db_extension: OP1dB on less disabled | at least 2 dB | 3.7 dB | tt | schematic |
-| pae: PAE at OP1dB | at least 15% | 23.2% | tt | schematic |
-| quiescent_power | at most 60 mW | 48.0 mW | tt | schematic |
-| quiescent_power_mismatch (10 samples) | at most 60 mW | 52.7 mW | tt, sample 4 | schematic |
-| stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 2.19 | slow_cold | schematic |
-| thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.46 V | tt | schematic |
-| ampm (stretch): AM-PM to OP1dB | at most 5 deg | 2.5 deg | tt | schematic |
+| function_tt: OP1dB, linearizer on | at least 10 dBm | 13.5 dBm | tt | extracted core |
+| op1db: OP1dB, linearizer on | at least 10 dBm | 11.6 dBm | slow_hot | extracted core |
+| gain: small-signal gain | at least 12 dB | 19.2 dB | slow_hot | extracted core |
+| op1db_extension: OP1dB on less disabled | at least 2 dB | 4.7 dB | tt | extracted core |
+| pae: PAE at OP1dB | at least 15% | 25.2% | tt | extracted core |
+| quiescent_power | at most 60 mW | 48.0 mW | tt | extracted core |
+| quiescent_power_mismatch (10 samples) | at most 60 mW | 52.2 mW | tt, sample 10 | extracted core |
+| stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 1.86 | slow_cold | extracted core |
+| thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.27 V | tt | extracted core |
+| ampm (stretch): AM-PM to OP1dB | at most 5 deg | 0.8 deg | tt | extracted core |
 | imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | not built | | model (pending) |
 | model_agreement | at most 0.5 dB | not built | | model (pending) |
 
-The transistor two-tone at tt (`make records-two-tone`, outside CI) gives -30.9 dBc. The specification judges IMD3 on the model, which is not built yet. `doc/design_notes.rst` has every corner's figures, the recorded runs and what is still missing.
+Each drawn cell also has its own configuration (`signoff/power_stage.toml`, `signoff/linearizer.toml`, `signoff/bias.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell.
+
+The transistor two-tone (`make records-two-tone`, outside CI, schematic) sets each corner's tone level from that corner's own compression run. Its worse product is -39.9 dBc at tt and -28.5 dBc at fast_cold, the worst of the five corners. The specification judges IMD3 on the model, which is not built yet. `doc/design_notes.rst` has every corner's figures on both netlists, the recorded runs and what is still missing.
 
 ![Compression at tt](doc/compression_tt.png)
 
 ![S-parameters at tt](doc/sparams_tt.png)
 
-Both plots are written by `make plots` (`doc/plots.py`) from the tt runs of `make results`.
+Both plots are written by `make plots` (`doc/plots.py`) from the tt runs of `make results`, with the drawn core extracted. The layouts below are written by `make layout-plots` (`doc/layout_plots.py`, KLayout's Python module).
+
+| power_stage | linearizer | bias |
+|---|---|---|
+| ![power_stage](doc/layout_power_stage.png) | ![linearizer](doc/layout_linearizer.png) | ![bias](doc/layout_bias.png) |
 
 ## Pins
 
@@ -52,35 +58,37 @@ Both plots are written by `make plots` (`doc/plots.py`) from the tt runs of `mak
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | substrate and sources |
 | ibias | bias input | 50 uA drawn out of the pin, which sits about 1.4 V below vdd |
-| vctrl | analog input | linearizer gate bias, 1.3 V at every corner, no DC current while enabled |
+| vctrl | analog input | linearizer gate bias, 1.2 V at every corner, no DC current while enabled |
 | lin_disable | logic input | high (1.8 V logic) turns the linearizer off; a 100 kohm pull-down keeps an open pin enabled |
 
-With lin_disable high, vctrl draws about 60 uA through the gate feed resistor.
+With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | runs the tt benches on the schematic and prints the results table |
-| `make check` | runs the pytest tests, then `signoff run` on every configuration in `signoff/` |
+| `make` | runs the tt benches on the chain with the drawn core extracted and prints the results table |
+| `make layout` | builds the GDS of each drawn cell in `build/layout` from its Magic script in `layout/` |
+| `make check` | runs the pytest tests, builds the layouts, then `signoff run` on every configuration in `signoff/` |
 | `make records` | the recorded runs outside CI (`records/README.md`) |
 | `make plots` | the two PNG plots above |
+| `make layout-plots` | the three layout PNGs above |
 
 CI runs `.ci/run`, which installs the Python packages of `requirements.txt` in a venv and runs `make check`.
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 PDK under `PDK_ROOT` (`sky130A`), Python 3.11 with the packages of `requirements.txt`, and `signoff`, the sign-off command installed on this machine. `signoff` simulates every bench at every corner of the specification and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`), Python 3.11 with the packages of `requirements.txt`, KLayout's Python module for the layout plots (`PYTHON_EXE`), and `signoff`, the sign-off command installed on this machine. `signoff` simulates every bench at every corner of the specification and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 ## Status
 
 | View | Status |
 |---|---|
-| schematics (`spice/`) | first cut, every block as transistors and kit passives |
-| benches (`bench/`) | sparams, compression, quiescent, at every corner of their rows |
-| layout of the power stage, linearizer and bias | not drawn yet |
+| schematics (`spice/`) | every block as transistors and kit passives, corners closed on the transistor two-tone (`doc/design_notes.rst`) |
+| benches (`bench/`) | sparams, compression, quiescent, at every corner of their rows; one short bench for each drawn cell |
+| layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain; the gain stage is not drawn |
 | behavioural model (AM-AM, AM-PM, IMD3) | not built yet |
 | datasheet | not written yet |
-| planted faults | one of three (the phase network drawn with one low-pass section) |
+| planted faults | two of three: the phase network drawn with one low-pass section (circuit), a via left out of the linearizer's vctrl feed (layout) |
 
 Open items are listed in `signoff/pending`, which CI prints.

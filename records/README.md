@@ -4,28 +4,34 @@ These benches look at the linearizer and the chain around it in more detail than
 
 | Target | Bench | Corners | Deck |
 |---|---|---|---|
-| `records-two-tone` | two_tone | tt | whole chain, two tones, linearizer on |
+| `records-two-tone` | two_tone | all five | whole chain, two tones 20 MHz apart, linearizer on |
+| `records-two-tone-spacing` | two_tone_2mhz | fast_cold, slow_hot | the same, 2 MHz apart |
 | `records-phase-network` | phase_network | tt | phase network with the linearizer as its load, AC |
 | `records-envelope-step` | envelope_step | tt | whole chain, carrier with a stepped envelope |
 | `records-vctrl-sweep` | vctrl_sweep | all five | whole chain, small-signal gain against vctrl |
 | `records-lin-disable-open` | lin_disable_open | tt | whole chain with lin_disable left open |
+| `records-ramp-rate` | compression | tt | the CI ramp at half its rate |
+| `records-mismatch` | compression | tt, ten samples | the CI ramp over fixed-seed mismatch |
+| `records-crossings` | sparams, quiescent, compression | the three crossings | the shortest benches at fast_hot_low, slow_hot_low_passives and fast_cold_high_passives |
 
 The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py`.
 
 ## Two tones
 
-Two equal tones at 2.43 and 2.45 GHz come from one 50 ohm source, so the third-order products sit at 2.41 and 2.47 GHz and the envelope repeats every 50 ns. The deck settles for 100 ns and keeps the next 100 ns on a 12.5 ps grid, and the post script takes exact-bin DFTs over that window. The available power per tone is `tone_dbm` in the deck. It was chosen from the tt compression figures for output tones 9 dB below OP1dB, so `tone_out_dbm` should be compared with OP1dB less 9 dB, and `tone_dbm` changed when the two differ.
+The two-tone bench is a command (`records/two_tone_search.py`) that builds its decks from the corner header and cells that signoff hands it. It first runs the CI compression deck at that corner and takes OP1dB from it, so each corner sets its own tone level. Two equal tones centred on 2.44 GHz then come from one 50 ohm source, and the available power per tone is searched (first guess from the single-tone gain 3 dB above one tone, then secant steps) until the mean output tone is within 0.1 dB of OP1dB less 9 dB. Five runs that miss fail the bench. Each run settles for 100 ns and keeps two envelope periods on a 12.5 ps grid, and `records/post/two_tone.py` takes exact-bin DFTs over that window.
 
 | Figure | Meaning |
 |---|---|
 | `tone_out_dbm` | mean of the two output tones, dBm into 50 ohm |
 | `imd3_dbc` | the worse of the two products below |
-| `imd3_low_dbc` | 2.41 GHz against the 2.43 GHz tone |
-| `imd3_high_dbc` | 2.47 GHz against the 2.45 GHz tone |
-| `gate_ripple_mv` | peak 20 MHz component at the power-stage gate (`xdut.gate`) |
-| `lin_drain_ripple_mv` | peak 20 MHz component of the linearizer drain (`xdut.lin_drain`) |
+| `imd3_low_dbc` | lower product against the lower tone |
+| `imd3_high_dbc` | upper product against the upper tone |
+| `product_split_db` | the two products' difference |
+| `gate_ripple_mv`, `vcas_ripple_mv`, `lin_drain_ripple_mv` | peak component at the tone spacing on `gate`, vcas and the linearizer drain |
 | `tone_low_out_dbm`, `tone_high_out_dbm` | each output tone |
-| `tone_in_dbm` | available source power per tone, as a check of the deck |
+| `tone_in_dbm` | available source power per tone |
+| `op1db_dbm`, `tone_target_dbm` | the corner's OP1dB and the tone target |
+| `runs` | two-tone runs the search took |
 | `window_ns` | length of the analysed window |
 
 ## Phase network
@@ -34,7 +40,7 @@ The network is driven from an ideal AC source in place of the interstage node. T
 
 ## Envelope step
 
-The available power of a 2.44 GHz carrier steps from -25 dBm to -7.9 dBm, the tt input 1-dB point, with a 1 ns edge at 60 ns. The post script averages the linearizer drain over each carrier cycle and takes the output amplitude of each cycle. Times are measured from the midpoint of the source edge to the centre of the first cycle from which every later cycle stays in the band, so they resolve one carrier cycle (0.41 ns).
+The available power of a 2.44 GHz carrier steps from -25 dBm to -7.9 dBm, near the tt input 1-dB point, with a 1 ns edge at 60 ns. The post script averages the linearizer drain over each carrier cycle and takes the output amplitude of each cycle. Times are measured from the midpoint of the source edge to the centre of the first cycle from which every later cycle stays in the band, so they resolve one carrier cycle (0.41 ns).
 
 | Figure | Meaning |
 |---|---|
