@@ -203,7 +203,7 @@ Failures and their fixes
      - ``layout/merge_fingers.py`` merges the parallel fingers of the extraction into one device
        each (widths, junction areas and perimeters summed, ``nf`` counted) and keeps every
        capacitor. ``signoff/pa_driver.toml`` simulates that netlist, which signoff matches against
-       the schematic. The transient now takes about 1.5 minutes. The merged devices are binned as
+       the schematic. The transient now takes under 2 minutes. The merged devices are binned as
        the schematic's, while separate 5 um fingers gave up to 3.6 % more idle current in the power
        stage's own bench, because the models bin on width.
    * - Without the estimated wire loads the linearizer schematic moved AM-PM at tt from 2.5 to

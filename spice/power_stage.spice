@@ -8,7 +8,7 @@ XM2 drain vcas mid vss sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=80 ad=116 as=
 * gate feed, 5 kohm against about 50 ohm of gate reactance (1.25 pF with Miller, from an AC run)
 XR1 bias gate vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 * cascode gate bypass, 4 pF (16 ohm at the carrier); the cascode gate still swings with the
-* input, and 2 pF cost 0.9 dB of OP1dB at slow_hot
+* input, and 2 pF cost about 1 dB of OP1dB at slow_hot
 * eight 15.8 um units, because the kit's generator clamps a side above 30 um
 XC1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 m=8
 .ends power_stage
