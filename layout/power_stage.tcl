@@ -15,7 +15,7 @@ set cascode_parts 1
 # gate feed and vcas bypass
 set feed_l 20.5                ;# res_high_po 1p41, 5 kohm
 set bypass_side 15.8           ;# the generator clamps a side above 30 um
-set bypass_columns 4
+set bypass_columns 4            ;# eight units of about 0.5 pF, 4 pF in all
 set bypass_rows 2              ;# two or more, since the top plates join between rows
 
 # wiring
