@@ -1,0 +1,41 @@
+* PA driver model: driver section, rf_in to gate, power stage on a fixed drain termination
+.include spice/inductor.spice
+.include spice/input_match.spice
+.include spice/interstage.spice
+.include spice/phase_network.spice
+.include bench/pins.spice
+* ramp and termination, written by bench/model.py
+.include model_params.spice
+
+Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*time)
+Rsrc src rf_in 50
+Xin rf_in gs_gate 0 input_match
+Xgs interstage gs_gate vbias_gs 0 gain_stage
+Xis vdd interstage gate lin_drain 0 interstage
+Xph interstage lin_gate 0 phase_network
+Xlin lin_drain lin_gate vctrl lin_disable 0 linearizer
+Xps drain gate vbias_ps vcas 0 power_stage
+Xb vdd ibias vbias_gs vbias_ps vcas 0 bias
+
+* the output match's impedance at the carrier, fed through a choke
+Lchoke vdd drain 1u
+Xterm drain 0 termination
+* reads the ramp length into .control
+Vramp ramp_length 0 {ramp}
+Rramp ramp_length 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let stop = v(ramp_length)
+set stop_time = $&stop
+save v(src) v(gate)
+tran 12.807377p $stop_time 0 6.4037p
+linearize v(src) v(gate)
+let src = v(src)
+let gate = v(gate)
+wrdata driver.dat src gate
+.endc
+.end

@@ -1,0 +1,33 @@
+* PA driver model: power section, gate to rf_out, driven through the interstage's own impedance
+.include spice/inductor.spice
+.include spice/output_match.spice
+.include bench/pins.spice
+* ramp and source impedance, written by bench/model.py
+.include model_params.spice
+
+Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*time)
+Xsource src gate source_impedance
+Xps drain gate vbias_ps vcas 0 power_stage
+Xom vdd drain rf_out 0 output_match
+Rload rf_out 0 50
+Xb vdd ibias vbias_gs vbias_ps vcas 0 bias
+* reads the ramp length into .control
+Vramp ramp_length 0 {ramp}
+Rramp ramp_length 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let stop = v(ramp_length)
+set stop_time = $&stop
+save v(src) v(gate) v(rf_out)
+tran 12.807377p $stop_time 0 6.4037p
+linearize v(src) v(gate) v(rf_out)
+let src = v(src)
+let gate = v(gate)
+let out = v(rf_out)
+wrdata power.dat src gate out
+.endc
+.end
