@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""Datasheet curves at tt from the last `make results` run (drawn core extracted)."""
+"""Datasheet curves: the tt runs of `make results` (drawn core extracted), the model bench and the recorded runs."""
 
+import argparse
 import csv
+import math
 import os
+import re
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -12,24 +16,105 @@ import numpy as np
 import skrf
 
 RUNS = "build/signoff/pa_driver.sim.{bench}/spec/{bench}/tt"
+MODEL_IMD3 = "build/signoff/pa_driver.sim.model/spec/model/tt/model_imd3_sweep.csv"
+TWO_TONE = "records/results/two_tone.txt"
+LINEARIZER_LOSS = "records/results/linearizer_loss.txt"
+LIMITS = "signoff/pa_driver.limits.toml"
 OUT = "doc"
+DPI = 80
 
+CYCLE_COLUMNS = ("state", "cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_mw")
+MODEL_COLUMNS = ("tone_out_dbm", "imd3_lower_dbc", "imd3_upper_dbc")
+STATES = (("on", "linearizer on"), ("off", "lin_disable high"))
+REFERENCE_CYCLES = 10
+
+# BENCH CORNER[ QUALIFIER]: name=number, name=number ...
+RECORD_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<qualifier> [^:]*)?: (?P<figures>.*)$")
+FIGURE = re.compile(r"^(?P<name>[a-z0-9_]+)=(?P<value>[-+.0-9eE]+)$")
+LOSS_NAME = re.compile(r"^loss(?P<cold>_cold)?_pin_(?P<sign>[mp]?)(?P<level>\d+)_db$")
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_text(path, what):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except FileNotFoundError:
+        raise PlotError(f"{path}: no {what}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlotError(f"{path}: cannot read: {error}") from None
+
+
+def number(text, path, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise PlotError(f"{path}: line {line}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise PlotError(f"{path}: line {line}: '{text}' is not a finite number")
+    return value
+
+
+def read_csv(path, columns, what):
+    """Rows of a CSV file whose header must be exactly columns, as lists of strings."""
+    lines = read_text(path, what).splitlines()
+    if not lines:
+        raise PlotError(f"{path}: empty file")
+    header = [name.strip() for name in lines[0].split(",")]
+    if tuple(header) != columns:
+        raise PlotError(f"{path}: header is '{lines[0]}', expected '{','.join(columns)}'")
+    rows = []
+    for line_number, row in enumerate(csv.reader(lines[1:]), start=2):
+        if not row:
+            continue
+        if len(row) != len(columns):
+            raise PlotError(f"{path}: line {line_number} has {len(row)} fields, expected {len(columns)}")
+        rows.append((line_number, row))
+    if not rows:
+        raise PlotError(f"{path}: no data rows")
+    return rows
+
+
+# Compression cycles
 
 def read_cycles(path):
-    rows = {"on": [], "off": []}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            rows[row["state"]].append([float(row[k]) for k in ("pout_dbm", "gain_db", "phase_deg")])
-    return {state: np.array(values) for state, values in rows.items()}
+    """Per-cycle columns of compression_cycles.csv for each linearizer state."""
+    rows = read_csv(path, CYCLE_COLUMNS, "compression cycles; run make results first")
+    tables = {state: [] for state, _ in STATES}
+    for line_number, row in rows:
+        state = row[0]
+        if state not in tables:
+            raise PlotError(f"{path}: line {line_number}: unknown state '{state}'")
+        tables[state].append([number(field, path, line_number) for field in row[1:]])
+    cycles = {}
+    for state, values in tables.items():
+        if len(values) <= REFERENCE_CYCLES:
+            raise PlotError(f"{path}: state '{state}' has {len(values)} cycles, need more than {REFERENCE_CYCLES}")
+        data = np.array(values)
+        cycles[state] = {name: data[:, index] for index, name in enumerate(CYCLE_COLUMNS[1:])}
+    return cycles
 
 
-def compression_plot(folder):
+def pae_pct(cycles):
+    pout_w = 1e-3 * 10 ** (cycles["pout_dbm"] / 10)
+    pin_w = 1e-3 * 10 ** (cycles["pin_dbm"] / 10)
+    return 100.0 * (pout_w - pin_w) / (1e-3 * cycles["pdc_mw"])
+
+
+def ampm_deg(cycles):
+    """Phase change from the mean of the first analysed cycles."""
+    return cycles["phase_deg"] - np.mean(cycles["phase_deg"][:REFERENCE_CYCLES])
+
+
+def compression_plot(folder, out=OUT):
     cycles = read_cycles(os.path.join(folder, "compression_cycles.csv"))
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for state, label in (("on", "linearizer on"), ("off", "lin_disable high")):
-        pout, gain, phase = cycles[state].T
-        gain_axis.plot(pout, gain, label=label)
-        phase_axis.plot(pout, phase - np.mean(phase[:10]), label=label)
+    for state, label in STATES:
+        gain_axis.plot(cycles[state]["pout_dbm"], cycles[state]["gain_db"], label=label)
+        phase_axis.plot(cycles[state]["pout_dbm"], ampm_deg(cycles[state]), label=label)
     gain_axis.set_ylabel("transducer gain (dB)")
     phase_axis.set_ylabel("phase change (deg)")
     phase_axis.set_xlabel("output power (dBm)")
@@ -38,37 +123,221 @@ def compression_plot(folder):
     phase_axis.grid(True)
     figure.suptitle("Compression at tt, 1.6 us ramp, drawn core extracted (make plots)", fontsize=10)
     figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "compression_tt.png"), dpi=80)
+    figure.savefig(os.path.join(out, "compression_tt.png"), dpi=DPI)
+    plt.close(figure)
 
 
-def sparams_plot(folder):
-    figure, (gain_axis, k_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for state, label in (("on", "linearizer on"), ("off", "lin_disable high")):
-        network = skrf.Network(os.path.join(folder, f"pa_driver_{state}.s2p"))
+def power_sweep_plot(folder, out=OUT):
+    cycles = read_cycles(os.path.join(folder, "compression_cycles.csv"))
+    figure, axes = plt.subplots(2, 2, figsize=(6, 5), sharex=True)
+    (gain_axis, pout_axis), (pae_axis, phase_axis) = axes
+    for state, label in STATES:
+        table = cycles[state]
+        gain_axis.plot(table["pin_dbm"], table["gain_db"], label=label)
+        pout_axis.plot(table["pin_dbm"], table["pout_dbm"], label=label)
+        pae_axis.plot(table["pin_dbm"], pae_pct(table), label=label)
+        phase_axis.plot(table["pin_dbm"], ampm_deg(table), label=label)
+    gain_axis.set_ylabel("gain (dB)")
+    pout_axis.set_ylabel("output power (dBm)")
+    pae_axis.set_ylabel("PAE (%)")
+    phase_axis.set_ylabel("AM-PM (deg)")
+    for axis in axes.flat:
+        axis.grid(True)
+    for axis in axes[1]:
+        axis.set_xlabel("available input power (dBm)")
+    gain_axis.legend(fontsize=8)
+    figure.suptitle("Power sweep at tt, 1.6 us ramp, drawn core extracted (make plots)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "power_sweep_tt.png"), dpi=DPI)
+    plt.close(figure)
+
+
+# S-parameters
+
+def read_network(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no Touchstone file; run make results first")
+    try:
+        return skrf.Network(path)
+    except Exception as error:  # skrf raises many kinds on a bad file
+        raise PlotError(f"{path}: cannot read: {error}") from None
+
+
+def sparams_plot(folder, out=OUT):
+    networks = {state: read_network(os.path.join(folder, f"pa_driver_{state}.s2p")) for state, _ in STATES}
+    figure, (gain_axis, match_axis, k_axis) = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+    for (state, label), color in zip(STATES, ("tab:blue", "tab:orange")):
+        network = networks[state]
         frequency = network.f / 1e9
-        gain_axis.plot(frequency, network.s_db[:, 1, 0], label=label)
-        k_axis.plot(frequency, network.stability, label=label)
+        gain_axis.plot(frequency, network.s_db[:, 1, 0], color=color, label=label)
+        match_axis.plot(frequency, network.s_db[:, 0, 0], color=color, label=f"S11, {label}")
+        match_axis.plot(frequency, network.s_db[:, 1, 1], color=color, linestyle="--", label=f"S22, {label}")
+        k_axis.plot(frequency, network.stability, color=color, label=label)
     gain_axis.set_ylabel("|S21| (dB)")
+    match_axis.set_ylabel("|S11|, |S22| (dB)")
     k_axis.set_ylabel("Rollett K")
     k_axis.set_yscale("log")
     k_axis.axhline(1.0, color="black", linewidth=0.8)
     k_axis.set_xlabel("frequency (GHz)")
-    gain_axis.legend()
+    gain_axis.legend(fontsize=8)
+    match_axis.legend(fontsize=7, ncol=2)
     gain_axis.grid(True)
+    match_axis.grid(True)
     k_axis.grid(True, which="both")
     figure.suptitle("S-parameters at tt, drawn core extracted (make plots)", fontsize=10)
     figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "sparams_tt.png"), dpi=80)
+    figure.savefig(os.path.join(out, "sparams_tt.png"), dpi=DPI)
+    plt.close(figure)
 
 
-def main():
-    for bench in ("compression", "sparams"):
-        if not os.path.isdir(RUNS.format(bench=bench)):
-            print(f"plots: no {bench} run at tt; run make results first", file=sys.stderr)
-            return 1
-    compression_plot(RUNS.format(bench="compression"))
-    sparams_plot(RUNS.format(bench="sparams"))
-    return 0
+# Recorded runs
+
+def read_records(path, bench):
+    """Figures of the latest entry of each corner in a records/results file.
+
+    Entries with a qualifier after the corner (a changed parameter, a mismatch summary) are
+    not plain runs of the bench and are left out.
+    """
+    latest = {}
+    for line_number, line in enumerate(read_text(path, f"{bench} results").splitlines(), start=1):
+        match = RECORD_LINE.match(line)
+        if not match or match["bench"] != bench or match["qualifier"]:
+            continue
+        figures = {}
+        for pair in match["figures"].split(", "):
+            figure = FIGURE.match(pair)
+            if not figure:
+                raise PlotError(f"{path}: line {line_number}: cannot read '{pair}'")
+            figures[figure["name"]] = number(figure["value"], path, line_number)
+        latest[match["corner"]] = figures
+    if not latest:
+        raise PlotError(f"{path}: no {bench} entry")
+    return latest
+
+
+def need(figures, names, path, corner):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise PlotError(f"{path}: the {corner} entry has no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def read_model_imd3(path):
+    """Output tone power with the lower and upper products of the model's sweep, sorted by tone."""
+    rows = read_csv(path, MODEL_COLUMNS,
+                    "model IMD3 sweep; run the model bench at tt (signoff sim signoff/pa_driver.toml model --corner tt)")
+    data = np.array([[number(field, path, line_number) for field in row] for line_number, row in rows])
+    if data.shape[0] < 2:
+        raise PlotError(f"{path}: one tone power only, need a sweep")
+    data = data[np.argsort(data[:, 0])]
+    if np.any(np.diff(data[:, 0]) == 0):
+        raise PlotError(f"{path}: a tone power appears twice")
+    return {name: data[:, index] for index, name in enumerate(MODEL_COLUMNS)}
+
+
+def two_tone_points(path):
+    """Per corner: mean output tone, lower and upper product of the latest two-tone run."""
+    entries = read_records(path, "two_tone")
+    names = ("tone_out_dbm", "imd3_low_dbc", "imd3_high_dbc")
+    return {corner: tuple(need(figures, names, path, corner)) for corner, figures in entries.items()}
+
+
+def imd3_limit(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{path}: cannot read: {error}") from None
+    for row in limits.get("spec", []):
+        if row.get("name") == "imd3" and "max" in row:
+            return float(row["max"])
+    raise PlotError(f"{path}: no imd3 row with a max")
+
+
+def imd3_plot(model_path=MODEL_IMD3, two_tone_path=TWO_TONE, limits_path=LIMITS, out=OUT):
+    model = read_model_imd3(model_path)
+    points = two_tone_points(two_tone_path)
+    limit = imd3_limit(limits_path)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    axis.plot(model["tone_out_dbm"], model["imd3_lower_dbc"], color="tab:blue", label="model, lower product")
+    axis.plot(model["tone_out_dbm"], model["imd3_upper_dbc"], color="tab:orange", label="model, upper product")
+    markers = "osD^v<>"
+    for (corner, (tone, lower, upper)), marker in zip(sorted(points.items()), markers * len(points)):
+        axis.plot(tone, lower, marker=marker, color="tab:blue", linestyle="none")
+        axis.plot(tone, upper, marker=marker, color="tab:orange", linestyle="none")
+        axis.annotate(corner, (tone, max(lower, upper)), textcoords="offset points", xytext=(4, 4), fontsize=7)
+    axis.axhline(limit, color="black", linewidth=0.8, label=f"imd3 row, {limit:g} dBc")
+    axis.set_xlabel("output power per tone (dBm)")
+    axis.set_ylabel("IMD3 (dBc)")
+    axis.grid(True)
+    axis.legend(fontsize=8)
+    axis.set_title("IMD3, tones 2.43 and 2.45 GHz: model bench at tt (lines), transistor two-tone of\n"
+                   "make records-two-tone on the schematic, one marker pair per corner (make plots)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "imd3_tt.png"), dpi=DPI)
+    plt.close(figure)
+
+
+def loss_curves(path):
+    """Loss against available input power of the driven gate and the gate at AC ground, latest tt entry."""
+    entries = read_records(path, "linearizer_loss")
+    if "tt" not in entries:
+        raise PlotError(f"{path}: no tt entry")
+    curves = {"driven": [], "cold": []}
+    for name, value in entries["tt"].items():
+        match = LOSS_NAME.match(name)
+        if match:
+            level = -int(match["level"]) if match["sign"] == "m" else int(match["level"])
+            curves["cold" if match["cold"] else "driven"].append((level, value))
+    for variant, points in curves.items():
+        if len(points) < 2:
+            raise PlotError(f"{path}: the tt entry has {len(points)} {variant}-gate loss points, need two or more")
+    ip1db, = need(entries["tt"], ("ip1db_dbm",), path, "tt")
+    return {variant: np.array(sorted(points)).T for variant, points in curves.items()}, ip1db
+
+
+def linearizer_loss_plot(path=LINEARIZER_LOSS, out=OUT):
+    curves, ip1db = loss_curves(path)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    axis.plot(*curves["driven"], marker="o", label="gate driven in antiphase (product)")
+    axis.plot(*curves["cold"], marker="s", label="gate at AC ground (bench variant)")
+    axis.axvline(ip1db, color="black", linewidth=0.8, linestyle=":", label="input 1-dB point, product")
+    axis.set_xlabel("available input power (dBm)")
+    axis.set_ylabel("loss at gate, disabled less enabled (dB)")
+    axis.grid(True)
+    axis.legend(fontsize=8)
+    axis.set_title("Linearizer loss at tt, schematic (make records-linearizer-loss, make plots)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "linearizer_loss_tt.png"), dpi=DPI)
+    plt.close(figure)
+
+
+PLOTS = {
+    "compression": lambda: compression_plot(RUNS.format(bench="compression")),
+    "power_sweep": lambda: power_sweep_plot(RUNS.format(bench="compression")),
+    "sparams": lambda: sparams_plot(RUNS.format(bench="sparams")),
+    "imd3": imd3_plot,
+    "linearizer_loss": linearizer_loss_plot,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plots", nargs="*", metavar="PLOT", help=f"any of {', '.join(PLOTS)}; all by default")
+    names = parser.parse_args(argv).plots or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        parser.error(f"unknown plot {', '.join(unknown)}")
+
+    # Every plot is drawn that can be, and any that cannot fails the whole command.
+    failed = 0
+    for name in names:
+        try:
+            PLOTS[name]()
+        except PlotError as error:
+            print(f"plots: {name}: error: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -13,8 +13,9 @@ These benches look at the linearizer and the chain around it in more detail than
 | `records-ramp-rate` | compression | tt | the CI ramp at half its rate |
 | `records-mismatch` | compression | tt, ten samples | the CI ramp over fixed-seed mismatch |
 | `records-crossings` | sparams, quiescent, compression | the three crossings | the shortest benches at fast_hot_low, slow_hot_low_passives and fast_cold_high_passives |
+| `records-linearizer-loss` | linearizer_loss | tt | the chain and a copy with the cold FET's gate at AC ground, one ramp in each linearizer state |
 
-The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py`.
+The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py` and `tests/test_linearizer_loss.py`.
 
 ## Two tones
 
@@ -53,6 +54,23 @@ The available power of a 2.44 GHz carrier steps from -25 dBm to -7.9 dBm, near t
 ## Gain against vctrl
 
 One deck alters the vctrl source from 1.0 to 1.8 V in 0.1 V steps and runs a one-point S-parameter analysis at 2.44 GHz at each value. `gain_db_vctrl_1p0` to `gain_db_vctrl_1p8` are |S21| in dB, and `gain_off_db` is |S21| with lin_disable high and vctrl back at the bench value.
+
+## Linearizer loss
+
+We define the loss at one available input power as the gain from the source to `gate` with lin_disable high less the same gain with lin_disable low. Both gains come from ramps like the CI compression bench (-30 to +3 dBm over 1.6 us, per-cycle DFT on the 32-point grid, the first 32 cycles skipped), so a positive loss is signal that the linearizer takes away. We read it at `gate` rather than at rf_out, because the output also carries the power stage's compression, which differs between the two states at the same input power.
+
+The deck holds two copies of the chain driven from one source, each with its own pin drivers. `Xdut` is the product. `Xcold` is a copy of `pa_driver` written into the deck (`pa_driver_cold_gate`) with the phase network removed and `lin_gate` bypassed to vss by 100 pF, so the FET is a conventional cold FET whose gate is still biased from vctrl through its feed. Without the phase network the interstage node loses that load, so the copy has more gain of its own. Each copy is compared with its own disabled state.
+
+| Figure | Meaning |
+|---|---|
+| `ip1db_dbm` | the product's input 1-dB point, linearizer on |
+| `ss_loss_db`, `ss_loss_cold_db` | loss over the first ten analysed cycles (small signal) |
+| `loss_ip1db_db`, `loss_ip1db_cold_db` | loss at the product's input 1-dB point |
+| `op1db_dbm`, `op1db_cold_dbm` | OP1dB, linearizer on |
+| `op1db_extension_db`, `op1db_extension_cold_db` | OP1dB on less OP1dB with lin_disable high |
+| `loss_pin_m28_db` to `loss_pin_0_db` | loss at -28 to 0 dBm in 4 dB steps, and the same with `loss_cold_pin_` |
+
+`python3 doc/plots.py linearizer_loss` draws `doc/linearizer_loss_tt.png` from the latest tt entry of `records/results/linearizer_loss.txt`.
 
 ## lin_disable left open
 
