@@ -7,7 +7,7 @@ CROSSING_CORNERS := fast_hot_low slow_hot_low_passives fast_cold_high_passives
 
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
-	records-mismatch records-crossings
+	records-mismatch records-crossings records-linearizer-loss records-model
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -72,6 +72,14 @@ records-vctrl-sweep:
 records-lin-disable-open:
 	$(call record_bench,lin_disable_open,$@,tt)
 
+# the product and the gate-at-AC-ground variant in one deck, two ramps
+records-linearizer-loss:
+	$(call record_bench,linearizer_loss,$@,tt,--samples 0)
+
 # the CI ramp is 1.6 us, so this halves its rate
 records-ramp-rate:
 	$(call record_bench,compression,$@,tt,--at ramp=3200n --samples 0)
+
+# the model beside the transistor two-tone of each corner, so records-two-tone comes first
+records-model:
+	$(call record_bench,model,$@,$(RECORDS_CORNERS),--samples 0)
