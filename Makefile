@@ -1,13 +1,13 @@
 # PA driver: benches, tests and sign-off
 CONFIGS := $(wildcard signoff/*.toml)
-TT_BENCHES := sparams compression quiescent
+TT_BENCHES := sparams compression quiescent model
 PYTHON ?= python3
 
 .PHONY: all results check test signoff tools plots layout layout-plots
 
 all: results
 
-# typical corner, schematic, one bench at a time
+# typical corner, drawn core extracted, one bench at a time
 results: tools layout build/extracted/power_stage.merged.spice
 	@mkdir -p build
 	@for bench in $(TT_BENCHES); do \

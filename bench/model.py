@@ -45,8 +45,10 @@ SOURCE_BLOCK_F = 1e-12
 TERMINATION_BLOCK_F = 100e-12
 
 IMPEDANCES = ("source_r", "source_x", "input_r", "input_x", "termination_r", "termination_x")
+# The sweep starts where the envelope peak reaches the fitted range, because below it the
+# section gains are held constant and the products vanish.
 SWEEP_STEP_DB = 0.25
-SWEEP_LOW_DBM = -40.0
+SWEEP_LOW_DBM = P_START_DBM - 6.0
 
 
 # decks

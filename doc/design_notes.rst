@@ -454,6 +454,242 @@ The bias interleaves its twenty mirror units symmetrically about the row's centr
 each end. The planted layout fault leaves out the via where vctrl meets its feed resistor, and the
 linearizer's LVS catches it.
 
+The model
+---------
+
+The model has two memoryless sections that meet at the actual ``gate`` voltage. The command bench
+``model`` (``bench/model.py``, equations in ``model/pa_model.py``) runs four decks at the corner it
+is given, through the header and cells that signoff hands it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it does
+   * - ``bench/model_impedance.sp``
+     - AC at 2.44 GHz: the driver's output impedance at ``gate`` with the power stage removed,
+       the power stage's input impedance, and the output match seen from the drain
+   * - ``bench/model_driver.sp``
+     - the compression ramp from rf_in to ``gate``, with the power stage of the same corner as
+       the load and its drain on the output match's impedance at the carrier (a series R and L
+       behind a choke)
+   * - ``bench/model_power.sp``
+     - a ramp into ``gate`` through a series R, L and 1 pF equal to the driver's output
+       impedance at the carrier, into the power stage, the output match and 50 ohm; the ramp is
+       set from the gate levels of the driver deck
+   * - ``bench/model_chain.sp``
+     - the whole chain's own ramp, linearizer on, at tt only (beside the other decks, as a
+       second process)
+
+Each section's complex gain (output phasor over input phasor, cycle by cycle after the 32 start-up
+cycles) is fitted in dB and degrees against the input level in dBV by a least-squares cubic spline
+with a knot every 1 dB. A fit with more than 0.05 dB or 0.3 degree rms residual fails the bench.
+The residuals at tt are under 0.001 dB and 0.003 degree. The cascade gives the model's own OP1dB,
+and two equal tones are then set so that each output tone lies 9 dB below it. IMD3 is read from the
+spectrum of the cascade's output over one beat period of the two-tone envelope, each product
+against its own tone, and the worse of the two is printed. A static model gives equal products.
+
+Figures on the extracted core, from ``signoff run signoff/pa_driver.toml`` (commit 66eb1dc):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IMD3
+     - Model OP1dB
+     - Chain OP1dB
+     - Driver output impedance
+   * - tt
+     - -36.5 dBc
+     - 13.34 dBm
+     - 13.50 dBm
+     - 78.7 + j25.8 ohm
+   * - slow_hot
+     - -40.7 dBc
+     - 11.47 dBm
+     - 11.63 dBm
+     - 93.9 + j55.3 ohm
+   * - slow_cold
+     - -33.5 dBc
+     - 13.55 dBm
+     - 13.89 dBm
+     - 100.4 + j52.4 ohm
+   * - fast_cold
+     - -31.0 dBc
+     - 13.15 dBm
+     - 13.83 dBm
+     - 70.8 - j7.1 ohm
+
+The chain's OP1dB is the compression bench's. The imd3 row is met at every corner with 3.0 dB to
+spare at fast_cold. At tt the cascade differs from the chain's own ramp by at most 0.32 dB in
+output power and 3.8 degrees in phase change, up to 2 dB past the input 1-dB point, so the
+model_agreement row is met. The two phases agree within 0.03 degree at small signal.
+
+Agreement at the two-tone peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan budgets the cascade at 0.1 dB and 0.5 degree at the two-tone peak (chain output 3 dB
+below OP1dB). It misses this with 0.32 dB and 2.4 degrees at tt (extracted). The rows are met, so
+this is a missed budget. It stands in ``signoff/pending`` because it is a figure we have not met.
+
+We split the error first. Fitted at tt, the driver section reproduces the chain's own ``gate``
+phasor within 0.02 dB and 0.2 degree at every level, so the power stage's input capacitance
+changing with drive is held (S1). All the error is in the power section. The chain's output over
+its ``gate`` voltage rises up to 0.32 dB above the power deck's at the same ``gate`` level, from
+about -21 dBm of input, and its phase falls 3.8 degrees behind. The ``gate`` DC is the same in
+both to 1 mV. The harmonics are not. At 0.03 V on ``gate`` the chain carries a second harmonic
+31.5 dB below the fundamental against 37.1 dB in the power deck, because the gain stage's own
+second harmonic reaches ``gate`` through C_dc. At 0.5 V the third harmonic is 29.8 dB down in the
+chain and 24.5 dB in the power deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change (model decks only unless said)
+     - Error at the peak, tt, extracted
+     - Result
+   * - 1
+     - The source is a series R, L and 1 pF equal to the driver's output impedance at the carrier.
+     - 0.32 dB, 2.4 degrees (whole span 0.32 dB, 3.8 degrees)
+     - kept
+   * - 2
+     - The source is the interstage network itself (L_load and C_dc from the kit models), fed by
+       a current with a shunt R and C that completes the driver's output impedance at the
+       carrier, so that ``gate`` sees the real network at the harmonics.
+     - 0.27 dB, 2.7 degrees (whole span 0.28 dB, 4.1 degrees)
+     - No gain in phase. The third harmonic at ``gate`` came closer (26.5 against 24.5 dB
+       down at 0.5 V), and the second stayed low (38.5 dB down at 0.03 V). Reverted.
+   * - 3
+     - Diagnosis only, with the source of attempt 1: an ideal series trap at 4.88 GHz
+       (3.546 nH, 0.3 pF) on ``gate`` in the chain, the driver deck and the power deck.
+     - 0.006 dB, 0.10 degree (whole span 0.06 dB, 0.7 degree)
+     - The budget is met once ``gate`` has no second harmonic, so the driver's second harmonic
+       is the cause. The trap also moves the chain (gain 1.3 dB lower, OP1dB 13.18 dBm, model
+       IMD3 -39.1 dBc), so it is a circuit change and was not kept.
+
+A memoryless section referred to the fundamental at ``gate`` cannot carry a harmonic that comes
+from the previous stage. The remedy that the runs support is a second-harmonic short at ``gate``
+in the interstage, which changes the circuit and every figure and needs its own review, so it is
+left for later work.
+
+Model against the transistor two-tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records-model`` runs the model bench on the schematic (``records/records.toml``, the same
+netlist as ``make records-two-tone``) at five corners, with the chain's ramp at each. It reads the
+latest transistor two-tone of the corner from ``records/results/two_tone.txt`` and prints the
+model's IMD3 at the same output tone power. Results are in ``records/results/model.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone out
+     - Transistor lower / upper
+     - Model
+     - Model less worse product
+     - Agreement, whole span
+     - At the peak
+   * - tt
+     - 4.31 dBm
+     - -39.9 / -41.0 dBc
+     - -38.1 dBc
+     - +1.8 dB (listed)
+     - 0.40 dB, 3.0 deg
+     - 0.40 dB, 1.6 deg
+   * - slow_hot
+     - 2.54 dBm
+     - -44.9 / -36.6 dBc
+     - -42.0 dBc
+     - -5.5 dB (listed)
+     - 0.18 dB, 4.6 deg
+     - 0.17 dB, 2.4 deg
+   * - slow_cold
+     - 4.79 dBm
+     - -33.9 / -32.0 dBc
+     - -32.8 dBc
+     - -0.8 dB
+     - 0.28 dB, 5.6 deg
+     - 0.28 dB, 3.0 deg
+   * - fast_cold
+     - 4.31 dBm
+     - -28.5 / -33.0 dBc
+     - -29.9 dBc
+     - -1.3 dB
+     - 0.34 dB, 2.4 deg
+     - 0.33 dB, 1.3 deg
+   * - fast_hot_low
+     - 1.62 dBm
+     - -31.9 / -36.6 dBc
+     - -34.2 dBc
+     - -2.3 dB (listed)
+     - 0.25 dB, 2.0 deg
+     - 0.24 dB, 1.1 deg
+
+The model lies within 1.5 dB of the worse product at slow_cold and fast_cold. At slow_hot and
+fast_hot_low the products split by 8.4 and 4.7 dB, the envelope memory of C3, and the model sits
+between them, optimistic against the worse one. At tt the products agree within 1.1 dB and the
+model is 1.8 dB pessimistic, which is the sign of the power-section error above (the model
+compresses 0.15 dB early and loses some of the chain's expansion). The three corners are listed
+in ``signoff/pending`` with both figures (S3). On the schematic the model's OP1dB lies 0.15 to
+0.9 dB below the chain's, the largest at fast_cold, so its own two-tone level is lower than the
+transistor run's there.
+
+Slips the imd3 row absorbs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To choose the planted fault we ran the model bench on copies with one slip each (extracted core,
+fast_cold unless said). None of them moved IMD3 past -28 dBc, because the row takes the tones
+from the model's own OP1dB, so a slip that costs power mostly moves the reference with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Model IMD3
+     - Model OP1dB
+   * - none
+     - -31.0 dBc
+     - 13.15 dBm
+   * - L_load 8.7 nH instead of 7.8 nH
+     - -30.6 dBc
+     - 13.98 dBm
+   * - L_load 6.8 nH and 9.8 nH (tt)
+     - -35.0 and -38.0 dBc
+     - 13.06 and 12.99 dBm
+   * - C_block 12.2 um square (0.3 pF)
+     - -30.3 dBc
+     - 12.16 dBm
+   * - C_block 29.9 um square (1.8 pF)
+     - -31.0 dBc
+     - 13.35 dBm
+   * - C_dc 12.3 and 27.3 um square
+     - -33.6 and -35.8 dBc
+     - 8.25 and 13.13 dBm
+   * - output match choke 4.3 nH, or its capacitor 26.5 um square
+     - -31.3 and -31.8 dBc
+     - 13.39 and 13.89 dBm
+   * - second shunt inductor of the phase network 7.9 nH
+     - -34.2 dBc
+     - 10.13 dBm
+   * - gain stage 10 um wide
+     - -35.6 dBc
+     - 1.15 dBm
+   * - C_block from ``gate`` instead of ``interstage`` (tt)
+     - -35.5 dBc, agreement 0.10 dB
+     - 11.70 dBm
+   * - gain stage 1 um long (tt)
+     - no figure: the chain's input 1-dB point moves to +1.1 dBm and the ramp stops short of it
+       plus 2 dB, so the bench fails
+     -
+
+The planted fault (``tests/faults/phase_network_from_gate.patch``) feeds the phase network from
+``gate`` in the top level. The model's block benches wire the sections themselves, so the cascade
+keeps the intended circuit while the chain moves, and the model_agreement row reads 1.79 dB at tt.
+This is the failure R5 asked the row to catch: a chain that no longer matches the blocks its model
+was fitted from.
+
 Recorded runs
 -------------
 
@@ -490,13 +726,15 @@ named. The two-tone, spacing, crossing and mismatch runs are in the sections abo
      - ramp rate
 
 The small-signal linearizer loss is now inside the plan's 2.5 to 3.5 dB. The transistor
-two-tone meets the -28 dBc of the imd3 row at every corner, but that row is judged on the model,
-which is not built yet.
+two-tone meets the -28 dBc of the imd3 row at every corner. The row itself is judged on the model
+(above).
 
 Not run yet
 -----------
 
-The model and its IMD3 are not built, so the imd3 and model_agreement rows stand in
-``signoff/pending`` with the model's circuit fault and the datasheet. The recorded two-tone,
-crossing and mismatch runs use the schematic, because ``records/records.toml`` has no layout.
-The source of the envelope memory that splits the IMD3 products (C3) is not found yet.
+The recorded two-tone, crossing, mismatch and model runs use the schematic, because
+``records/records.toml`` has no layout, so the model is set beside the transistor two-tone on the
+schematic only. The model's agreement with the chain is judged at tt in CI and recorded at the
+other corners on the schematic. The source of the envelope memory that splits the IMD3 products
+(C3) is not found yet, and the second-harmonic short at ``gate`` that would bring the model
+inside its budget at the two-tone peak (M1) is not built.

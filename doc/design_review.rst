@@ -6,8 +6,8 @@ ABCD matrices of the networks with Q = 10 inductors, kit model parameters). A se
 the plan added S1 to S4 and the corner cases C1 to C3, which were measured on the first circuit.
 The corner closure changed the linearizer, and its change was read by a reviewer who had only the
 specification and the change, working by hand and with short ngspice decks of its own (T1 to T4). Each row gives the case that failed, how serious it is, what was
-changed, and the test or run that now covers it. Rows marked *pending* wait for a part that is
-not built yet and stand in ``signoff/pending``.
+changed, and the test or run that now covers it. Rows marked *open* are not closed by the runs
+named and stand in ``signoff/pending``. The model was then built, and its runs found M1 and M2.
 
 .. list-table::
    :header-rows: 1
@@ -56,18 +56,20 @@ not built yet and stand in ``signoff/pending``.
      - Fitting each model section with its real neighbour in place reproduces the whole chain,
        so the agreement row could not fail.
      - serious
-     - Each section is to be fitted from its own block bench with a fixed termination at
-       ``gate``, and the cascade compared with the chain on transistors. *Pending*: the model
-       bench is not built yet.
-     - ``model_agreement`` row (pending); a planted circuit fault that moves a model figure
-       (pending).
+     - Each section is fitted from its own block bench, the driver section with the power stage
+       on a fixed drain termination and the power section from a fixed source impedance at
+       ``gate``, and the cascade is compared with the chain's own ramp at tt (0.32 dB, extracted).
+       The planted fault that feeds the phase network from ``gate`` moves only the chain, and the
+       row reads 1.79 dB.
+     - ``model_agreement`` row of ``signoff run signoff/pa_driver.toml``; the fault
+       ``tests/faults/phase_network_from_gate.patch``.
    * - R6
      - The IMD3 budget left out AM-PM. 10 degrees at OP1dB gives -32.5 dBc and 20 degrees
        gives -26.9 dBc.
      - serious
      - AM-PM from small signal to OP1dB is printed at every corner and carried by the model.
      - ``ampm_deg`` printed by the compression bench at every corner; ``make
-       records-two-tone``; ``imd3`` row (pending).
+       records-two-tone``; ``imd3`` row, -31.0 dBc at fast_cold (model, extracted).
    * - R7
      - Psat at 3.0 V was overstated (14.2 dBm at the output, knee near 1.03 V at slow_hot).
      - minor
@@ -95,18 +97,19 @@ not built yet and stand in ``signoff/pending``.
      - minor
      - Expansion is budgeted at +1 dB or less and printed. It is 1.08 dB at tt (extracted), 0.1 dB
        over, and IMD3 rests on it (C2).
-     - ``gain_expansion_db`` printed by the compression bench; ``imd3`` row (pending).
+     - ``gain_expansion_db`` printed by the compression bench; ``imd3`` row.
    * - S1
      - The model's driver section sees a fixed load and its power section starts from the
        actual ``gate`` voltage, so neither holds the phase shift of the power stage's input
        capacitance changing with drive. About 8 degrees would be missing at the two-tone
        peak, enough for the model to print -31 dBc where the chain gives -27 dBc.
      - serious
-     - The driver section is to be loaded by the power-stage transistors of the same corner,
-       the power section referred to the actual ``gate`` voltage, and the cascade compared with
-       the chain in phase as well as power. *Pending*: the model bench is not built yet, and
-       the rule stands in its pending row.
-     - ``imd3`` and ``model_agreement`` rows (pending).
+     - The driver section is loaded by the power-stage transistors of the same corner, the
+       power section is referred to the actual ``gate`` voltage, and the cascade is compared with
+       the chain in phase as well as power. Fitted at tt, the driver section reproduces the
+       chain's ``gate`` phasor within 0.02 dB and 0.2 degree, so the changing input capacitance
+       is held. The remaining phase error is the power section's (M1).
+     - ``model_agreement`` row and the phase_error_deg figure of the model bench at tt.
    * - C1
      - Transistor two-tone at fast_cold, each output tone at that corner's OP1dB less 9 dB:
        -26.3 dBc on the lower product (upper -28.4 dBc), so a static model landing between the two
@@ -149,15 +152,39 @@ not built yet and stand in ``signoff/pending``.
    * - S3
      - A static model can pass the imd3 row where the chain's worse product misses it.
      - serious
-     - The corners are closed on the transistor two-tone (C1). The model's side, within 1.5 dB of
-       the worse transistor product, waits for the model. *Pending*.
-     - ``make records-two-tone``; the model bench (pending).
+     - The corners are closed on the transistor two-tone (C1). On the schematic the model lies
+       within 1.5 dB of the worse product at slow_cold (-0.8 dB) and fast_cold (-1.3 dB). It is
+       5.5 dB optimistic at slow_hot and 2.3 dB at fast_hot_low, where memory splits the
+       products, and 1.8 dB pessimistic at tt (M1). *Open*: these three corners are listed with
+       both figures.
+     - ``make records-model`` beside ``make records-two-tone`` (``doc/design_notes.rst``, the
+       model).
    * - S4
      - The 31.6 um vcas bypass MIM is larger than the kit generator's 30 um and fails LVS.
      - serious
      - The bypass is eight 15.8 um units (4 pF) in the schematic and the layout.
      - ``lvs`` of ``signoff run signoff/power_stage.toml``; ``stability`` row (kmin) on the
        extracted chain at every corner, 1.86 at slow_cold.
+   * - M1
+     - The cascade misses the driver's second harmonic at ``gate``, which the chain carries into
+       the power stage (31.5 dB below the fundamental at 0.03 V, against 37.1 dB in the power
+       deck). The model is 0.32 dB and 2.4 degrees off at the two-tone peak at tt, against the
+       plan's 0.1 dB and 0.5 degree.
+     - serious for the model
+     - Not met. A source with the interstage's own network at the harmonics did not help. An
+       ideal trap at twice the carrier on ``gate`` brings the error inside the budget, but it
+       changes the circuit and needs its own review. *Open*: listed with its figures.
+     - ``peak_error_db`` and ``peak_phase_error_deg`` of the model bench at tt; ``make
+       records-model`` at five corners.
+   * - M2
+     - The model's block benches wire the sections by hand, so a slip in the top level moves the
+       chain and not the model, and IMD3 would be judged on a circuit that is not the chip.
+     - serious
+     - The model_agreement row compares the cascade with the chain's own ramp, and the planted
+       fault feeding the phase network from ``gate`` shows it failing (1.79 dB). The row is held
+       at tt only, so a slip that shows at another corner alone is not caught in CI. ``make
+       records-model`` prints the agreement at five corners.
+     - ``faults`` check of ``signoff run signoff/pa_driver.toml``; ``make records-model``.
    * - T1
      - The 1.41 ns time constant of the drain return with C_block holds only at nominal passives.
        At res and cap high and 85 C it is 1833 ohm times 1.012 pF, 1.86 ns.

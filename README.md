@@ -32,18 +32,20 @@ Every row of the specification that holds on the extracted core is judged with t
 | stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 1.86 | slow_cold | extracted core |
 | thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.27 V | tt | extracted core |
 | ampm (stretch): AM-PM to OP1dB | at most 5 deg | 0.8 deg | tt | extracted core |
-| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | not built | | model (pending) |
-| model_agreement | at most 0.5 dB | not built | | model (pending) |
+| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -31.0 dBc | fast_cold | model, fitted on the extracted core |
+| model_agreement: model against the chain's ramp | at most 0.5 dB | 0.32 dB | tt | model against the extracted core |
 
 Each drawn cell also has its own configuration (`signoff/power_stage.toml`, `signoff/linearizer.toml`, `signoff/bias.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell.
 
-The transistor two-tone (`make records-two-tone`, outside CI, schematic) sets each corner's tone level from that corner's own compression run. Its worse product is -39.9 dBc at tt and -28.5 dBc at fast_cold, the worst of the five corners. The specification judges IMD3 on the model, which is not built yet. `doc/design_notes.rst` has every corner's figures on both netlists, the recorded runs and what is still missing.
+The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate, and prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone`, outside CI, schematic) sets each corner's tone level from that corner's own compression run. Its worse product is -39.9 dBc at tt and -28.5 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model lies within 1.5 dB of the worse product at two of five corners. Where memory splits the products (slow_hot, fast_hot_low) it is optimistic, and at tt it is 1.8 dB pessimistic. These corners, and the model's error at the two-tone peak, are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures on both netlists, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
 
 ![Compression at tt](doc/compression_tt.png)
 
 ![S-parameters at tt](doc/sparams_tt.png)
 
-Both plots are written by `make plots` (`doc/plots.py`) from the tt runs of `make results`, with the drawn core extracted. The layouts below are written by `make layout-plots` (`doc/layout_plots.py`, KLayout's Python module).
+![IMD3 against tone power](doc/imd3_tt.png)
+
+These plots are written by `make plots` (`doc/plots.py`) from the tt runs of `make results`, with the drawn core extracted, and from the recorded transistor two-tone. The datasheet has the rest. The layouts below are written by `make layout-plots` (`doc/layout_plots.py`, KLayout's Python module).
 
 | power_stage | linearizer | bias |
 |---|---|---|
@@ -71,7 +73,7 @@ With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 | `make layout` | builds the GDS of each drawn cell in `build/layout` from its Magic script in `layout/` |
 | `make check` | runs the pytest tests, builds the layouts, then `signoff run` on every configuration in `signoff/` |
 | `make records` | the recorded runs outside CI (`records/README.md`) |
-| `make plots` | the two PNG plots above |
+| `make plots` | the PNG plots of the README and the datasheet (needs the venv's Python on `PATH`, as in CI) |
 | `make layout-plots` | the three layout PNGs above |
 
 CI runs `.ci/run`, which installs the Python packages of `requirements.txt` in a venv and runs `make check`.
@@ -87,8 +89,8 @@ The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`)
 | schematics (`spice/`) | every block as transistors and kit passives, corners closed on the transistor two-tone (`doc/design_notes.rst`) |
 | benches (`bench/`) | sparams, compression, quiescent, at every corner of their rows; one short bench for each drawn cell |
 | layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain; the gain stage is not drawn |
-| behavioural model (AM-AM, AM-PM, IMD3) | not built yet |
-| datasheet | not written yet |
-| planted faults | two of three: the phase network drawn with one low-pass section (circuit), a via left out of the linearizer's vctrl feed (layout) |
+| behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections at every corner, imd3 and model_agreement met; off its budget at the two-tone peak and off the transistor two-tone at three corners (listed) |
+| datasheet | `doc/datasheet.rst`, with the plots of `make plots` |
+| planted faults | three: the phase network drawn with one low-pass section and the phase network fed from `gate` (circuit), a via left out of the linearizer's vctrl feed (layout) |
 
 Open items are listed in `signoff/pending`, which CI prints.

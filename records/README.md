@@ -14,6 +14,7 @@ These benches look at the linearizer and the chain around it in more detail than
 | `records-mismatch` | compression | tt, ten samples | the CI ramp over fixed-seed mismatch |
 | `records-crossings` | sparams, quiescent, compression | the three crossings | the shortest benches at fast_hot_low, slow_hot_low_passives and fast_cold_high_passives |
 | `records-linearizer-loss` | linearizer_loss | tt | the chain and a copy with the cold FET's gate at AC ground, one ramp in each linearizer state |
+| `records-model` | model | all five | the model bench with the chain's ramp at every corner, set beside the latest transistor two-tone of the corner at the same output tone power |
 
 The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py` and `tests/test_linearizer_loss.py`.
 
