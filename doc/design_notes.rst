@@ -143,7 +143,10 @@ by 1.2 to 1.6 dB and its OP1dB fell by only 0.5 to 0.8 dB, while the disabled st
 2 dB earlier. The antiphase gate, on the other hand, matters a great deal. In the same copy, with the gate held at
 AC ground (a conventional cold FET) OP1dB with the linearizer on fell by 0.6 dB and the extension
 from 3.1 to 1.7 dB, and with the gate driven in phase the extension was negative. The planted
-fault relies on that last case.
+fault relies on that last case. On the closed circuit, ``make records-linearizer-loss``
+(schematic, tt) gives an extension of 4.12 dB with the driven gate and 2.60 dB with the gate at AC
+ground, and at -16 dBm of input the driven gate has shed half of its 3.20 dB small-signal loss
+while the gate at AC ground still takes 3.05 of 3.86 dB.
 
 With lin_disable high the FET gate sits near 0.12 V and still swings in antiphase, so the FET
 conducts at the troughs once twice the swing exceeds its threshold. The disabled state therefore
@@ -720,6 +723,14 @@ named. The two-tone, spacing, crossing and mismatch runs are in the sections abo
    * - ``make records-lin-disable-open``
      - The open pin sits at 0 V and the gain equals the driven-low copy's within 0.001 dB.
      - R8
+   * - ``make records-linearizer-loss``
+     - The linearizer's loss at ``gate`` (disabled less enabled) is 3.20 dB at small signal and
+       0.48 dB at the input 1-dB point with the gate driven, against 3.86 and 1.15 dB with the
+       gate at AC ground. OP1dB extension 4.12 dB against 2.60 dB.
+     - what the driven gate buys
+   * - ``make records-model``
+     - The model beside the transistor two-tone and the chain at five corners (the model, above).
+     - S3, M1
    * - ``make records-ramp-rate``
      - At a 3.2 us ramp OP1dB is 13.34 dBm (13.32 dBm at 1.6 us) and the disabled OP1dB is
        9.21 dBm (9.20 dBm).
