@@ -693,6 +693,9 @@ keeps the intended circuit while the chain moves, and the model_agreement row re
 This is the failure R5 asked the row to catch: a chain that no longer matches the blocks its model
 was fitted from.
 
+With the model in, every row of the specification is met, and ``signoff run
+signoff/pa_driver.toml --release`` at commit 2855e83 ended in SIGNOFF PASS.
+
 Recorded runs
 -------------
 

@@ -35,6 +35,8 @@ Every row of the specification that holds on the extracted core is judged with t
 | imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -31.0 dBc | fast_cold | model, fitted on the extracted core |
 | model_agreement: model against the chain's ramp | at most 0.5 dB | 0.32 dB | tt | model against the extracted core |
 
+With every row met, `signoff run signoff/pa_driver.toml --release` was run once at commit 2855e83 and ended in SIGNOFF PASS (release bars, report marked as a release). The open items of `signoff/pending` are the project's own model comparisons, not rows of the specification.
+
 Each drawn cell also has its own configuration (`signoff/power_stage.toml`, `signoff/linearizer.toml`, `signoff/bias.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell.
 
 The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate, and prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone`, outside CI, schematic) sets each corner's tone level from that corner's own compression run. Its worse product is -39.9 dBc at tt and -28.5 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model lies within 1.5 dB of the worse product at two of five corners. Where memory splits the products (slow_hot, fast_hot_low) it is optimistic, and at tt it is 1.8 dB pessimistic. These corners, and the model's error at the two-tone peak, are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures on both netlists, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
