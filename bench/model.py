@@ -304,6 +304,10 @@ def model_figures(folder, corner, chain, rf_ramp, two_tone_path):
         peak = np.flatnonzero(pout >= chain_op1db - PEAK_BACKOFF_DB)
         if peak.size == 0:
             raise MeasureError("the chain's ramp never reaches 3 dB below its OP1dB")
+        # each section against the chain's own gate phasor, to tell where the error sits
+        keep = pin <= chain_ip1db + AGREEMENT_SPAN_DB
+        driver_db, driver_deg = pa_model.section_error(driver_curve, measured["src"][keep], measured["gate"][keep])
+        power_db, power_deg = pa_model.section_error(power_curve, measured["gate"][keep], measured["out"][keep])
         figures.update(
             error_db=error_db,
             phase_error_deg=phase_error,
@@ -311,6 +315,10 @@ def model_figures(folder, corner, chain, rf_ramp, two_tone_path):
             peak_phase_error_deg=abs(float(phase_diff[peak[0]])),
             phase_offset_deg=offset,
             chain_op1db_dbm=chain_op1db,
+            driver_error_db=driver_db,
+            driver_phase_error_deg=driver_deg,
+            power_error_db=power_db,
+            power_phase_error_deg=power_deg,
         )
         write_csv(folder / "model_compare.csv", "pin_dbm,chain_pout_dbm,model_error_db,model_phase_error_deg",
                   zip(pin, pout, power_diff, phase_diff))

@@ -535,12 +535,15 @@ The plan budgets the cascade at 0.1 dB and 0.5 degree at the two-tone peak (chai
 below OP1dB). It misses this with 0.32 dB and 2.4 degrees at tt (extracted). The rows are met, so
 this is a missed budget. It stands in ``signoff/pending`` because it is a figure we have not met.
 
-We split the error first. Fitted at tt, the driver section reproduces the chain's own ``gate``
-phasor within 0.02 dB and 0.2 degree at every level, so the power stage's input capacitance
-changing with drive is held (S1). All the error is in the power section. The chain's output over
-its ``gate`` voltage rises up to 0.32 dB above the power deck's at the same ``gate`` level, from
-about -21 dBm of input, and its phase falls 3.8 degrees behind. The ``gate`` DC is the same in
-both to 1 mV. The harmonics are not. At 0.03 V on ``gate`` the chain carries a second harmonic
+We split the error first. The bench sets each section against the chain's own ``gate`` phasor
+(driver_error_db, power_error_db and their phase figures, up to 2 dB past the input 1-dB point).
+At tt the driver section is within 0.021 dB and 0.18 degree, so the power stage's input
+capacitance changing with drive is held (S1). The power section is off by 0.32 dB and 3.8
+degrees, so all the error is there. The chain's output over its ``gate`` voltage rises above the
+power deck's at the same ``gate`` level from about -21 dBm of input, and its phase falls behind.
+We then read the ``gate`` waveforms of the chain and power decks of that run with a short
+script outside the project (per-cycle DFT at the carrier and its harmonics). The ``gate`` DC is
+the same in both to 1 mV. The harmonics are not. At 0.03 V on ``gate`` the chain carries a second harmonic
 31.5 dB below the fundamental against 37.1 dB in the power deck, because the gain stage's own
 second harmonic reaches ``gate`` through C_dc. At 0.5 V the third harmonic is 29.8 dB down in the
 chain and 24.5 dB in the power deck.

@@ -107,9 +107,10 @@ named and stand in ``signoff/pending``. The model was then built, and its runs f
      - The driver section is loaded by the power-stage transistors of the same corner, the
        power section is referred to the actual ``gate`` voltage, and the cascade is compared with
        the chain in phase as well as power. Fitted at tt, the driver section reproduces the
-       chain's ``gate`` phasor within 0.02 dB and 0.2 degree, so the changing input capacitance
-       is held. The remaining phase error is the power section's (M1).
-     - ``model_agreement`` row and the phase_error_deg figure of the model bench at tt.
+       chain's ``gate`` phasor within 0.021 dB and 0.18 degree (extracted), so the changing input
+       capacitance is held. The remaining error is the power section's (M1).
+     - driver_error_db and driver_phase_error_deg of the model bench at tt, beside the
+       ``model_agreement`` row.
    * - C1
      - Transistor two-tone at fast_cold, each output tone at that corner's OP1dB less 9 dB:
        -26.3 dBc on the lower product (upper -28.4 dBc), so a static model landing between the two

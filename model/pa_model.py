@@ -193,6 +193,12 @@ def tone_emf_for(transfer, target_dbm, low_dbm, high_dbm, tolerance_db=0.001):
     return float(emf_for((low + high) / 2.0))
 
 
+def section_error(curve, inputs, outputs):
+    """Largest gain (dB) and phase (deg) difference of a section against measured phasor pairs."""
+    ratio = curve.apply(inputs) / np.asarray(outputs, dtype=complex)
+    return float(np.max(np.abs(db(ratio)))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+
+
 def differences(transfer, pin_dbm, pout_dbm, phase_deg, reference_points=10):
     """Model less measured, cycle by cycle: output power (dB) and phase change (deg), and the offset.
 

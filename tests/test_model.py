@@ -177,6 +177,16 @@ def test_agreement_reads_power_and_phase_change():
         pa_model.agreement(curve, pin, pout, phase, -5)
 
 
+def test_section_error_against_measured_pairs():
+    curve = fitted(cubic)
+    inputs = ramp(high=0.5)
+    for sign in (1, -1):
+        shifted = cubic(inputs) * 10 ** (sign * 0.2 / 20) * np.exp(1j * np.radians(sign * 1.0))
+        gain, phase = pa_model.section_error(curve, inputs, shifted)
+        assert gain == pytest.approx(0.2, abs=0.002)
+        assert phase == pytest.approx(1.0, abs=0.01)
+
+
 # fit failures
 
 def test_fit_refuses_bad_points():
