@@ -487,7 +487,8 @@ is given, through the header and cells that signoff hands it:
 Each section's complex gain (output phasor over input phasor, cycle by cycle after the 32 start-up
 cycles) is fitted in dB and degrees against the input level in dBV by a least-squares cubic spline
 with a knot every 1 dB. A fit with more than 0.05 dB or 0.3 degree rms residual fails the bench.
-The residuals at tt are under 0.001 dB and 0.003 degree. The cascade gives the model's own OP1dB,
+Read from the waveforms of the first tt run by a short script outside the project, the
+residuals were under 0.001 dB and 0.003 degree. The bench does not print them. The cascade gives the model's own OP1dB,
 and two equal tones are then set so that each output tone lies 9 dB below it. IMD3 is read from the
 spectrum of the cascade's output over one beat period of the two-tone envelope, each product
 against its own tone, and the worse of the two is printed. A static model gives equal products.
