@@ -1,14 +1,20 @@
 # PA driver: benches, tests and sign-off
 CONFIGS := $(wildcard signoff/*.toml)
 TT_BENCHES := sparams compression quiescent model
-PYTHON ?= python3
 
-.PHONY: all results check test signoff tools plots layout layout-plots
+# Python packages live in a venv of our own, first on PATH, so that signoff's post scripts and
+# command benches find them too
+VENV := build/venv
+VENV_READY := $(VENV)/.installed
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all results check test signoff tools plots layout layout-plots venv
 
 all: results
 
 # typical corner, drawn core extracted, one bench at a time
-results: tools layout build/extracted/power_stage.merged.spice
+results: tools venv layout build/extracted/power_stage.merged.spice
 	@mkdir -p build
 	@for bench in $(TT_BENCHES); do \
 		signoff sim signoff/pa_driver.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log 2>&1 || { cat build/$$bench.tt.log; exit 1; }; \
@@ -17,7 +23,14 @@ results: tools layout build/extracted/power_stage.merged.spice
 	@head -n 2 build/signoff/pa_driver.sim.sparams/spec/table.md
 	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/pa_driver.sim.$$bench/spec/table.md; done
 
-check: tools test layout signoff
+check: tools venv test layout signoff
+
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # committed PNGs in doc/ come from here
 plots: results
@@ -28,10 +41,10 @@ PYTHON_EXE ?= python3
 layout-plots: layout
 	$(PYTHON_EXE) doc/layout_plots.py
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools layout build/extracted/power_stage.merged.spice
+signoff: tools venv layout build/extracted/power_stage.merged.spice
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -53,7 +66,7 @@ build/layout/%.gds: layout/%.tcl
 
 # The chain simulates the power stage's extraction with its 220 fingers merged into two devices,
 # because as separate devices its compression transient runs 19 times slower.
-build/extracted/power_stage.merged.spice: build/layout/power_stage.gds layout/merge_fingers.py spice/power_stage.spice
+build/extracted/power_stage.merged.spice: build/layout/power_stage.gds layout/merge_fingers.py spice/power_stage.spice | $(VENV_READY)
 	@signoff extract signoff/power_stage.toml power_stage
 	@$(PYTHON) layout/merge_fingers.py build/extracted/power_stage.spice $@
 

@@ -11,7 +11,7 @@
 Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*time)
 Rsrc src rf_in 50
 Rload rf_out 0 50
-Xdut rf_in rf_out vdd 0 ibias vctrl lin_disable pa_driver
+Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable pa_driver
 * reads the ramp length into .control
 Vramp ramp_length 0 {ramp}
 Rramp ramp_length 0 1meg

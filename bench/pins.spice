@@ -2,6 +2,11 @@
 .param vctrl_set=1.2
 
 Vdd vdd 0 {vdd}
+* ideal pins: vdd_ps on the one supply, so i(vdd) is the whole supply current, and both grounds
+* on the bench ground
+Vdd_ps vdd_ps vdd 0
+Vss vss 0 0
+Vss_ps vss_ps 0 0
 * bench bias current with 1 Mohm beside it
 Ib ibias 0 50u
 Rib ibias 0 1meg

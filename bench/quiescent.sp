@@ -9,7 +9,7 @@
 
 Rsrc rf_in 0 50
 Rload rf_out 0 50
-Xdut rf_in rf_out vdd 0 ibias vctrl lin_disable pa_driver
+Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable pa_driver
 
 .control
 set num_threads=1

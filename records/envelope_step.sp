@@ -18,7 +18,7 @@ Bsrc src 0 V = ({amp_low} + ({amp_high}-{amp_low})*(uramp(time-{t_step}) - uramp
 + * sin(2*3.141592653589793*{carrier}*time)
 Rsrc src rf_in 50
 Rload rf_out 0 50
-Xdut rf_in rf_out vdd 0 ibias vctrl lin_disable pa_driver
+Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable pa_driver
 
 .control
 set num_threads=1

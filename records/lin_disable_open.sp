@@ -11,14 +11,14 @@
 * the enabled reference, with the pin drivers of bench/pins.spice and its own bias current.
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-Xdut rf_in rf_out vdd 0 ibias vctrl lin_open pa_driver
+Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_open pa_driver
 
 V3 ref_in 0 dc 0 ac 0 portnum 3 z0 50
 V4 ref_out 0 dc 0 ac 0 portnum 4 z0 50
 Ibref ibias_ref 0 50u
 Ribref ibias_ref 0 1meg
 Rcref vc_src vctrl_ref 1k
-Xref ref_in ref_out vdd 0 ibias_ref vctrl_ref lin_disable pa_driver
+Xref ref_in ref_out vdd vss vdd_ps vss_ps ibias_ref vctrl_ref lin_disable pa_driver
 
 .control
 set num_threads=1

@@ -10,14 +10,14 @@
 * Bench variant of pa_driver: Xph is removed and lin_gate is bypassed to vss by 100 pF (0.65 ohm
 * at the carrier). The gate is still biased from vctrl through the linearizer's own feed. Without
 * the phase network the interstage node loses its 1.47 kohm load, so the variant's own gain differs.
-.subckt pa_driver_cold_gate rf_in rf_out vdd vss ibias vctrl lin_disable
+.subckt pa_driver_cold_gate rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable
 Xin rf_in gs_gate vss input_match
 Xgs interstage gs_gate vbias_gs vss gain_stage
 Xis vdd interstage gate lin_drain vss interstage
 Cbypass lin_gate vss 100p
 Xlin lin_drain lin_gate vctrl lin_disable vss linearizer
-Xps drain gate vbias_ps vcas vss power_stage
-Xom vdd drain rf_out vss output_match
+Xps drain gate vbias_ps vcas vss_ps power_stage
+Xom vdd_ps drain rf_out vss_ps output_match
 Xb vdd ibias vbias_gs vbias_ps vcas vss bias
 .ends pa_driver_cold_gate
 
@@ -29,7 +29,7 @@ Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*
 * product
 Rsrc src rf_in 50
 Rload rf_out 0 50
-Xdut rf_in rf_out vdd 0 ibias vctrl lin_disable pa_driver
+Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable pa_driver
 
 * variant, with pin drivers of its own so that neither copy loads the other's
 Rsrc_cold src rf_in_cold 50
@@ -39,7 +39,7 @@ Ib_cold ibias_cold 0 50u
 Rib_cold ibias_cold 0 1meg
 Rc_cold vc_src vctrl_cold 1k
 Rdis_cold dis_src lin_disable_cold 50
-Xcold rf_in_cold rf_out_cold vdd_cold 0 ibias_cold vctrl_cold lin_disable_cold pa_driver_cold_gate
+Xcold rf_in_cold rf_out_cold vdd_cold 0 vdd_cold 0 ibias_cold vctrl_cold lin_disable_cold pa_driver_cold_gate
 
 * reads the ramp length into .control
 Vramp ramp_length 0 {ramp}

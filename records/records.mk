@@ -16,6 +16,8 @@ RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step 
 
 records: $(RECORDS_TARGETS)
 
+$(RECORDS_TARGETS): | venv
+
 # BENCH CORNER: name=number, name=number ...
 figures_line = ^$(1) $$corner( [^:]*)?: [a-z0-9_]+=[-+.0-9e]+(, [a-z0-9_]+=[-+.0-9e]+)*$$
 

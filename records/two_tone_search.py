@@ -36,7 +36,7 @@ TWO_TONE_DECK = """* PA driver two-tone intermodulation, linearizer on
 Bsrc src 0 V = {{tone_amp}}*(sin(2*3.141592653589793*{{f_low}}*time) + sin(2*3.141592653589793*{{f_high}}*time))
 Rsrc src rf_in 50
 Rload rf_out 0 50
-Xdut rf_in rf_out vdd 0 ibias vctrl lin_disable pa_driver
+Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable pa_driver
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@
 
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
-Xdut rf_in rf_out vdd 0 ibias vctrl lin_disable pa_driver
+Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable pa_driver
 
 .control
 set num_threads=1
