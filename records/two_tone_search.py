@@ -68,10 +68,17 @@ def includes():
 
 
 def compression_deck():
-    """The CI compression deck with its includes made absolute and the corner's header in front."""
+    """The CI compression deck with the corner's header in front and its ramp inlined."""
     text = (ROOT / "bench" / "compression.sp").read_text()
     title, body = text.split("\n", 1)
-    body = "\n".join(line for line in body.splitlines() if not line.startswith(".include "))
+    lines = []
+    for line in body.splitlines():
+        words = line.split()
+        if words[:1] != [".include"]:
+            lines.append(line)
+        elif words[1:] != ["bench/pins.spice"] and not words[1].startswith("spice/"):
+            lines.append(f".include {ROOT / words[1]}")
+    body = "\n".join(lines)
     return f"{title}\n{includes()}\n{body}\n"
 
 
