@@ -16,7 +16,7 @@ RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step 
 
 records: $(RECORDS_TARGETS)
 
-$(RECORDS_TARGETS): | venv
+$(RECORDS_TARGETS): | venv layout build/extracted/power_stage.merged.spice
 
 # BENCH CORNER: name=number, name=number ...
 figures_line = ^$(1) $$corner( [^:]*)?: [a-z0-9_]+=[-+.0-9e]+(, [a-z0-9_]+=[-+.0-9e]+)*$$
