@@ -8,4 +8,6 @@ Xlin lin_drain lin_gate vctrl lin_disable vss linearizer
 Xps drain gate vbias_ps vcas vss_ps power_stage
 Xom vdd_ps drain rf_out vss_ps output_match
 Xb vdd ibias vbias_gs vbias_ps vcas vss bias
+Xbyp vdd vss supply_bypass
+Xbyp_ps vdd_ps vss_ps supply_bypass
 .ends pa_driver

@@ -1,0 +1,10 @@
+* PA driver compression in the package, one slow power ramp with the linearizer on, one with it disabled
+.include spice/inductor.spice
+.include spice/input_match.spice
+.include spice/interstage.spice
+.include spice/phase_network.spice
+.include spice/output_match.spice
+.include spice/pa_driver.spice
+.include bench/package.spice
+.include bench/compression_ramp.spice
+.end
