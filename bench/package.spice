@@ -10,7 +10,10 @@
 .param l_ground_bond=0.3n r_ground_bond=0.05
 
 * board supply, one bond on each supply pin; i(vdd) is the whole supply current
-Vdd vdd_board 0 {vdd}
+* Flat at vdd unless a deck sets supply_start to 0 (alterparam and reset), which ramps the board
+* supply from zero over supply_ramp.
+.param supply_start=1 supply_ramp=100n
+Vdd vdd_board 0 dc {vdd} pwl(0 {supply_start*vdd} {supply_ramp} {vdd})
 Lbond_vdd vdd_board vdd_wire {l_supply_bond}
 Rbond_vdd vdd_wire vdd {r_supply_bond}
 Lbond_vdd_ps vdd_board vdd_ps_wire {l_supply_bond}

@@ -7,7 +7,7 @@ CROSSING_CORNERS := fast_hot_low slow_hot_low_passives fast_cold_high_passives
 
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
-	records-mismatch records-crossings records-linearizer-loss records-model
+	records-mismatch records-crossings records-linearizer-loss records-model records-power-up
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -85,3 +85,7 @@ records-ramp-rate:
 # the model beside the transistor two-tone of each corner, so records-two-tone comes first
 records-model:
 	$(call record_bench,model,$@,$(RECORDS_CORNERS),--samples 0)
+
+# board supply ramped in 100 ns with the package in place, thin-oxide stress only
+records-power-up:
+	$(call record_bench,power_up,$@,fast_cold,--samples 0)
