@@ -22,6 +22,12 @@ let s22r = real(s_2_2)
 let s22i = imag(s_2_2)
 wrdata sparams_on.dat s11r s11i s21r s21i s12r s12i s22r s22i
 
+* input match over the radio band, 0.5 MHz steps
+sp lin 168 2.4g 2.4835g
+let s11r = real(s_1_1)
+let s11i = imag(s_1_1)
+wrdata sparams_band_on.dat s11r s11i
+
 alter vdis dc = $logic_high
 sp lin 496 0.1g 10g
 let s11r = real(s_1_1)
@@ -33,4 +39,9 @@ let s12i = imag(s_1_2)
 let s22r = real(s_2_2)
 let s22i = imag(s_2_2)
 wrdata sparams_off.dat s11r s11i s21r s21i s12r s12i s22r s22i
+
+sp lin 168 2.4g 2.4835g
+let s11r = real(s_1_1)
+let s11i = imag(s_1_1)
+wrdata sparams_band_off.dat s11r s11i
 .endc

@@ -11,7 +11,14 @@ from conftest import check_command_line, run_main
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "sparams.py"
 FREQUENCY = np.linspace(0.1e9, 10e9, 199)  # 50 MHz steps, with 2.44 GHz between two points
-NAMES = ["s21_db", "s11_db", "s22_db", "s21_off_db", "kmin", "mu_min", "kmin_on", "kmin_off", "kmin_freq_ghz"]
+NAMES = [
+    "s21_db", "s11_db", "s22_db", "s21_off_db", "kmin", "mu_min", "kmin_on", "kmin_off", "kmin_freq_ghz",
+    "s11_band_db", "s11_band_worst_ghz",
+]
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+BAND_FREQUENCY = np.linspace(2.4e9, 2.4835e9, 168)  # 0.5 MHz steps, as the deck sweeps
+WIDE_BAND_FREQUENCY = np.linspace(2.35e9, 2.55e9, 401)  # 0.5 MHz steps on both sides of the band
+BAND_S11 = 0.2
 
 PAD_6DB = 10 ** (-6 / 20)
 # 6 dB attenuator with S11 = S22 = r = 0.05 and S21 = S12 = a, so Delta = r^2 - a^2,
@@ -46,10 +53,23 @@ def write_dat(path, columns, header=" ".join(sparams.COLUMNS)):
     np.savetxt(path, data, fmt="%.9e", header=header, comments="")
 
 
-def write_pair(folder, on, off):
-    """Write both sweeps, each given as S values or as ready columns."""
+def band_sweep(s11, frequency=BAND_FREQUENCY):
+    """Band sweep columns from an S11 that is a constant or a function of frequency in Hz."""
+    value = s11(frequency) if callable(s11) else np.full(frequency.size, s11, dtype=complex)
+    return {"frequency": frequency, "s11r": np.real(value), "s11i": np.imag(value)}
+
+
+def write_band(path, columns, header=" ".join(sparams.BAND_COLUMNS)):
+    data = np.column_stack([columns[name] for name in sparams.BAND_COLUMNS])
+    np.savetxt(path, data, fmt="%.9e", header=header, comments="")
+
+
+def write_pair(folder, on, off, band_on=BAND_S11, band_off=BAND_S11):
+    """Write both sweeps, each given as S values or as ready columns, and both band sweeps."""
     for name, value in (("sparams_on.dat", on), ("sparams_off.dat", off)):
         write_dat(folder / name, value if "frequency" in value else sweep(value))
+    for name, value in (("sparams_band_on.dat", band_on), ("sparams_band_off.dat", band_off)):
+        write_band(folder / name, value if isinstance(value, dict) else band_sweep(value))
 
 
 def run(folder, monkeypatch, capsys):
@@ -202,6 +222,94 @@ def test_unilateral_k_fails(tmp_path, monkeypatch, capsys):
 def test_perfect_match_has_no_return_loss_figure(tmp_path, monkeypatch, capsys):
     write_pair(tmp_path, dict(AMPLIFIER, s11=0.0), AMPLIFIER)
     assert_fails(tmp_path, monkeypatch, capsys, ["s11_db", "not a finite number"])
+
+
+# S11 over the radio band
+
+def rising(frequency):
+    """|S11| rising by 0.1 a GHz from 0.1 at 2.35 GHz, its phase turning with frequency."""
+    return (0.1 + (frequency - 2.35e9) / 1e9) * np.exp(2j * np.pi * frequency / 0.1e9)
+
+
+def falling(frequency):
+    """|S11| falling by 0.1 a GHz to 0.1 at 2.55 GHz."""
+    return (0.1 + (2.55e9 - frequency) / 1e9) * np.exp(-2j * np.pi * frequency / 0.1e9)
+
+
+@pytest.mark.parametrize("s11, worst_ghz, worst", [(rising, 2.4835, 0.2335), (falling, 2.4, 0.25)])
+def test_band_s11_known_answer(tmp_path, monkeypatch, capsys, s11, worst_ghz, worst):
+    # The sweep runs past both band edges, so a wrong edge reads 0.25 or 0.3 for the rising S11.
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER, band_sweep(s11, WIDE_BAND_FREQUENCY), 0.05)
+    status, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert got["s11_band_db"] == pytest.approx(20 * np.log10(worst), abs=1e-3)
+    assert got["s11_band_worst_ghz"] == pytest.approx(worst_ghz, abs=1e-6)
+
+
+def test_band_s11_outside_the_band_is_ignored(tmp_path, monkeypatch, capsys):
+    outside = lambda f: np.where((f < 2.3995e9) | (f > 2.4840e9), 0.9, 0.1)
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER, band_sweep(outside, WIDE_BAND_FREQUENCY), 0.05)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["s11_band_db"] == pytest.approx(-20.0, abs=1e-3)
+
+
+def bump_at_2450(frequency):
+    """|S11| of 0.1, raised to 0.3 at 2.45 GHz alone."""
+    return np.where(np.isclose(frequency, 2.45e9), 0.3, 0.1)
+
+
+@pytest.mark.parametrize("order", ["on_worse", "off_worse"])
+def test_band_s11_takes_the_worse_state(tmp_path, monkeypatch, capsys, order):
+    # The other state is flat at 0.2, above the bump state everywhere but at 2.45 GHz.
+    band_on, band_off = (bump_at_2450, 0.2) if order == "on_worse" else (0.2, bump_at_2450)
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER, band_on, band_off)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["s11_band_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-3)
+    assert got["s11_band_worst_ghz"] == pytest.approx(2.45, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", ["on_worse", "off_worse"])
+def test_band_s11_takes_the_worse_flat_state(tmp_path, monkeypatch, capsys, order):
+    band_on, band_off = (0.25, 0.15) if order == "on_worse" else (0.15, 0.25)
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER, band_on, band_off)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["s11_band_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-3)
+
+
+def test_missing_band_file_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER)
+    (tmp_path / "sparams_band_on.dat").unlink()
+    assert_fails(tmp_path, monkeypatch, capsys, ["sparams_band_on.dat", "not found"])
+
+
+def test_garbled_band_files_fail(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER)
+    (tmp_path / "sparams_band_off.dat").write_text((CASES / "sparams_band_garbled.dat").read_text())
+    assert_fails(tmp_path, monkeypatch, capsys, ["sparams_band_off.dat", "line 5", "non-numeric"])
+
+    lines = (tmp_path / "sparams_band_on.dat").read_text().splitlines()
+    lines[30] = " ".join(lines[30].split()[:2])
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER)
+    (tmp_path / "sparams_band_on.dat").write_text("\n".join(lines) + "\n")
+    assert_fails(tmp_path, monkeypatch, capsys, ["sparams_band_on.dat", "line 31", "2 fields"])
+
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER)
+    write_band(tmp_path / "sparams_band_on.dat", band_sweep(BAND_S11), header="frequency s21r s21i")
+    assert_fails(tmp_path, monkeypatch, capsys, ["sparams_band_on.dat", "header"])
+
+
+@pytest.mark.parametrize(
+    "start, stop", [(2.401e9, 2.4835e9), (2.4e9, 2.48e9), (2.41e9, 2.5e9), (2.3e9, 2.39e9), (2.5e9, 2.6e9)]
+)
+def test_band_sweep_short_of_the_band_fails(tmp_path, monkeypatch, capsys, start, stop):
+    frequency = np.linspace(start, stop, int(round((stop - start) / 0.5e6)) + 1)
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER, BAND_S11, band_sweep(BAND_S11, frequency))
+    assert_fails(tmp_path, monkeypatch, capsys, ["sparams_band_off.dat", "does not cover"])
+
+
+def test_coarse_band_sweep_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, AMPLIFIER, AMPLIFIER, band_sweep(BAND_S11, np.linspace(2.4e9, 2.4835e9, 20)))
+    assert_fails(tmp_path, monkeypatch, capsys, ["sparams_band_on.dat", "coarser"])
 
 
 def test_command_line(tmp_path):

@@ -19,6 +19,13 @@ BAND_SLACK = 0.01        # the sweep may stop this fraction short of either band
 COLUMNS = ("frequency", "s11r", "s11i", "s21r", "s21i", "s12r", "s12i", "s22r", "s22i")
 STATES = (("on", "sparams_on.dat"), ("off", "sparams_off.dat"))
 
+# fine sweeps of S11 over the radio band, one per linearizer state
+RADIO_BAND_HZ = (2.400e9, 2.4835e9)
+EDGE_TOLERANCE_HZ = 1e3
+MAX_BAND_STEP_HZ = 1e6
+BAND_COLUMNS = ("frequency", "s11r", "s11i")
+BAND_STATES = (("on", "sparams_band_on.dat"), ("off", "sparams_band_off.dat"))
+
 
 def two_port(data, name):
     frequency = data["frequency"]
@@ -82,6 +89,26 @@ def stability(network):
     return {"kmin": float(k[worst]), "kmin_freq_hz": float(band_frequency[worst]), "mu_min": float(np.min(mu))}
 
 
+def band_worst_s11(data):
+    """Largest |S11| in dB over the radio band, with its frequency in Hz."""
+    frequency = data["frequency"]
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency column is not strictly increasing")
+    low, high = RADIO_BAND_HZ
+    if frequency[0] > low + EDGE_TOLERANCE_HZ or frequency[-1] < high - EDGE_TOLERANCE_HZ:
+        raise MeasureError(
+            f"sweep {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz does not cover "
+            f"{low / 1e9:g} to {high / 1e9:g} GHz"
+        )
+    band = (frequency >= low - EDGE_TOLERANCE_HZ) & (frequency <= high + EDGE_TOLERANCE_HZ)
+    step = np.max(np.diff(frequency[band]))
+    if step > MAX_BAND_STEP_HZ:
+        raise MeasureError(f"band step of {step / 1e6:.3g} MHz is coarser than {MAX_BAND_STEP_HZ / 1e6:g} MHz")
+    s11_db = db20(data["s11r"][band] + 1j * data["s11i"][band])
+    worst = np.argmax(s11_db)
+    return float(s11_db[worst]), float(frequency[band][worst])
+
+
 def measure(folder):
     """Every S-parameter figure, in print order."""
     # two-ports and stability
@@ -105,6 +132,17 @@ def measure(folder):
         except OSError as error:
             raise MeasureError(f"{os.path.join(folder, network.name)}.s2p: cannot write: {error}") from None
 
+    # S11 over the radio band
+    band = {}
+    for state, name in BAND_STATES:
+        path = os.path.join(folder, name)
+        data = read_wrdata(path, BAND_COLUMNS)
+        try:
+            band[state] = band_worst_s11(data)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    band_db, band_hz = max(band.values())
+
     on, off = networks["on"], networks["off"]
     worst = min(("on", "off"), key=lambda state: results[state]["kmin"])
     figures = {
@@ -117,6 +155,8 @@ def measure(folder):
         "kmin_on": results["on"]["kmin"],
         "kmin_off": results["off"]["kmin"],
         "kmin_freq_ghz": results[worst]["kmin_freq_hz"] / 1e9,
+        "s11_band_db": band_db,
+        "s11_band_worst_ghz": band_hz / 1e9,
     }
     return finite(figures)
 
