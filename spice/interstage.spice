@@ -2,8 +2,8 @@
 .subckt interstage vdd interstage gate lin_drain vss
 * resonates interstage with the power-stage input and the trap through C_dc
 XL1 vdd interstage inductor l=6.9n
-* C_dc, 0.71 pF against about 1.4 pF of power-stage input and trap, so the thin-oxide gate sees
-* a third of the interstage swing at small signal and the linearizer the whole of it
+* C_dc, 0.71 pF against about 1.4 pF of power-stage input and 0.16 pF of trap, so the thin-oxide
+* gate sees a third of the interstage swing at small signal and the linearizer the whole of it
 XC1 interstage gate sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 * C_block, 0.9 pF: 72 ohm at the carrier, small against the cold FET, so the branch's susceptance
 * changes little as the FET leaves triode
