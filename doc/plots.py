@@ -20,6 +20,7 @@ MODEL_IMD3 = "build/signoff/pa_driver.sim.model/spec/model/tt/model_imd3_sweep.c
 TWO_TONE = "records/results/two_tone.txt"
 LINEARIZER_LOSS = "records/results/linearizer_loss.txt"
 LIMITS = "signoff/pa_driver.limits.toml"
+CONFIG = "signoff/pa_driver.toml"
 OUT = "doc"
 DPI = 80
 
@@ -190,6 +191,53 @@ def sparams_plot(folder, out=OUT):
     plt.close(figure)
 
 
+def package_plot(bare_folder, package_folder, out=OUT):
+    bare = read_network(os.path.join(bare_folder, "pa_driver_on.s2p"))
+    package = {state: read_network(os.path.join(package_folder, f"pa_driver_package_{state}.s2p"))
+               for state, _ in STATES}
+    figure, (gain_axis, match_axis, k_axis) = plt.subplots(3, 1, figsize=(6, 5.5), sharex=True)
+    gain_axis.plot(bare.f / 1e9, bare.s_db[:, 1, 0], color="gray", label="linearizer on, ideal supply")
+    for (state, label), color in zip(STATES, ("tab:blue", "tab:orange")):
+        network = package[state]
+        frequency = network.f / 1e9
+        gain_axis.plot(frequency, network.s_db[:, 1, 0], color=color, label=f"{label}, package")
+        match_axis.plot(frequency, network.s_db[:, 0, 0], color=color, label=f"S11, {label}")
+        match_axis.plot(frequency, network.s_db[:, 1, 1], color=color, linestyle="--", label=f"S22, {label}")
+        k_axis.plot(frequency, network.stability, color=color, label=label)
+    gain_axis.set_ylabel("|S21| (dB)")
+    match_axis.set_ylabel("|S11|, |S22| (dB)")
+    k_axis.set_ylabel("Rollett K")
+    k_axis.set_yscale("log")
+    k_axis.axhline(1.0, color="black", linewidth=0.8)
+    k_axis.set_xlabel("frequency (GHz)")
+    gain_axis.legend(fontsize=7)
+    match_axis.legend(fontsize=7, ncol=2)
+    gain_axis.grid(True)
+    match_axis.grid(True)
+    k_axis.grid(True, which="both")
+    figure.suptitle("S-parameters at tt in the package, drawn core extracted (make plots)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "package_sparams_tt.png"), dpi=DPI)
+    plt.close(figure)
+
+
+def harmonics_plot(folder, config_path=CONFIG, out=OUT):
+    cycles = read_cycles(os.path.join(folder, "compression_cycles.csv"))["on"]
+    limit = row_max(config_path, "harmonics")
+    figure, axis = plt.subplots(figsize=(6, 4))
+    axis.plot(cycles["pout_dbm"], cycles["h2_dbc"], label="second harmonic")
+    axis.plot(cycles["pout_dbm"], cycles["h3_dbc"], label="third harmonic")
+    axis.axhline(limit, color="black", linewidth=0.8, linestyle="--", label="harmonics row")
+    axis.set_xlabel("output power at the carrier (dBm)")
+    axis.set_ylabel("harmonic at rf_out (dBc)")
+    axis.grid(True)
+    axis.legend(fontsize=8)
+    axis.set_title("Harmonics at tt, linearizer on, drawn core extracted (make plots)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "harmonics_tt.png"), dpi=DPI)
+    plt.close(figure)
+
+
 # Recorded runs
 
 def read_records(path, bench):
@@ -242,16 +290,21 @@ def two_tone_points(path):
     return {corner: tuple(need(figures, names, path, corner)) for corner, figures in entries.items()}
 
 
-def imd3_limit(path=LIMITS):
+def row_max(path, name):
+    """The max of a row of a signoff configuration or limits file."""
     try:
         with open(path, "rb") as handle:
             limits = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PlotError(f"{path}: cannot read: {error}") from None
     for row in limits.get("spec", []):
-        if row.get("name") == "imd3" and "max" in row:
+        if row.get("name") == name and "max" in row:
             return float(row["max"])
-    raise PlotError(f"{path}: no imd3 row with a max")
+    raise PlotError(f"{path}: no {name} row with a max")
+
+
+def imd3_limit(path=LIMITS):
+    return row_max(path, "imd3")
 
 
 def imd3_plot(model_path=MODEL_IMD3, two_tone_path=TWO_TONE, limits_path=LIMITS, out=OUT):
@@ -317,6 +370,8 @@ PLOTS = {
     "compression": lambda: compression_plot(RUNS.format(bench="compression")),
     "power_sweep": lambda: power_sweep_plot(RUNS.format(bench="compression")),
     "sparams": lambda: sparams_plot(RUNS.format(bench="sparams")),
+    "package": lambda: package_plot(RUNS.format(bench="sparams"), RUNS.format(bench="package")),
+    "harmonics": lambda: harmonics_plot(RUNS.format(bench="compression")),
     "imd3": imd3_plot,
     "linearizer_loss": linearizer_loss_plot,
 }

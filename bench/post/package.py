@@ -62,6 +62,13 @@ def measure(folder):
             raise MeasureError(f"{path}: {error}") from None
         networks[state] = network
 
+    # Touchstone copies, for the datasheet's plot
+    for network in networks.values():
+        try:
+            network.write_touchstone(dir=folder)
+        except OSError as error:
+            raise MeasureError(f"{os.path.join(folder, network.name)}.s2p: cannot write: {error}") from None
+
     # worst state over the band
     worst = min(networks, key=lambda state: results[state]["kmin"])
     delta_max = max(np.max(np.abs(delta(network)[in_band(network)])) for network in networks.values())
