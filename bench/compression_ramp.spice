@@ -19,12 +19,12 @@ let high = v(logic_level)
 set logic_high = $&high
 let stop = v(ramp_length)
 set stop_time = $&stop
-save v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid) v(xdut.vbias_ps) v(xdut.xb.nstack)
+save v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid) v(xdut.vbias_ps) v(xdut.xb.nstack) v(xdut.drain)
 
 * 32 points a carrier period on a uniform grid for the per-cycle DFT. The step ceiling is half
 * the grid, because AM-PM moved by 0.5 degree between a 12.8 ps and a 3.2 ps ceiling.
 tran 12.807377p $stop_time 0 6.4037p
-linearize v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid) v(xdut.vbias_ps) v(xdut.xb.nstack)
+linearize v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid) v(xdut.vbias_ps) v(xdut.xb.nstack) v(xdut.drain)
 let src = v(src)
 let out = v(rf_out)
 let isup = -i(vdd)
@@ -33,11 +33,12 @@ let gate = v(xdut.gate)
 let mid = v(xdut.xps.mid)
 let replica = v(xdut.vbias_ps)
 let stack = v(xdut.xb.nstack)
-wrdata compression_on.dat src out isup vsup gate mid replica stack
+let drain = v(xdut.drain)
+wrdata compression_on.dat src out isup vsup gate mid replica stack drain
 
 alter vdis dc = $logic_high
 tran 12.807377p $stop_time 0 6.4037p
-linearize v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid) v(xdut.vbias_ps) v(xdut.xb.nstack)
+linearize v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid) v(xdut.vbias_ps) v(xdut.xb.nstack) v(xdut.drain)
 let src = v(src)
 let out = v(rf_out)
 let isup = -i(vdd)
@@ -46,5 +47,6 @@ let gate = v(xdut.gate)
 let mid = v(xdut.xps.mid)
 let replica = v(xdut.vbias_ps)
 let stack = v(xdut.xb.nstack)
-wrdata compression_off.dat src out isup vsup gate mid replica stack
+let drain = v(xdut.drain)
+wrdata compression_off.dat src out isup vsup gate mid replica stack drain
 .endc

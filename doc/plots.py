@@ -23,7 +23,7 @@ LIMITS = "signoff/pa_driver.limits.toml"
 OUT = "doc"
 DPI = 80
 
-CYCLE_COLUMNS = ("state", "cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_mw")
+CYCLE_COLUMNS = ("state", "cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_mw", "h2_dbc", "h3_dbc")
 MODEL_COLUMNS = ("tone_out_dbm", "imd3_lower_dbc", "imd3_upper_dbc")
 STATES = (("on", "linearizer on"), ("off", "lin_disable high"))
 REFERENCE_CYCLES = 10

@@ -17,13 +17,15 @@ VDD = 3.3
 NAMES = [
     "op1db_dbm", "op1db_off_dbm", "op1db_extension_db", "pae_pct", "ampm_deg", "gain_expansion_db",
     "psat_dbm", "thin_oxide_max_v", "ss_gain_db", "ip1db_dbm", "pdc_op1db_mw", "ramp_top_dbm",
+    "h2_dbc", "h3_dbc", "harmonic_dbc", "drain_peak_v",
 ]
 
 # The synthetic PA is memoryless. For a source amplitude A the load voltage is the Rapp
 # curve G A / (1 + (G A / vsat)^(2p))^(1/(2p)), the AM-PM is k A^2 degrees and the mean
 # supply current is i0 + c times the output amplitude. The expected figures come from
-# this closed form, not from the script.
-CURVE = {"gain": 3.15, "vsat": 2.0, "p": 2.0, "k_deg": 10.0, "i0": 0.008, "c": 0.010}
+# this closed form, not from the script. The second harmonic at the load is h2 times the
+# square of the fundamental's amplitude in volts, the third h3 times its cube.
+CURVE = {"gain": 3.15, "vsat": 2.0, "p": 2.0, "k_deg": 10.0, "i0": 0.008, "c": 0.010, "h2": 0.05, "h3": 0.02}
 CURVE_OFF = dict(CURVE, vsat=1.5)
 PIN_START = -30.0
 PIN_STOP = 4.0
@@ -45,7 +47,7 @@ def to_dbm(watts):
 
 
 def ramp(curve, out_scale=1.0, i_scale=1.0, phase_sign=1.0, offset_deg=178.5,
-         pin_stop=PIN_STOP, gate=None, mid=None):
+         pin_stop=PIN_STOP, gate=None, mid=None, drain=None):
     cycles = int(round((pin_stop - PIN_START) / DB_PER_CYCLE))
     t = np.arange(cycles * SAMPLES_PER_PERIOD) / (CARRIER_HZ * SAMPLES_PER_PERIOD)
     wt = 2 * np.pi * CARRIER_HZ * t
@@ -53,16 +55,19 @@ def ramp(curve, out_scale=1.0, i_scale=1.0, phase_sign=1.0, offset_deg=178.5,
     out_amplitude = rapp(amplitude, curve)
     phase = np.radians(offset_deg + phase_sign * curve["k_deg"] * amplitude ** 2)
     isup = (curve["i0"] + curve["c"] * out_amplitude) * (1 + 0.3 * np.cos(2 * wt))
+    load = out_scale * out_amplitude
+    harmonics = curve["h2"] * load ** 2 * np.cos(2 * (wt + phase)) + curve["h3"] * load ** 3 * np.cos(3 * (wt + phase))
     return {
         "time": t,
         "src": amplitude * np.cos(wt),
-        "out": out_scale * out_amplitude * np.cos(wt + phase),
+        "out": load * np.cos(wt + phase) + harmonics,
         "isup": i_scale * isup,
         "vsup": np.full_like(t, VDD),
         "gate": 0.6 + 0.5 * amplitude * np.cos(wt) if gate is None else gate(wt),
         "mid": 1.2 - 0.5 * out_amplitude * np.cos(wt) if mid is None else mid(wt),
         "replica": np.full_like(t, 0.3),
         "stack": np.full_like(t, 0.2),
+        "drain": VDD - 0.8 * out_amplitude * np.cos(wt) if drain is None else drain(wt),
     }
 
 
@@ -87,6 +92,8 @@ def expected(curve, out_scale=1.0, i_scale=1.0):
         "pae_pct": 100 * (pout - available) / pdc,
         "pdc_op1db_mw": 1e3 * pdc,
         "ampm_deg": curve["k_deg"] * (amplitude ** 2 - np.mean(reference_amplitude ** 2)),
+        "h2_dbc": 20 * math.log10(curve["h2"] * out_amplitude),
+        "h3_dbc": 20 * math.log10(curve["h3"] * out_amplitude ** 2),
     }
 
 
@@ -352,9 +359,110 @@ def test_cycle_table_is_written(tmp_path, monkeypatch, capsys):
     run(tmp_path, monkeypatch, capsys)
     with open(tmp_path / compression.CSV_NAME) as handle:
         rows = list(csv.DictReader(handle))
-    assert list(rows[0]) == ["state", "cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_mw"]
+    assert list(rows[0]) == ["state", "cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_mw",
+                             "h2_dbc", "h3_dbc"]
     assert {row["state"] for row in rows} == {"on", "off"}
     assert rows[0]["cycle"] == str(compression.SKIP_CYCLES)
+
+
+def test_harmonics_match_the_closed_form(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    status, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    on = expected(CURVE)
+    assert got["h2_dbc"] == pytest.approx(on["h2_dbc"], abs=0.1)
+    assert got["h3_dbc"] == pytest.approx(on["h3_dbc"], abs=0.1)
+    assert got["harmonic_dbc"] == pytest.approx(max(on["h2_dbc"], on["h3_dbc"]), abs=0.1)
+
+
+def test_harmonic_doubled_reads_6db_higher(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    _, base, _ = run(tmp_path, monkeypatch, capsys)
+    write_pair(tmp_path, on=ramp(dict(CURVE, h2=2 * CURVE["h2"])))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["h2_dbc"] - base["h2_dbc"] == pytest.approx(20 * math.log10(2), abs=0.1)
+    assert got["h3_dbc"] == pytest.approx(base["h3_dbc"], abs=0.1)
+
+
+def test_harmonics_are_read_at_the_compression_point(tmp_path, monkeypatch, capsys):
+    # Both harmonics grow with drive, so a reading away from OP1dB lands off the closed form
+    # by a dB or more; the per-cycle table must still rise along the ramp.
+    write_pair(tmp_path)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    with open(tmp_path / compression.CSV_NAME) as handle:
+        rows = [row for row in csv.DictReader(handle) if row["state"] == "on"]
+    h2 = np.array([float(row["h2_dbc"]) for row in rows])
+    h3 = np.array([float(row["h3_dbc"]) for row in rows])
+    assert h2[-1] - h2[0] > 20 and h3[-1] - h3[0] > 30
+    pout = np.array([float(row["pout_dbm"]) for row in rows])
+    at_op1db = np.argmin(np.abs(pout - got["op1db_dbm"]))
+    assert h2[at_op1db] == pytest.approx(got["h2_dbc"], abs=0.2)
+    assert h3[at_op1db] == pytest.approx(got["h3_dbc"], abs=0.2)
+
+
+@pytest.mark.parametrize("h2, h3", [(0.08, 0.01), (0.01, 0.08)])
+def test_harmonic_dbc_takes_the_worse(tmp_path, monkeypatch, capsys, h2, h3):
+    curve = dict(CURVE, h2=h2, h3=h3)
+    write_pair(tmp_path, on=ramp(curve))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    want = expected(curve)
+    assert abs(want["h2_dbc"] - want["h3_dbc"]) > 5
+    assert got["harmonic_dbc"] == pytest.approx(max(want["h2_dbc"], want["h3_dbc"]), abs=0.1)
+    assert got["harmonic_dbc"] == max(got["h2_dbc"], got["h3_dbc"])
+
+
+def test_harmonics_ignore_the_off_state(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, off=ramp(dict(CURVE_OFF, h2=0.5, h3=0.5)))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["h2_dbc"] == pytest.approx(expected(CURVE)["h2_dbc"], abs=0.1)
+
+
+@pytest.mark.parametrize("on_scale, off_scale", [(1.0, 1.6), (1.6, 1.0)])
+def test_drain_peak_takes_the_worse_window(tmp_path, monkeypatch, capsys, on_scale, off_scale):
+    # drain swing about 3.3 V with the growing gate's peak on the last sample of each cycle
+    on = growing_gate(ramp(CURVE), on_scale)
+    off = growing_gate(ramp(CURVE_OFF), off_scale)
+    on["drain"], off["drain"] = VDD + on["gate"], VDD + off["gate"]
+    write_pair(tmp_path, on=on, off=off)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    on_peak, off_peak = window_peak(CURVE, on_scale), window_peak(CURVE_OFF, off_scale)
+    assert abs(on_peak - off_peak) > 0.1
+    assert got["drain_peak_v"] == pytest.approx(VDD + max(on_peak, off_peak), abs=0.01)
+
+
+def test_drain_peak_is_the_largest_voltage_not_the_swing(tmp_path, monkeypatch, capsys):
+    on = ramp(CURVE, drain=lambda wt: 3.0 + 0.5 * np.cos(wt))
+    off = ramp(CURVE_OFF, drain=lambda wt: -2.0 + 0.1 * np.cos(wt))
+    write_pair(tmp_path, on=on, off=off)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["drain_peak_v"] == pytest.approx(3.5, abs=1e-3)
+
+
+def test_record_without_drain_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    on = ramp(CURVE)
+    names = [name for name in compression.COLUMNS if name != "drain"]
+    np.savetxt(tmp_path / "compression_on.dat", np.column_stack([on[name] for name in names]),
+               fmt="%.9e", header=" ".join(names), comments="")
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "header"])
+
+
+def test_garbled_drain_sample_fails(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    path = tmp_path / "compression_off.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[900].split()
+    fields[-1] = "3.1O"
+    lines[900] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_off.dat", "line 901", "non-numeric"])
+
+
+def test_silent_output_fails(tmp_path, monkeypatch, capsys):
+    on = ramp(CURVE)
+    on["out"][:] = 0.0
+    write_pair(tmp_path, on=on)
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "not finite"])
 
 
 def test_command_line(tmp_path):

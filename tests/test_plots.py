@@ -13,7 +13,7 @@ import plots  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 MODEL_CSV = CASES / "model_imd3_sweep.csv"
-HEADER = "state,cycle,pin_dbm,pout_dbm,gain_db,phase_deg,pdc_mw"
+HEADER = "state,cycle,pin_dbm,pout_dbm,gain_db,phase_deg,pdc_mw,h2_dbc,h3_dbc"
 
 TWO_TONE_TEXT = """Written by make records-two-tone from records/records.toml.
 two_tone tt: tone_out_dbm=4.0, imd3_dbc=-38.0, imd3_low_dbc=-38.0, imd3_high_dbc=-40.0, runs=2
@@ -38,7 +38,7 @@ def write_cycles(path, rows=None):
         for state, gain in (("on", 20.0), ("off", 24.0)):
             for cycle in range(32, 52):
                 pin = -30.0 + 0.5 * (cycle - 32)
-                rows.append(f"{state},{cycle},{pin},{pin + gain},{gain},{170.0 + 0.1 * (cycle - 32)},80.0")
+                rows.append(f"{state},{cycle},{pin},{pin + gain},{gain},{170.0 + 0.1 * (cycle - 32)},80.0,-30.0,-40.0")
     path.write_text("\n".join([HEADER] + rows) + "\n")
     return path
 
@@ -72,7 +72,7 @@ def test_missing_cycles_fail(tmp_path):
 
 
 def test_garbled_cycles_fail(tmp_path):
-    path = write_cycles(tmp_path / "compression_cycles.csv", ["on,32,-30.0,-10.0,20.0,17O.0,80.0"])
+    path = write_cycles(tmp_path / "compression_cycles.csv", ["on,32,-30.0,-10.0,20.0,17O.0,80.0,-30.0,-40.0"])
     with pytest.raises(plots.PlotError, match="line 2: '17O.0' is not a number"):
         plots.read_cycles(path)
 
@@ -85,7 +85,7 @@ def test_cycles_with_a_wrong_header_fail(tmp_path):
 
 
 def test_cycles_without_the_disabled_state_fail(tmp_path):
-    rows = [f"on,{cycle},-30.0,-10.0,20.0,170.0,80.0" for cycle in range(32, 52)]
+    rows = [f"on,{cycle},-30.0,-10.0,20.0,170.0,80.0,-30.0,-40.0" for cycle in range(32, 52)]
     with pytest.raises(plots.PlotError, match="state 'off' has 0 cycles"):
         plots.read_cycles(write_cycles(tmp_path / "compression_cycles.csv", rows))
 

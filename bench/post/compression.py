@@ -19,7 +19,7 @@ PERIOD_TOLERANCE = 0.002  # relative distance of samples per period from a whole
 MIN_SAMPLES_PER_PERIOD = 8
 
 # ngspice wrdata files with a header line, one per linearizer state, read from SIGNOFF_DIR
-COLUMNS = ("time", "src", "out", "isup", "vsup", "gate", "mid", "replica", "stack")
+COLUMNS = ("time", "src", "out", "isup", "vsup", "gate", "mid", "replica", "stack", "drain")
 STATES = (("on", "compression_on.dat"), ("off", "compression_off.dat"))
 CSV_NAME = "compression_cycles.csv"
 
@@ -94,6 +94,11 @@ def fundamental(time, wave, frequency=CARRIER_HZ):
     return 2.0 * np.mean(wave * np.exp(-2j * np.pi * frequency * time), axis=1)
 
 
+def dbc(harmonic, carrier):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return 20.0 * np.log10(np.abs(harmonic) / np.abs(carrier))
+
+
 def dbm(watts):
     with np.errstate(divide="ignore", invalid="ignore"):
         return 10.0 * np.log10(np.asarray(watts) / 1e-3)
@@ -113,7 +118,8 @@ def cycle_table(data, frequency=CARRIER_HZ, skip=SKIP_CYCLES):
     # fundamentals and dc power
     time = per_cycle("time")
     v_src = fundamental(time, per_cycle("src"), frequency)
-    v_out = fundamental(time, per_cycle("out"), frequency)
+    out = per_cycle("out")
+    v_out = fundamental(time, out, frequency)
     available_w = np.abs(v_src) ** 2 / (8.0 * R_SOURCE)
     output_w = np.abs(v_out) ** 2 / (2.0 * R_LOAD)
     pdc_w = np.mean(per_cycle("vsup") * per_cycle("isup"), axis=1)
@@ -128,6 +134,8 @@ def cycle_table(data, frequency=CARRIER_HZ, skip=SKIP_CYCLES):
         "gain_db": pout_dbm - pin_dbm,
         "phase_deg": phase_deg,
         "pdc_w": pdc_w,
+        "h2_dbc": dbc(fundamental(time, out, 2 * frequency), v_out),
+        "h3_dbc": dbc(fundamental(time, out, 3 * frequency), v_out),
     }
     for name, values in table.items():
         bad = np.flatnonzero(~np.isfinite(values))
@@ -164,6 +172,8 @@ def compression_point(table, reference_cycles=REFERENCE_CYCLES):
     ip1db = at_crossing(table["pin_dbm"])
     op1db = ip1db + target
     pdc_w = at_crossing(table["pdc_w"])
+    h2_dbc = at_crossing(table["h2_dbc"])
+    h3_dbc = at_crossing(table["h3_dbc"])
     if pdc_w <= 0:
         raise MeasureError(f"DC power at the compression point is {pdc_w * 1e3:.3g} mW; check the sign of isup")
 
@@ -181,11 +191,14 @@ def compression_point(table, reference_cycles=REFERENCE_CYCLES):
         "ampm_deg": np.max(np.abs(phase_deviation)),
         "gain_expansion_db": max(peak_gain - small_signal_gain, 0.0),
         "psat_dbm": np.max(table["pout_dbm"]),
+        "h2_dbc": h2_dbc,
+        "h3_dbc": h3_dbc,
+        "harmonic_dbc": max(h2_dbc, h3_dbc),
     }
 
 
-def thin_oxide_max(data, table, ip1db):
-    """Thin-oxide stress over the ramp window, and the input power where the window ends."""
+def ramp_window(data, table, ip1db):
+    """Samples up to the ramp top, and the input power there."""
     # We read the stress only up to the end of the first cycle 3 dB past ip1db, because
     # the ramp runs on beyond it so that both states reach that point at every corner.
     top = ip1db + OVERDRIVE_DB
@@ -197,21 +210,26 @@ def thin_oxide_max(data, table, ip1db):
         )
     last = above[0]
     end = (table["cycle"][last] + 1) * samples_per_period(data["time"])
+    return end, float(table["pin_dbm"][last])
 
+
+def thin_oxide_max(data, end):
+    """Thin-oxide stress over the first end samples."""
     # source and bulk sit at 0 V; the two bias diodes have the gate on the drain
     gate, mid = data["gate"][:end], data["mid"][:end]
     replica, stack = data["replica"][:end], data["stack"][:end]
     stress = max(np.max(np.abs(gate)), np.max(np.abs(mid)), np.max(np.abs(gate - mid)),
                  np.max(np.abs(replica)), np.max(np.abs(stack)))
-    return float(stress), float(table["pin_dbm"][last])
+    return float(stress)
 
 
 def write_cycles_csv(path, tables):
-    lines = ["state,cycle,pin_dbm,pout_dbm,gain_db,phase_deg,pdc_mw"]
-    names = ("cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_w")
+    lines = ["state,cycle,pin_dbm,pout_dbm,gain_db,phase_deg,pdc_mw,h2_dbc,h3_dbc"]
+    names = ("cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_w", "h2_dbc", "h3_dbc")
     for state, table in tables.items():
-        for cycle, pin, pout, gain, phase, pdc in zip(*(table[name] for name in names)):
-            lines.append(f"{state},{cycle},{pin:.6f},{pout:.6f},{gain:.6f},{phase:.6f},{1e3 * pdc:.6f}")
+        for cycle, pin, pout, gain, phase, pdc, h2, h3 in zip(*(table[name] for name in names)):
+            lines.append(f"{state},{cycle},{pin:.6f},{pout:.6f},{gain:.6f},{phase:.6f},{1e3 * pdc:.6f},"
+                         f"{h2:.6f},{h3:.6f}")
     try:
         with open(path, "w", encoding="ascii") as handle:
             handle.write("\n".join(lines) + "\n")
@@ -232,15 +250,18 @@ def measure(folder):
             raise MeasureError(f"{os.path.join(folder, name)}: {error}") from None
     write_cycles_csv(os.path.join(folder, CSV_NAME), tables)
 
-    # compression points and thin-oxide stress
+    # compression points, thin-oxide stress and drain peak
     points = {}
     stress = {}
+    drain_peak = {}
     ramp_top = {}
     for state, name in STATES:
         try:
             points[state] = compression_point(tables[state])
             ip1db = points[state]["ip1db_dbm"]
-            stress[state], ramp_top[state] = thin_oxide_max(records[state], tables[state], ip1db)
+            end, ramp_top[state] = ramp_window(records[state], tables[state], ip1db)
+            stress[state] = thin_oxide_max(records[state], end)
+            drain_peak[state] = float(np.max(records[state]["drain"][:end]))
         except MeasureError as error:
             raise MeasureError(f"{os.path.join(folder, name)}: {error}") from None
 
@@ -258,6 +279,10 @@ def measure(folder):
         "ip1db_dbm": on["ip1db_dbm"],
         "pdc_op1db_mw": on["pdc_op1db_mw"],
         "ramp_top_dbm": ramp_top["on"],
+        "h2_dbc": on["h2_dbc"],
+        "h3_dbc": on["h3_dbc"],
+        "harmonic_dbc": on["harmonic_dbc"],
+        "drain_peak_v": max(drain_peak["on"], drain_peak["off"]),
     }
     return finite(figures)
 
