@@ -7,7 +7,7 @@ CROSSING_CORNERS := fast_hot_low slow_hot_low_passives fast_cold_high_passives
 
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
-	records-mismatch records-crossings records-linearizer-loss records-model
+	records-mismatch records-crossings records-linearizer-loss records-model records-load-pull
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -85,3 +85,7 @@ records-ramp-rate:
 # the model beside the transistor two-tone of each corner, so records-two-tone comes first
 records-model:
 	$(call record_bench,model,$@,$(RECORDS_CORNERS),--samples 0)
+
+# the drain load for the output network, at the typical corner and the one that sets OP1dB
+records-load-pull:
+	$(call record_bench,load_pull,$@,tt slow_hot,--samples 0)
