@@ -7,7 +7,8 @@ CROSSING_CORNERS := fast_hot_low slow_hot_low_passives fast_cold_high_passives
 
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
-	records-mismatch records-crossings records-linearizer-loss records-model records-power-up
+	records-mismatch records-crossings records-linearizer-loss records-model records-power-up \
+	records-load-pull
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -89,3 +90,7 @@ records-model:
 # board supply ramped in 100 ns with the package in place, thin-oxide stress only
 records-power-up:
 	$(call record_bench,power_up,$@,fast_cold,--samples 0)
+
+# the drain load for the output network, at the typical corner and the one that sets OP1dB
+records-load-pull:
+	$(call record_bench,load_pull,$@,tt slow_hot,--samples 0)
