@@ -300,12 +300,16 @@ def model_figures(folder, corner, chain, rf_ramp, two_tone_path):
         chain_ip1db, chain_op1db = measured_ip1db(pin, pout)
         error_db, phase_error, offset = pa_model.agreement(
             transfer, pin, pout, phase, chain_ip1db + AGREEMENT_SPAN_DB)
-        power_diff, phase_diff, _ = pa_model.differences(transfer, pin, pout, phase)
-        peak = np.flatnonzero(pout >= chain_op1db - PEAK_BACKOFF_DB)
+
+        # The chain's record can end a cycle later than the driver deck's, just past the fitted
+        # range, so the differences are taken over the compared span only.
+        keep = pin <= chain_ip1db + AGREEMENT_SPAN_DB
+        power_diff, phase_diff, _ = pa_model.differences(transfer, pin[keep], pout[keep], phase[keep])
+        peak = np.flatnonzero(pout[keep] >= chain_op1db - PEAK_BACKOFF_DB)
         if peak.size == 0:
             raise MeasureError("the chain's ramp never reaches 3 dB below its OP1dB")
+
         # each section against the chain's own gate phasor, to tell where the error sits
-        keep = pin <= chain_ip1db + AGREEMENT_SPAN_DB
         driver_db, driver_deg = pa_model.section_error(driver_curve, measured["src"][keep], measured["gate"][keep])
         power_db, power_deg = pa_model.section_error(power_curve, measured["gate"][keep], measured["out"][keep])
         figures.update(
@@ -321,7 +325,7 @@ def model_figures(folder, corner, chain, rf_ramp, two_tone_path):
             power_phase_error_deg=power_deg,
         )
         write_csv(folder / "model_compare.csv", "pin_dbm,chain_pout_dbm,model_error_db,model_phase_error_deg",
-                  zip(pin, pout, power_diff, phase_diff))
+                  zip(pin[keep], pout[keep], power_diff, phase_diff))
     return compression.finite(figures)
 
 
