@@ -8,6 +8,8 @@ The corner closure changed the linearizer, and its change was read by a reviewer
 specification and the change, working by hand and with short ngspice decks of its own (T1 to T4). Each row gives the case that failed, how serious it is, what was
 changed, and the test or run that now covers it. Rows marked *open* are not closed by the runs
 named and stand in ``signoff/pending``. The model was then built, and its runs found M1 and M2.
+The plan's section on bonding the IP into a package was read by one more reviewer, with the
+specification and the measured figures of the built circuit, by hand calculation (P1 to P5).
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +175,11 @@ named and stand in ``signoff/pending``. The model was then built, and its runs f
        plan's 0.1 dB and 0.5 degree.
      - serious for the model
      - Not met. A source with the interstage's own network at the harmonics did not help. An
-       ideal trap at twice the carrier on ``gate`` brings the error inside the budget, but it
-       changes the circuit and needs its own review. *Open*: listed with its figures.
+       ideal trap at twice the carrier on ``gate`` brings the error inside the budget. A real one
+       (8.86 nH, 0.12 pF, with L_load and C_dc retuned) moved gain and OP1dB by 0.13 dB at most
+       and the phase error at the peak to 0.28 degree, but in the package it took K to 0.27 at
+       slow_cold, so it was left out. With the new output network the error is 0.27 dB and 2.1
+       degrees at tt (extracted). *Open*: listed with its figures.
      - ``peak_error_db`` and ``peak_phase_error_deg`` of the model bench at tt; ``make
        records-model`` at five corners.
    * - M2
@@ -218,3 +223,49 @@ named and stand in ``signoff/pending``. The model was then built, and its runs f
        schematic, above the limit by 0.6 dB before extraction. It is not a corner of the locked
        table and is written down as the thinnest margin.
      - ``make records-crossings``.
+   * - P1
+     - A damped bypass puts its resistor in the carrier return of L_load and the drain choke. With
+       1.3 nH of bond loop and 50 pF damped by 5 ohm the chip sees about 5.4 ohm at 2.44 GHz, the
+       resistor burns about 11 % of the drain power and costs 0.7 to 2.3 dB of gain.
+     - serious
+     - ``supply_bypass`` has an undamped leg (31 pF, no resistor) beside a damping leg (89 pF with
+       4.0 ohm). In the package at tt the chip sees 1.93 ohm at the carrier on vdd and 1.95 ohm
+       on vdd_ps, and peaks of 5.87 and 5.46 ohm near 0.54 GHz, under the 6.65 ohm of a Q of 2.
+       OP1dB in the package is 13.59 dBm at tt and 11.55 dBm at slow_hot (extracted core).
+     - ``supply_impedance`` and ``supply_impedance_ps`` rows (tt), carrier figures printed by the
+       ``package`` bench; ``package_op1db`` row (tt, slow_hot).
+   * - P2
+     - A second-harmonic trap alone is inductive at 3f0 and raises the third harmonic from -22 to
+       about -19 dBc.
+     - serious
+     - The output network is a 218 ohm trap at 4.88 GHz plus a third-order low-pass ladder after
+       the DC block, with the drain load (about 68 + j37 ohm) taken from a load-pull. H2 and H3 at
+       OP1dB are -43.0 and -43.0 dBc at tt, and the worse of the two is -31.7 dBc at fast_cold
+       (extracted core). OP1dB at slow_hot is 11.69 dBm and PAE at tt 29.8 %, above the locked
+       budgets of 10.8 dBm and 20 %.
+     - ``harmonics`` row at every corner; locked ``op1db`` and ``pae`` rows; ``make
+       records-load-pull`` (schematic).
+   * - P3
+     - The split ground isolates by about 6 dB, because the load current also returns through
+       the vss bonds and the substrate. 0.15 nH on vss alone gives K of -0.83 to -1.07 near 4.6 to
+       4.9 GHz.
+     - serious
+     - Found by run before any size changed (``doc/design_notes.rst``, in the package): the loop
+       closes through the power stage's own ground current and the ground shared with the gain
+       stage. Three bonds on each ground pin, the two bypasses, the input match with a lossy shunt
+       leg and the trap and ladder at the drain give K of 1.19 at slow_cold and 1.64 or more at the
+       other corners, with 1 ohm of substrate between the grounds.
+     - ``package_stability`` at every corner; the 0.15 nH run is attempt 1 in the design notes.
+   * - P4
+     - A power-up overshoot limit cannot fail. A 100 ns ramp rings by about 9 mV even undamped.
+     - minor
+     - Damping is judged from the supply impedance peak (P1). The power-up run is kept for
+       thin-oxide stress only.
+     - ``make records-power-up`` (package, fast_cold, extracted core).
+   * - P5
+     - K alone passes a two-port with negative resistance at both ports (|S11| = |S22| = 1.1 with
+       |Delta| = 1.24 gives K = 1.96), and the package had shown |S22| above 0 dB.
+     - minor
+     - A second row holds the largest |Delta| under 1. It is 0.876 at worst (fast_cold).
+     - ``package_stability_delta`` at every corner; tests/test_package.py has the 1.96 / 1.24
+       case.
