@@ -155,11 +155,11 @@ specification and the measured figures of the built circuit, by hand calculation
    * - S3
      - A static model can pass the imd3 row where the chain's worse product misses it.
      - serious
-     - The corners are closed on the transistor two-tone (C1). On the schematic the model lies
-       within 1.5 dB of the worse product at slow_cold (-0.8 dB) and fast_cold (-1.3 dB). It is
-       5.5 dB optimistic at slow_hot and 2.3 dB at fast_hot_low, where memory splits the
-       products, and 1.8 dB pessimistic at tt (M1). *Open*: these three corners are listed with
-       both figures.
+     - The corners are closed on the transistor two-tone (C1). On the extracted core of the
+       packaged circuit the worse product is -31.3 dBc or better at every corner, and the model
+       lies within 1.5 dB of it only at fast_cold (-0.8 dB). It is 2.5 to 9.3 dB optimistic at
+       tt, slow_hot, slow_cold and fast_hot_low, where memory splits the products by 2.2 to
+       8.7 dB. *Open*: these four corners are listed with both figures.
      - ``make records-model`` beside ``make records-two-tone`` (``doc/design_notes.rst``, the
        model).
    * - S4
