@@ -164,43 +164,16 @@ def read_network(path):
         raise PlotError(f"{path}: cannot read: {error}") from None
 
 
-def sparams_plot(folder, out=OUT):
-    networks = {state: read_network(os.path.join(folder, f"pa_driver_{state}.s2p")) for state, _ in STATES}
-    figure, (gain_axis, match_axis, k_axis) = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+def sparams_axes(networks, title, path, reference=None):
+    """|S21|, |S11| and |S22|, and K of each linearizer state, with an optional reference |S21|."""
+    figure, (gain_axis, match_axis, k_axis) = plt.subplots(3, 1, figsize=(6, 5.5), sharex=True)
+    if reference is not None:
+        network, label = reference
+        gain_axis.plot(network.f / 1e9, network.s_db[:, 1, 0], color="gray", label=label)
     for (state, label), color in zip(STATES, ("tab:blue", "tab:orange")):
         network = networks[state]
         frequency = network.f / 1e9
         gain_axis.plot(frequency, network.s_db[:, 1, 0], color=color, label=label)
-        match_axis.plot(frequency, network.s_db[:, 0, 0], color=color, label=f"S11, {label}")
-        match_axis.plot(frequency, network.s_db[:, 1, 1], color=color, linestyle="--", label=f"S22, {label}")
-        k_axis.plot(frequency, network.stability, color=color, label=label)
-    gain_axis.set_ylabel("|S21| (dB)")
-    match_axis.set_ylabel("|S11|, |S22| (dB)")
-    k_axis.set_ylabel("Rollett K")
-    k_axis.set_yscale("log")
-    k_axis.axhline(1.0, color="black", linewidth=0.8)
-    k_axis.set_xlabel("frequency (GHz)")
-    gain_axis.legend(fontsize=8)
-    match_axis.legend(fontsize=7, ncol=2)
-    gain_axis.grid(True)
-    match_axis.grid(True)
-    k_axis.grid(True, which="both")
-    figure.suptitle("S-parameters at tt, drawn core extracted (make plots)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "sparams_tt.png"), dpi=DPI)
-    plt.close(figure)
-
-
-def package_plot(bare_folder, package_folder, out=OUT):
-    bare = read_network(os.path.join(bare_folder, "pa_driver_on.s2p"))
-    package = {state: read_network(os.path.join(package_folder, f"pa_driver_package_{state}.s2p"))
-               for state, _ in STATES}
-    figure, (gain_axis, match_axis, k_axis) = plt.subplots(3, 1, figsize=(6, 5.5), sharex=True)
-    gain_axis.plot(bare.f / 1e9, bare.s_db[:, 1, 0], color="gray", label="linearizer on, ideal supply")
-    for (state, label), color in zip(STATES, ("tab:blue", "tab:orange")):
-        network = package[state]
-        frequency = network.f / 1e9
-        gain_axis.plot(frequency, network.s_db[:, 1, 0], color=color, label=f"{label}, package")
         match_axis.plot(frequency, network.s_db[:, 0, 0], color=color, label=f"S11, {label}")
         match_axis.plot(frequency, network.s_db[:, 1, 1], color=color, linestyle="--", label=f"S22, {label}")
         k_axis.plot(frequency, network.stability, color=color, label=label)
@@ -215,10 +188,24 @@ def package_plot(bare_folder, package_folder, out=OUT):
     gain_axis.grid(True)
     match_axis.grid(True)
     k_axis.grid(True, which="both")
-    figure.suptitle("S-parameters at tt in the package, drawn core extracted (make plots)", fontsize=10)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
-    figure.savefig(os.path.join(out, "package_sparams_tt.png"), dpi=DPI)
+    figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+
+def sparams_plot(folder, out=OUT):
+    networks = {state: read_network(os.path.join(folder, f"pa_driver_{state}.s2p")) for state, _ in STATES}
+    sparams_axes(networks, "S-parameters at tt, drawn core extracted (make plots)",
+                 os.path.join(out, "sparams_tt.png"))
+
+
+def package_plot(bare_folder, package_folder, out=OUT):
+    bare = read_network(os.path.join(bare_folder, "pa_driver_on.s2p"))
+    networks = {state: read_network(os.path.join(package_folder, f"pa_driver_package_{state}.s2p"))
+                for state, _ in STATES}
+    sparams_axes(networks, "S-parameters at tt in the package, drawn core extracted (make plots)",
+                 os.path.join(out, "package_sparams_tt.png"), (bare, "linearizer on, ideal supply"))
 
 
 def harmonics_plot(folder, config_path=CONFIG, out=OUT):

@@ -6,16 +6,17 @@ import itertools
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench" / "post"))
+sys.path.insert(0, str(ROOT / "records"))
 
 import compression  # noqa: E402
 from compression import MeasureError  # noqa: E402
+from two_tone_search import simulate  # noqa: E402
 
 CARRIER_HZ = compression.CARRIER_HZ
 # signoff sim prints 30 figures on its line, which is what the grid gives
@@ -111,19 +112,6 @@ def includes():
     lines += [f".include {ROOT / 'spice' / name}.spice" for name in PASSIVES]
     lines.append(f".include {ROOT / 'bench' / 'pins.spice'}")
     return "\n".join(lines)
-
-
-def simulate(deck, folder):
-    """Run one ngspice deck in folder; a failed run raises."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    errors = [line for line in (folder / "ngspice.log").read_text(errors="replace").splitlines()
-              if line.lstrip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit {done.returncode}"
-        raise MeasureError(f"ngspice failed in {folder}: {first}")
 
 
 def load_name(r_load, x_load):

@@ -103,6 +103,50 @@ def test_missing_touchstone_fails(tmp_path):
         plots.sparams_plot(tmp_path, out=tmp_path)
 
 
+def write_touchstone(folder, name):
+    import skrf
+
+    frequency = skrf.Frequency(0.1, 10, 11, unit="ghz")
+    s = np.zeros((11, 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = 0.2
+    s[:, 1, 0] = 10.0
+    s[:, 0, 1] = 0.01
+    skrf.Network(frequency=frequency, s=s, z0=50, name=name).write_touchstone(dir=str(folder))
+
+
+def test_package_plot_is_written(tmp_path):
+    write_touchstone(tmp_path, "pa_driver_on")
+    for state in ("on", "off"):
+        write_touchstone(tmp_path, f"pa_driver_package_{state}")
+    plots.package_plot(tmp_path, tmp_path, out=tmp_path)
+    assert (tmp_path / "package_sparams_tt.png").stat().st_size > 0
+
+
+def test_package_plot_without_the_disabled_state_fails(tmp_path):
+    write_touchstone(tmp_path, "pa_driver_on")
+    write_touchstone(tmp_path, "pa_driver_package_on")
+    with pytest.raises(plots.PlotError, match="pa_driver_package_off.s2p: no Touchstone file"):
+        plots.package_plot(tmp_path, tmp_path, out=tmp_path)
+
+
+def test_harmonics_row_is_read_from_the_configuration():
+    assert plots.row_max(ROOT / "signoff" / "pa_driver.toml", "harmonics") == -30.0
+
+
+def test_harmonics_plot_is_written(tmp_path):
+    write_cycles(tmp_path / "compression_cycles.csv")
+    plots.harmonics_plot(tmp_path, config_path=ROOT / "signoff" / "pa_driver.toml", out=tmp_path)
+    assert (tmp_path / "harmonics_tt.png").stat().st_size > 0
+
+
+def test_harmonics_plot_without_its_row_fails(tmp_path):
+    write_cycles(tmp_path / "compression_cycles.csv")
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "gain"\nmin = 12\n')
+    with pytest.raises(plots.PlotError, match="no harmonics row"):
+        plots.harmonics_plot(tmp_path, config_path=config, out=tmp_path)
+
+
 # Recorded runs
 
 def test_latest_plain_entry_of_each_corner_is_taken(tmp_path):

@@ -48,26 +48,9 @@ def supply_impedance(data):
 
 def measure(folder):
     """Every package figure, in print order."""
-    # two-ports and stability
-    networks = {}
-    results = {}
-    for state, name in sparams.STATES:
-        path = os.path.join(folder, name)
-        data = read_wrdata(path, sparams.COLUMNS)
-        try:
-            network = sparams.two_port(data, f"pa_driver_package_{state}")
-            sparams.check_sweep(network.frequency.f)
-            results[state] = sparams.stability(network)
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
-        networks[state] = network
-
-    # Touchstone copies, for the datasheet's plot
-    for network in networks.values():
-        try:
-            network.write_touchstone(dir=folder)
-        except OSError as error:
-            raise MeasureError(f"{os.path.join(folder, network.name)}.s2p: cannot write: {error}") from None
+    # two-ports and stability, with Touchstone copies for the datasheet's plot
+    networks, results = sparams.read_states(folder, "pa_driver_package")
+    sparams.write_touchstones(networks, folder)
 
     # worst state over the band
     worst = min(networks, key=lambda state: results[state]["kmin"])

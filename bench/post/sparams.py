@@ -109,28 +109,36 @@ def band_worst_s11(data):
     return float(s11_db[worst]), float(frequency[band][worst])
 
 
-def measure(folder):
-    """Every S-parameter figure, in print order."""
-    # two-ports and stability
+def read_states(folder, name):
+    """Two-port and stability of each linearizer state's sweep, named NAME_STATE."""
     networks = {}
     results = {}
-    for state, name in STATES:
-        path = os.path.join(folder, name)
+    for state, file_name in STATES:
+        path = os.path.join(folder, file_name)
         data = read_wrdata(path, COLUMNS)
         try:
-            network = two_port(data, f"pa_driver_{state}")
+            network = two_port(data, f"{name}_{state}")
             check_sweep(network.frequency.f)
             results[state] = stability(network)
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
         networks[state] = network
+    return networks, results
 
-    # Touchstone copies
+
+def write_touchstones(networks, folder):
     for network in networks.values():
         try:
             network.write_touchstone(dir=folder)
         except OSError as error:
             raise MeasureError(f"{os.path.join(folder, network.name)}.s2p: cannot write: {error}") from None
+
+
+def measure(folder):
+    """Every S-parameter figure, in print order."""
+    # two-ports and stability
+    networks, results = read_states(folder, "pa_driver")
+    write_touchstones(networks, folder)
 
     # S11 over the radio band
     band = {}
