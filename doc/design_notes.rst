@@ -803,6 +803,10 @@ from 0 to 5.0 V across the plates, which covers the 3.6 V supply.
 The row is held at tt. At fast_cold the vdd peak is 6.54 ohm, within the same 6.65 ohm, and the
 carrier figure of vdd_ps is 2.00 ohm, at the plan's 2 ohm budget.
 
+A planted fault (``tests/faults/supply_bypass_undamped.patch``) wires the damping capacitor straight
+to the ground strap, a slip that leaves the resistor out of the leg. It gives a 40.9 ohm peak on vdd
+and 30.6 ohm on vdd_ps at 0.45 GHz (tt), and the ``supply_impedance`` row fails.
+
 Attempts at package_stability
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

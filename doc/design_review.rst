@@ -233,7 +233,8 @@ specification and the measured figures of the built circuit, by hand calculation
        on vdd_ps, and peaks of 5.87 and 5.46 ohm near 0.54 GHz, under the 6.65 ohm of a Q of 2.
        OP1dB in the package is 13.59 dBm at tt and 11.55 dBm at slow_hot (extracted core).
      - ``supply_impedance`` and ``supply_impedance_ps`` rows (tt), carrier figures printed by the
-       ``package`` bench; ``package_op1db`` row (tt, slow_hot).
+       ``package`` bench; ``package_op1db`` row (tt, slow_hot); the planted fault
+       ``tests/faults/supply_bypass_undamped.patch`` (a 40.9 ohm peak at tt).
    * - P2
      - A second-harmonic trap alone is inductive at 3f0 and raises the third harmonic from -22 to
        about -19 dBc.
