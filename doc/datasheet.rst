@@ -2,14 +2,32 @@ PA driver datasheet
 ===================
 
 The PA driver is the 2.44 GHz class-AB driver amplifier of a short-range transmitter in the SKY130
-PDK. A common-source gain stage drives a cascode power stage, which delivers about 13.5 dBm at its
+PDK. A common-source gain stage drives a cascode power stage, which delivers about 13.7 dBm at its
 1-dB compression point into 50 ohms at tt. At the gain-stage drain a 5 V nfet sits in shunt as a
 cold-FET predistortion linearizer. Its gate is driven in antiphase with its drain through a lumped
 180-degree LC network, so its loss falls as the drive rises and holds the gain up while the power
 stage starts to compress. vctrl sets the linearizer's gate bias, and lin_disable turns it off.
 
+The IP is meant to be bonded into a package. The power stage has a supply and a ground of its own
+(vdd_ps and vss_ps), so that less of its drain current returns through the ground bonds of the
+small-signal blocks. The two grounds still meet in the substrate, so the split helps only in part,
+and each ground pin needs three downbonds as well. Each supply has an on-chip bypass
+(``supply_bypass``). Its undamped 31 pF leg is the RF ground for the carrier current of L_load or
+the drain choke, and its damping leg of 89 pF in series with 4.0 ohm holds the bond-wire resonance
+near 0.55 GHz to a Q of about 2.
+
+The output network is a low-pass ladder (a 12.8 pF DC block, then 4.91 nH, 0.92 pF and 4.16 nH)
+with the drain capacitance as its first shunt element. A 218 ohm series trap at 4.88 GHz from the
+drain to vss_ps shorts the second harmonic. The network presents about 68 + j37 ohm to the drain,
+a load taken from a load-pull of the chain. The input match has a 12.9 ohm resistor in its shunt
+leg. The gate's own input spans about 0.5 to 3 kohm over the corners, and the lossy leg swamps that
+spread, so S11 stays under -15 dB over the 2.400 to 2.4835 GHz band at every corner.
+
 Pins
 ----
+
+The top-level subcircuit (``spice/pa_driver.spice``) takes its ports in the order ``rf_in rf_out
+vdd vss vdd_ps vss_ps ibias vctrl lin_disable``.
 
 .. list-table::
    :header-rows: 1
@@ -26,10 +44,18 @@ Pins
      - 50 ohm load, AC-coupled inside
    * - vdd
      - supply
-     - 3.0 to 3.6 V
+     - 3.0 to 3.6 V. Feeds the gain-stage load (L_load) and the bias mirror, with one
+       ``supply_bypass`` to vss.
    * - vss
      - ground
-     - substrate and sources
+     - input match, gain stage, linearizer, phase network, bias and substrate
+   * - vdd_ps
+     - supply
+     - 3.0 to 3.6 V, the same supply as vdd on the board. Feeds the power-stage drain through the
+       8 nH choke of the output network, with one ``supply_bypass`` to vss_ps.
+   * - vss_ps
+     - ground
+     - power-stage sources and bulk, the vcas bypass and the returns of the output network
    * - ibias
      - bias input
      - 50 uA drawn out of the pin by an external current sink. The pin sits at 1.94 V at tt
@@ -43,6 +69,9 @@ Pins
      - high (1.8 V logic) turns the linearizer off. A 100 kohm pull-down inside keeps an open pin
        low, so the linearizer is enabled.
 
+The cascode reference and the bias mirror run from vdd, so ripple on vdd_ps does not reach the
+bias. The trap's DC divider (two 47 kohm resistors) draws about 35 uA from vdd_ps.
+
 Operating conditions
 --------------------
 
@@ -51,7 +80,7 @@ Operating conditions
 
    * - Parameter
      - Value
-   * - Supply (vdd)
+   * - Supply (vdd and vdd_ps, one board supply)
      - 3.0 to 3.6 V
    * - Temperature
      - -40 to 85 C
@@ -67,7 +96,7 @@ Operating conditions
      - 2.44 GHz
 
 The specification is verified at four corners, each with its own supply, temperature and passive
-corner.
+corner. The recorded runs add fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
 .. list-table::
    :header-rows: 1
@@ -98,19 +127,50 @@ corner.
      - -40 C
      - low
 
+The specification's own benches drive the pins from an ideal supply and ground, because its
+conditions name no package. The package benches (``package`` and ``package_compression``) replace
+the pin drivers with the package model of ``bench/package.spice``. A package with more bond
+inductance than this model has not been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Connection
+     - Package model
+   * - vdd, vdd_ps
+     - one bond each, 1 nH in series with 0.1 ohm, to an ideal board supply
+   * - vss, vss_ps
+     - three parallel bonds each (downbonds to an exposed pad), each 0.3 nH in series with
+       0.05 ohm, to the board ground
+   * - vss to vss_ps
+     - 1 ohm of substrate
+   * - rf_in, rf_out
+     - no bond, with the 50 ohm source and load returned to the board ground
+   * - ibias, vctrl, lin_disable
+     - no bond, driven as in the other benches
+
+The supply loop is one supply bond and three ground bonds in parallel, 1.1 nH. The 1 ohm between
+the grounds is the worse case for isolation, and it stands until the gain stage and the bypass are
+drawn and their tap rings give a real figure. The board's own match is expected to absorb the RF
+bond wires. Fewer ground bonds were not run on the present circuit. On an earlier one, one or two
+bonds a ground pin left K under 1 at slow_cold (``doc/design_notes.rst``, in the package).
+
 Specification
 -------------
 
-Every row below comes from the last full run of ``signoff run signoff/pa_driver.toml``, on the
-circuit of commit 27a1ac2 (``build/signoff/pa_driver/spec/values.csv``), unless its source says
-otherwise. The imd3 and model_agreement rows come from the run at commit 66eb1dc, which added the
-model; the circuit did not change between the two. That run simulates the chain with the power stage, the linearizer and the bias drawn
-and extracted by Magic (capacitance only), and with the gain stage and the passive networks as
-schematics. We call this the extracted core. Inductors are Q = 10 models. The sign-off table
-labels these rows "met on the schematic" because the gain stage is not drawn.
+Every row below comes from the last full run of ``signoff run signoff/pa_driver.toml``, at commit
+5df27a7, which ended in SIGNOFF PASS (``build/signoff/pa_driver/spec/values.csv``). The circuit
+has not changed since. That run simulates the chain with the power stage, the linearizer and the
+bias drawn and extracted by Magic (capacitance only), and with the gain stage, the supply bypass
+and the passive networks as schematics. We call this the extracted core. Inductors are Q = 10
+models. The sign-off table labels these rows "met on the schematic" because the gain stage and the
+supply bypass are not drawn.
 
-Minimum and maximum are taken over the four corners. A row held at tt only has its value under
-tt alone.
+Minimum and maximum are taken over the four corners. A row held at fewer corners has its value
+under those corners alone. For rows where a lower figure is better (imd3, harmonics, input_match)
+the minimum is the best corner.
+
+The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +189,7 @@ tt alone.
      - OP1dB into 50 ohms, linearizer on, tt only
      - >= 10
      -
-     - 13.50
+     - 13.70
      -
      - dBm
      - extracted core
@@ -137,18 +197,18 @@ tt alone.
    * - op1db
      - OP1dB into 50 ohms, linearizer on
      - >= 10
-     - 11.63 (slow_hot)
-     - 13.50
-     - 13.89 (slow_cold)
+     - 11.69 (slow_hot)
+     - 13.70
+     - 14.21 (fast_cold)
      - dBm
      - extracted core
      - ``signoff run``
    * - gain
      - \|S21\| at 2.44 GHz, linearizer on
      - >= 12
-     - 19.16 (slow_hot)
-     - 20.83
-     - 23.16 (slow_cold)
+     - 19.12 (slow_hot)
+     - 21.78
+     - 23.50 (fast_cold)
      - dB
      - extracted core
      - ``signoff run``
@@ -156,7 +216,7 @@ tt alone.
      - OP1dB with the linearizer on less OP1dB with lin_disable high, tt only
      - >= 2
      -
-     - 4.71
+     - 3.68
      -
      - dB
      - extracted core
@@ -165,7 +225,7 @@ tt alone.
      - power-added efficiency at OP1dB, linearizer on, tt only
      - >= 15
      -
-     - 25.2
+     - 29.8
      -
      - %
      - extracted core
@@ -174,7 +234,7 @@ tt alone.
      - DC power with no RF input, ibias included, tt only
      - <= 60
      -
-     - 48.0
+     - 48.1
      -
      - mW
      - extracted core
@@ -182,18 +242,18 @@ tt alone.
    * - quiescent_power_mismatch
      - the same over ten fixed-seed mismatch samples at tt (minimum and maximum over the samples)
      - <= 60
-     - 45.3
+     - 46.1 (sample 3)
      -
-     - 52.2
+     - 51.5 (sample 6)
      - mW
      - extracted core
      - ``signoff run``
    * - stability
      - lowest Rollett K from 0.1 to 10 GHz, linearizer on and disabled
      - >= 1
-     - 1.86 (slow_cold)
-     - 2.58
-     - 2.77 (fast_cold)
+     - 11.8 (fast_cold)
+     - 16.4
+     - 24.1 (slow_hot)
      -
      - extracted core
      - ``signoff run``
@@ -202,17 +262,17 @@ tt alone.
        input 1-dB point
      - <= 1.8
      - 1.16 (fast_cold)
-     - 1.27
-     - 1.27 (tt)
+     - 1.23
+     - 1.23 (tt)
      - V
      - extracted core
      - ``signoff run``
    * - imd3
      - tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB, worse product
      - <= -28
-     - -40.7 (slow_hot)
-     - -36.5
-     - -31.0 (fast_cold)
+     - -44.8 (slow_hot)
+     - -42.7
+     - -33.5 (fast_cold)
      - dBc
      - model, fitted on the extracted core
      - ``signoff run``
@@ -221,7 +281,7 @@ tt alone.
        tt only
      - <= 0.5
      -
-     - 0.32
+     - 0.27
      -
      - dB
      - model against the extracted core
@@ -230,20 +290,104 @@ tt alone.
      - AM-PM from small signal to OP1dB, linearizer on, tt only
      - <= 5
      -
-     - 0.79
+     - 2.05
      -
      - deg
      - extracted core
      - ``signoff run``
 
-For imd3 the minimum is the best corner, since a lower figure is better.
+The rows of the project's own (``signoff/pa_driver.toml``, not locked), which hold the IP in a
+package and keep its harmonics and input match:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 9 8 8 8 6 11 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - harmonics
+     - worse of H2 and H3 at rf_out at OP1dB, linearizer on
+     - <= -30
+     - -43.0 (tt)
+     - -43.0
+     - -31.7 (fast_cold)
+     - dBc
+     - extracted core
+     - ``signoff run``
+   * - input_match
+     - worst \|S11\| from 2.400 to 2.4835 GHz, linearizer on and disabled
+     - <= -10
+     - -22.6 (slow_hot)
+     - -21.3
+     - -15.5 (fast_cold)
+     - dB
+     - extracted core
+     - ``signoff run``
+   * - package_stability
+     - lowest Rollett K from 0.1 to 10 GHz, linearizer on and disabled, in the package
+     - >= 1
+     - 1.19 (slow_cold)
+     - 1.83
+     - 2.12 (slow_hot)
+     -
+     - extracted core in the package
+     - ``signoff run``
+   * - package_stability_delta
+     - largest \|S11 S22 - S12 S21\| from 0.1 to 10 GHz, linearizer on and disabled, in the
+       package
+     - < 1
+     - 0.856 (tt)
+     - 0.856
+     - 0.876 (fast_cold)
+     -
+     - extracted core in the package
+     - ``signoff run``
+   * - supply_impedance
+     - peak chip-side impedance from vdd to vss, 0.1 to 3 GHz, in the package, tt only
+     - <= 6.65
+     -
+     - 5.87
+     -
+     - ohm
+     - extracted core in the package
+     - ``signoff run``
+   * - supply_impedance_ps
+     - peak chip-side impedance from vdd_ps to vss_ps, 0.1 to 3 GHz, in the package, tt only
+     - <= 6.65
+     -
+     - 5.46
+     -
+     - ohm
+     - extracted core in the package
+     - ``signoff run``
+   * - package_op1db
+     - OP1dB into 50 ohms, linearizer on, in the package, tt and slow_hot
+     - >= 10
+     - 11.55 (slow_hot)
+     - 13.59
+     -
+     - dBm
+     - extracted core in the package
+     - ``signoff run``
+
+K alone would pass a two-port with negative resistance at both ports, so the package is also held
+to a largest \|Delta\| under 1. The supply impedance limit is a Q of 2 on the bond loop, 2.2 times
+sqrt(1.1 nH / 120.3 pF), where 120.3 pF is the whole bypass of one supply.
 
 Figures at each corner
 ----------------------
 
 The compression and S-parameter benches print more than the specification judges. The table
-below is from the same sign-off run (extracted core). The compression figures come from one 1.6 us
-power ramp in each linearizer state, and the S-parameters are at 2.44 GHz.
+below is from the same sign-off run (extracted core, ideal supply). The compression figures come
+from one 1.6 us power ramp in each linearizer state, and the S-parameters are at 2.44 GHz unless a
+band is named.
 
 .. list-table::
    :header-rows: 1
@@ -254,129 +398,246 @@ power ramp in each linearizer state, and the S-parameters are at 2.44 GHz.
      - slow_cold
      - fast_cold
    * - OP1dB, linearizer on (dBm)
-     - 13.50
-     - 11.63
-     - 13.89
-     - 13.83
+     - 13.70
+     - 11.69
+     - 13.62
+     - 14.21
    * - OP1dB, lin_disable high (dBm)
-     - 8.79
-     - 8.57
-     - 10.03
-     - 8.01
+     - 10.02
+     - 9.02
+     - 10.49
+     - 9.35
    * - OP1dB extension (dB)
-     - 4.71
-     - 3.06
-     - 3.87
-     - 5.83
+     - 3.68
+     - 2.67
+     - 3.12
+     - 4.86
    * - Input 1-dB point (dBm, available)
-     - -6.45
-     - -6.55
-     - -8.43
-     - -6.69
+     - -7.17
+     - -6.43
+     - -8.52
+     - -8.47
    * - Psat, highest output over the ramp (dBm)
+     - 15.19
+     - 13.75
      - 15.44
-     - 14.01
-     - 16.56
-     - 16.30
+     - 16.01
    * - PAE at OP1dB (%)
-     - 25.2
-     - 20.1
-     - 29.0
-     - 25.2
+     - 29.8
+     - 21.6
+     - 30.2
+     - 32.3
+   * - DC power at OP1dB (mW)
+     - 78.0
+     - 67.1
+     - 75.7
+     - 81.2
    * - AM-PM to OP1dB (deg)
-     - 0.79
-     - 2.90
-     - 3.60
-     - 9.25
+     - 2.05
+     - 3.70
+     - 5.78
+     - 6.78
    * - Gain expansion before compression (dB)
-     - 1.08
-     - 0.47
-     - 0.55
+     - 1.00
+     - 0.44
+     - 0.54
      - 1.03
+   * - H2 at rf_out at OP1dB (dBc)
+     - -43.0
+     - -37.0
+     - -34.6
+     - -31.7
+   * - H3 at rf_out at OP1dB (dBc)
+     - -43.0
+     - -45.6
+     - -45.1
+     - -43.7
+   * - Drain peak over the ramp (V)
+     - 5.43
+     - 4.41
+     - 4.81
+     - 6.43
    * - \|S21\|, linearizer on (dB)
-     - 20.83
-     - 19.16
-     - 23.16
-     - 21.34
+     - 21.78
+     - 19.12
+     - 23.02
+     - 23.50
    * - \|S21\|, lin_disable high (dB)
-     - 24.19
-     - 21.50
-     - 25.84
-     - 24.49
+     - 24.87
+     - 21.31
+     - 25.49
+     - 26.78
    * - \|S11\| (dB)
-     - -6.30
-     - -6.86
-     - -7.53
-     - -4.67
+     - -36.1
+     - -26.7
+     - -25.3
+     - -19.0
+   * - Worst \|S11\| from 2.400 to 2.4835 GHz (dB), and where (GHz)
+     - -21.3 at 2.4835
+     - -22.6 at 2.4835
+     - -21.3 at 2.4835
+     - -15.5 at 2.400
    * - \|S22\| (dB)
-     - -3.67
-     - -3.37
-     - -3.68
-     - -4.47
+     - -7.04
+     - -5.71
+     - -6.12
+     - -9.61
    * - Lowest K, and where (GHz)
-     - 2.58 at 4.70
-     - 2.64 at 4.50
-     - 1.86 at 4.46
-     - 2.77 at 4.94
+     - 16.4 at 2.44
+     - 24.1 at 2.32
+     - 16.1 at 2.32
+     - 11.8 at 2.56
 
-At tt the quiescent 48.0 mW splits into 3.00 mA in the gain stage, 11.31 mA in the power stage
-and 0.24 mA in the bias. Note that the return losses are only 4.7 to 7.5 dB at the input and 3.4 to 4.5 dB at the output. The
-gain expands by up to 1.08 dB (tt) before it compresses, which shows in the power sweep below.
+At tt the quiescent 48.1 mW splits into 3.00 mA in the gain stage, 11.33 mA in the power stage
+and 0.24 mA in the bias. The output return loss is only 5.7 to 9.6 dB, because the network gives
+the drain the load for power (about 68 + j37 ohm) and not a conjugate match. The gain expands by up
+to 1.03 dB (fast_cold) before it compresses, which shows in the power sweep below.
+
+H2 has the thinnest harmonic margin at fast_cold (1.7 dB), because the trap's MIM moves with the
+capacitor corner and the trap lands near 5.27 GHz at cap low (4.57 GHz at cap high). The drain
+peaks at 6.43 V at fast_cold, above the MIM's rated 5.0 V across its plates. The trap capacitor
+is therefore two 0.30 pF units in series with a resistive DC divider, and each sees 4.4 V at
+fast_cold. The DC block and the ladder's shunt capacitor see 3.5 V.
+
+In the package
+--------------
+
+The same sign-off run gives these figures with the package model in place (extracted core). K and
+\|Delta\| are taken over 0.1 to 10 GHz in both linearizer states, and the supply impedance over
+0.1 to 3 GHz with the RF ports terminated in 50 ohms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - Lowest K, and where (GHz)
+     - 1.83 at 2.48
+     - 2.12 at 2.36
+     - 1.19 at 2.38
+     - 1.64 at 2.62
+   * - Lowest K, linearizer on
+     - 2.76
+     - 3.02
+     - 1.85
+     - 2.66
+   * - Largest \|Delta\|
+     - 0.856
+     - 0.871
+     - 0.857
+     - 0.876
+   * - Largest \|S22\| (dB)
+     - -0.09
+     - -0.09
+     - -0.09
+     - -0.09
+   * - \|S21\|, linearizer on (dB)
+     - 22.23
+     - 19.65
+     - 23.90
+     - 23.40
+   * - \|S21\|, lin_disable high (dB)
+     - 25.49
+     - 22.03
+     - 26.72
+     - 26.34
+   * - vdd at the carrier, peak (ohm)
+     - 1.93, 5.87 at 0.54 GHz
+     - 1.86, 5.63 at 0.57 GHz
+     - 1.84, 5.59 at 0.56 GHz
+     - 1.96, 6.54 at 0.52 GHz
+   * - vdd_ps at the carrier, peak (ohm)
+     - 1.95, 5.46 at 0.55 GHz
+     - 1.85, 5.28 at 0.59 GHz
+     - 1.83, 5.23 at 0.58 GHz
+     - 2.00, 6.00 at 0.53 GHz
+   * - OP1dB, linearizer on (dBm)
+     - 13.59
+     - 11.55
+     - not run
+     - not run
+   * - OP1dB extension (dB)
+     - 3.88
+     - 2.94
+     - not run
+     - not run
+   * - PAE at OP1dB (%)
+     - 29.1
+     - 21.1
+     - not run
+     - not run
+   * - H2, H3 at rf_out at OP1dB (dBc)
+     - -42.8, -43.3
+     - -36.9, -45.8
+     - not run
+     - not run
+
+The lowest K in the package is with the linearizer disabled at every corner, and slow_cold keeps
+the thinnest margin. The largest \|S22\| is at 10 GHz, the top of the sweep, and \|Delta\|
+stays under 1 there. The package moves the small-signal gain by -0.1 to +0.9 dB and OP1dB by
+-0.14 dB at most. The supply impedance rows are held at tt. At fast_cold the vdd peak is
+6.54 ohm, inside the same 6.65 ohm, and vdd_ps shows 2.00 ohm at the carrier. The compression
+ramp in the package runs at tt and slow_hot only, because it takes minutes and slow_hot has the
+least OP1dB.
+
+``make records-power-up`` (extracted core) ramps the board supply from 0 to 3.6 V in 100 ns at
+fast_cold with the package in place and 50 ohms on rf_in and rf_out. The largest voltage across
+the power stage's nfet_01v8 (gate and mid against vss_ps, and gate to mid) is 0.86 V, during the
+ramp and after it, against the 1.8 V of the thin_oxide row. The gate settles at 0.75 V. A ramp of
+100 ns rings by millivolts whatever the damping, so the damping is judged by the supply impedance
+rows and this run covers oxide stress alone.
 
 Transistor two-tone
 -------------------
 
-``make records-two-tone`` and ``make records-two-tone-spacing`` (``records/results``) run two equal
-tones on the schematic, with every block as its hand-written netlist. Each corner sets the mean
-output tone to its own OP1dB less 9 dB, taking OP1dB from its own schematic compression run. Each
+``make records-two-tone`` (``records/results/two_tone.txt``) runs two equal tones 20 MHz apart on
+the extracted core with an ideal supply, linearizer on. Each corner sets the mean output tone to
+its own OP1dB less 9 dB, taking OP1dB from its own compression run on the same netlist. Each
 product is taken against its own tone.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Spacing
+     - OP1dB (own run)
      - Output per tone
      - Lower product
      - Upper product
    * - tt
-     - 20 MHz
-     - 4.31 dBm
-     - -39.9 dBc
-     - -41.0 dBc
+     - 13.70 dBm
+     - 4.69 dBm
+     - -46.8 dBc
+     - -38.2 dBc
    * - slow_hot
-     - 20 MHz
-     - 2.54 dBm
-     - -44.9 dBc
-     - -36.6 dBc
+     - 11.69 dBm
+     - 2.59 dBm
+     - -42.6 dBc
+     - -35.8 dBc
    * - slow_cold
-     - 20 MHz
-     - 4.79 dBm
-     - -33.9 dBc
-     - -32.0 dBc
+     - 13.62 dBm
+     - 4.60 dBm
+     - -34.6 dBc
+     - -32.4 dBc
    * - fast_cold
-     - 20 MHz
-     - 4.31 dBm
-     - -28.5 dBc
-     - -33.0 dBc
-   * - fast_hot_low (ff, 3.0 V, 85 C, passives low)
-     - 20 MHz
-     - 1.62 dBm
-     - -31.9 dBc
-     - -36.6 dBc
-   * - fast_cold
-     - 2 MHz
-     - 4.31 dBm
-     - -30.6 dBc
-     - -31.2 dBc
-   * - slow_hot
-     - 2 MHz
-     - 2.48 dBm
-     - -44.9 dBc
-     - -41.9 dBc
+     - 14.21 dBm
+     - 5.18 dBm
+     - -31.3 dBc
+     - -37.4 dBc
+   * - fast_hot_low
+     - 11.56 dBm
+     - 2.55 dBm
+     - -34.3 dBc
+     - -41.5 dBc
 
-The two products differ by up to 8.4 dB at 20 MHz spacing and come closer at 2 MHz, so the chain
-has memory at the envelope rate.
+The worse product is -31.3 dBc at fast_cold, the worst of the five corners, so the -28 dBc of the
+imd3 row also holds on transistors. The two products differ by 6.1 to 8.7 dB at every corner but
+slow_cold (2.2 dB), so the chain has memory at the envelope rate. The 2 MHz spacing (``make
+records-two-tone-spacing``) has not been run on the present circuit. On the schematic of the
+earlier circuit the products came within 0.6 dB (fast_cold) and 3.0 dB (slow_hot) of each other
+at 2 MHz, against 4.4 and 8.4 dB at 20 MHz.
 
 Model
 -----
@@ -384,52 +645,67 @@ Model
 IMD3 is judged on an AM-AM and AM-PM model. At every corner the model bench fits two memoryless
 sections from block benches of the extracted core: rf_in to the power stage's gate, and that gate
 to rf_out. It cascades them and passes a two-tone envelope through the cascade. A static model
-gives equal products, and the transistor two-tone above shows memory, so the model is set beside
-it on the same schematic netlist (``make records-model``, ``records/results/model.txt``).
+gives equal products, and the transistor two-tone above shows memory, so ``make records-model``
+(``records/results/model.txt``) sets the model beside it on the same netlist and runs the chain's
+ramp at every corner for the agreement. At the four corners of the specification the model's own
+IMD3 is the same as in the sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model IMD3, own tones (extracted)
-     - Model at the transistor tone power (schematic)
-     - Worse transistor product (schematic)
+     - Model IMD3, own tones
+     - Model at the transistor tone power
+     - Worse transistor product
      - Model less worse product
+     - Agreement with the chain's ramp
    * - tt
-     - -36.5 dBc
-     - -38.1 dBc
-     - -39.9 dBc
-     - +1.8 dB
+     - -42.7 dBc
+     - -41.6 dBc
+     - -38.2 dBc
+     - -3.4 dB
+     - 0.27 dB
    * - slow_hot
-     - -40.7 dBc
-     - -42.0 dBc
-     - -36.6 dBc
-     - -5.5 dB
+     - -44.8 dBc
+     - -45.1 dBc
+     - -35.8 dBc
+     - -9.3 dB
+     - 0.07 dB
    * - slow_cold
-     - -33.5 dBc
-     - -32.8 dBc
-     - -32.0 dBc
-     - -0.8 dB
+     - -35.9 dBc
+     - -35.4 dBc
+     - -32.4 dBc
+     - -3.0 dB
+     - 0.12 dB
    * - fast_cold
-     - -31.0 dBc
-     - -29.9 dBc
-     - -28.5 dBc
-     - -1.3 dB
+     - -33.5 dBc
+     - -32.1 dBc
+     - -31.3 dBc
+     - -0.8 dB
+     - 0.30 dB
    * - fast_hot_low
-     - not run
-     - -34.2 dBc
-     - -31.9 dBc
-     - -2.3 dB
+     - -37.3 dBc
+     - -36.8 dBc
+     - -34.3 dBc
+     - -2.5 dB
+     - 0.23 dB
 
-The model is within 1.5 dB of the worse transistor product at slow_cold and fast_cold only. At
-slow_hot and fast_hot_low it is optimistic because the products split, and at tt it is
-pessimistic. At the two-tone peak (3 dB below OP1dB) at tt the cascade differs from the chain's
-own ramp by 0.32 dB and 2.4 degrees (extracted), because the model does not carry the gain
-stage's second harmonic into the power stage. The worse transistor product at every corner is
--28.5 dBc or better, so the limit of -28 dBc holds on transistors as well, on the schematic.
+The model is optimistic at every corner, and it is within 1.5 dB of the worse transistor product
+at fast_cold only. At slow_hot and slow_cold it lies below both products, by 9.3 dB and 3.0 dB
+against the worse one. The imd3 row still holds on transistors, as the two-tone above shows. The
+cascade's largest difference from the chain's ramp, up to 2 dB past the input 1-dB point, is 0.07
+to 0.30 dB over the five corners. At the two-tone peak (3 dB below OP1dB) at tt it differs from
+the chain by 0.27 dB and 2.1 degrees, because the model does not carry the gain stage's second
+harmonic into the power stage. The four corners outside 1.5 dB and the error at the peak are
+listed in ``signoff/pending``.
 
 Linearizer
 ----------
+
+The runs of this section were recorded on the schematic, before the package work changed the
+input match and the output network. The linearizer and the phase network have not changed since,
+but the input match and the power stage's load have, so the figures are those of the earlier
+circuit.
 
 ``make records-linearizer-loss`` (schematic, tt) measures what the linearizer takes away against
 the available input power. The loss is the gain from the source to ``gate`` with lin_disable high
@@ -461,11 +737,10 @@ gain is higher, and each copy is compared with its own disabled state.
      - 2.60 dB
 
 At -16 dBm the driven gate has already shed half its loss (1.63 of 3.20 dB), while the gate at AC
-ground still takes 3.05 dB. The driven gate buys 1.5 dB more extension. The product's figures in this run agree with its schematic compression run in
-``records/results/compression.txt`` (13.32 dBm and 4.12 dB).
+ground still takes 3.05 dB. The driven gate buys 1.5 dB more extension.
 
 The small-signal gain moves with vctrl, from ``make records-vctrl-sweep`` (schematic, \|S21\| at
-2.44 GHz).
+2.44 GHz, earlier circuit).
 
 .. list-table::
    :header-rows: 1
@@ -486,47 +761,106 @@ The small-signal gain moves with vctrl, from ``make records-vctrl-sweep`` (schem
      - 25.00 dB
 
 After an envelope step from -25 dBm to -7.9 dBm at tt (``make records-envelope-step``,
-schematic) the linearizer drain settles within 10 % in 3.2 ns, and the output within 0.1 dB in
-12.2 ns. With lin_disable left open the pin sits at 0 V and the gain equals that of a driven-low
-pin within 0.001 dB (``make records-lin-disable-open``, schematic).
+schematic, earlier circuit) the linearizer drain settles within 10 % in 3.2 ns, and the output
+within 0.1 dB in 12.2 ns. With lin_disable left open the pin sits at 0 V and the gain equals that
+of a driven-low pin within 0.001 dB (``make records-lin-disable-open``, schematic, earlier
+circuit).
+
+Load-pull
+---------
+
+The drain load comes from ``make records-load-pull`` (schematic, ideal supply, tt and slow_hot).
+It runs the whole chain with the output network replaced by an ideal one, which gives the drain
+R + jX at the carrier and shorts at 2f0 and 3f0, and takes OP1dB and PAE from one ramp a load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load at the drain
+     - OP1dB at tt
+     - PAE at tt
+     - OP1dB at slow_hot
+     - PAE at slow_hot
+   * - 60 + j0 ohm
+     - 14.44 dBm
+     - 31.4 %
+     - 12.75 dBm
+     - 26.0 %
+   * - 75 + j30 ohm
+     - 15.18 dBm
+     - 41.1 %
+     - 13.64 dBm
+     - 34.6 %
+   * - 75 + j60 ohm
+     - 15.09 dBm
+     - 44.6 %
+     - 13.64 dBm
+     - 37.8 %
+   * - 100 + j30 ohm
+     - 15.14 dBm
+     - 42.9 %
+     - 13.67 dBm
+     - 36.2 %
+   * - 130 + j60 ohm
+     - 14.47 dBm
+     - 41.6 %
+     - 13.04 dBm
+     - 34.9 %
+
+The region from 75 to 100 ohm and j30 to j60 ohm is flat within about 0.2 dB of OP1dB, and the
+network presents about 68 + j37 ohm, next to 75 + j30 ohm, the best load for OP1dB at tt. The ideal
+network is lossless, while the real one has Q = 10 inductors and a trap that loads the drain a
+little at the carrier, so the chain reaches 13.70 dBm at tt against 15.18 dBm on the ideal
+network.
 
 Curves
 ------
 
-The plots are written by ``make plots`` (``doc/plots.py``). The first three come from the tt runs
-of ``make results``, which use the extracted core.
+The plots are written by ``make plots`` (``doc/plots.py``) from the tt runs of ``make results``,
+which use the extracted core, and from ``records/results``.
 
 .. figure:: power_sweep_tt.png
 
    Gain, output power, PAE and AM-PM against available input power at tt, linearizer on and
-   disabled, from the compression bench of ``make results`` (extracted core).
+   disabled, from the compression bench of ``make results`` (extracted core, ideal supply).
 
 .. figure:: compression_tt.png
 
    Gain and phase change against output power at tt, from the same run.
 
+.. figure:: harmonics_tt.png
+
+   Second and third harmonic at rf_out against output power at tt, linearizer on, from the same
+   run, with the limit of the harmonics row.
+
 .. figure:: sparams_tt.png
 
    S-parameters and Rollett K at tt, linearizer on and disabled, from the S-parameter bench of
-   ``make results`` (extracted core).
+   ``make results`` (extracted core, ideal supply).
+
+.. figure:: package_sparams_tt.png
+
+   S-parameters and Rollett K at tt in the package, linearizer on and disabled, from the package
+   bench of ``make results`` (extracted core), with the gain on an ideal supply for comparison.
 
 .. figure:: imd3_tt.png
 
    IMD3 against output power per tone. The lines are the model bench at tt, and the markers are
-   the transistor two-tone of ``make records-two-tone`` (schematic), one pair per corner.
+   the transistor two-tone of ``make records-two-tone``, one pair per corner, both on the
+   extracted core. The plot's title still says the markers are from the schematic.
 
 .. figure:: linearizer_loss_tt.png
 
    Linearizer loss against available input power at tt, driven gate and gate at AC ground, from
-   ``make records-linearizer-loss`` (schematic). ``python3 doc/plots.py linearizer_loss`` redraws
-   it from ``records/results`` alone.
+   ``make records-linearizer-loss`` (schematic, earlier circuit). ``python3 doc/plots.py
+   linearizer_loss`` redraws it from ``records/results`` alone.
 
 Layout
 ------
 
 The power stage, the linearizer and the bias are drawn in Magic (``layout/``) and pass DRC and
-LVS. The gain stage and the passive networks are not drawn. The views are written by ``make
-layout-plots``.
+LVS. The gain stage, the supply bypass and the passive networks are not drawn. Each supply bypass
+will take 66 MIM units of 30 um, about 59,400 um2. The views are written by ``make layout-plots``.
 
 .. list-table::
    :header-rows: 1
@@ -541,20 +875,28 @@ layout-plots``.
 What was not simulated
 ----------------------
 
-The benches cover the carrier at 50 ohms and the corners above. The following were not run:
+The benches cover the carrier at 50 ohms, the package model above and the corners above. The
+following were not run:
 
-- noise, because no bench has a noise analysis
-- harmonics and the spectral mask, because every post script keeps the carrier (or the two tones
-  and their third-order products) alone
-- load-pull or any large-signal run into a load other than 50 ohms (the stability row covers
-  passive terminations at small signal only)
+- noise, because no bench has a noise analysis (the resistor in the input match costs noise
+  figure, which no row asks for)
+- harmonics above the third and the spectral mask, because the post scripts keep the carrier, H2
+  and H3, or the two tones and their third-order products
+- any large-signal run into a load other than 50 ohms with the real output network (the load-pull
+  uses an ideal network, and the stability rows cover passive terminations at small signal only)
+- the compression ramp in the package at slow_cold and fast_cold
+- packages other than the one modelled, the RF bond wires, coupling between bond wires, and, on the
+  present circuit, a substrate resistance other than 1 ohm between vss and vss_ps
 - ESD, because the netlists have no ESD devices
-- the gain stage and the passive networks as layout, and the inductors beyond their Q = 10 models
-- the transistor two-tone, the model beside it, the linearizer loss and the other recorded runs
-  on the extracted core, because ``records/records.toml`` has no layout
+- the gain stage, the supply bypass and the passive networks as layout, and the inductors beyond
+  their Q = 10 models
+- the power-up at corners other than fast_cold, and supply ramps faster than 100 ns
+- the linearizer loss, the vctrl sweep, the envelope step, the open lin_disable pin, the phase
+  network, the 2 MHz two-tone, the ramp rate, the crossings and the compression mismatch on the
+  present circuit (their entries are from the schematic of the earlier circuit)
 - the model's agreement with the chain at any corner but tt in CI (the other corners are recorded
-  on the schematic)
-- temperature or supply beyond the four corners and the three recorded crossings (fast_hot_low,
-  slow_hot_low_passives and fast_cold_high_passives)
-- mismatch beyond the quiescent power (extracted) and the compression ramp (schematic), each at tt
-  over ten samples
+  on the extracted core)
+- temperature or supply beyond the four corners, fast_hot_low and the two recorded crossings
+  (slow_hot_low_passives and fast_cold_high_passives)
+- mismatch beyond the quiescent power (extracted) and the compression ramp (schematic, earlier
+  circuit), each at tt over ten samples

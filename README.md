@@ -2,48 +2,79 @@
 
 This is the power amplifier driver of a short-range radio transmitter, built on the SKY130 PDK. A common-source gain stage drives a cascode power stage into 50 ohms. At the gain-stage drain a 5 V nfet sits in shunt as a cold-FET predistortion linearizer, and its gate is driven in antiphase with its drain through a lumped 180-degree LC network. The doubled gate-drain swing makes the FET's loss fall sooner as the drive rises, which holds the gain up while the power stage starts to compress.
 
+The IP is ready to be bonded into a package. The power stage has its own supply and ground pins (vdd_ps, vss_ps), and each supply has an on-chip bypass whose damping leg holds the bond-wire resonance to a Q of about 2. The output network is a low-pass ladder with a second-harmonic trap at the drain, so both harmonics at OP1dB are near -43 dBc at tt, and the input match keeps S11 under -15 dB over the 2.400 to 2.4835 GHz band at every corner.
+
 ```
-             vdd                                          vdd
+             vdd                                         vdd_ps
               |                                            |
-           L_load                                       L_drain
+           L_load                                     drain choke
               |                                            |
-rf_in --[input match]--> gain_stage --> interstage --C_dc--> gate --> power_stage --[output match]--> rf_out
+rf_in --[input match]--> gain_stage --> interstage --C_dc--> gate --> power_stage --[trap, DC block, low-pass ladder]--> rf_out
                                          |      |                        ^
                                      C_block  [phase network, 180 deg]   | vcas, gate bias
                                          |      |                        |
                                    lin_drain  lin_gate                  bias <-- ibias
                                          |      |
                                   linearizer FET (shunt to vss) <-- vctrl, lin_disable
+
+supply_bypass: vdd to vss, and vdd_ps to vss_ps
+vss_ps: power stage, vcas bypass, output network
 ```
 
 ## Results
 
-Every row of the specification that holds on the extracted core is judged with the power stage, the linearizer and the bias drawn and extracted by Magic (capacitance only), and with the gain stage and the passive networks as schematics (transistors with junction areas and estimated wire loads, kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from `signoff run signoff/pa_driver.toml` in CI, which names the worst corner. Its table says "met on the schematic" for these rows because the gain stage is not drawn.
+Every row is judged with the power stage, the linearizer and the bias drawn and extracted by Magic (capacitance only), and with the gain stage, the supply bypass and the passive networks as schematics (transistors with junction areas and estimated wire loads, kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from the last full `signoff run signoff/pa_driver.toml`, at commit 5df27a7, which ended in SIGNOFF PASS. The circuit has not changed since. The table names the worst corner. The sign-off table says "met on the schematic" for these rows because the gain stage and the supply bypass are not drawn.
+
+The first twelve rows are the specification's (`signoff/pa_driver.limits.toml`, locked). The rest are the project's own (`signoff/pa_driver.toml`), for the harmonics, the input match and the IP in a package.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| function_tt: OP1dB, linearizer on | at least 10 dBm | 13.5 dBm | tt | extracted core |
-| op1db: OP1dB, linearizer on | at least 10 dBm | 11.6 dBm | slow_hot | extracted core |
-| gain: small-signal gain | at least 12 dB | 19.2 dB | slow_hot | extracted core |
-| op1db_extension: OP1dB on less disabled | at least 2 dB | 4.7 dB | tt | extracted core |
-| pae: PAE at OP1dB | at least 15% | 25.2% | tt | extracted core |
-| quiescent_power | at most 60 mW | 48.0 mW | tt | extracted core |
-| quiescent_power_mismatch (10 samples) | at most 60 mW | 52.2 mW | tt, sample 10 | extracted core |
-| stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 1.86 | slow_cold | extracted core |
-| thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.27 V | tt | extracted core |
-| ampm (stretch): AM-PM to OP1dB | at most 5 deg | 0.8 deg | tt | extracted core |
-| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -31.0 dBc | fast_cold | model, fitted on the extracted core |
-| model_agreement: model against the chain's ramp | at most 0.5 dB | 0.32 dB | tt | model against the extracted core |
+| function_tt: OP1dB, linearizer on | at least 10 dBm | 13.7 dBm | tt | extracted core |
+| op1db: OP1dB, linearizer on | at least 10 dBm | 11.7 dBm | slow_hot | extracted core |
+| gain: small-signal gain | at least 12 dB | 19.1 dB | slow_hot | extracted core |
+| op1db_extension: OP1dB on less disabled | at least 2 dB | 3.7 dB | tt | extracted core |
+| pae: PAE at OP1dB | at least 15% | 29.8% | tt | extracted core |
+| quiescent_power | at most 60 mW | 48.1 mW | tt | extracted core |
+| quiescent_power_mismatch (10 samples) | at most 60 mW | 51.5 mW | tt, sample 6 | extracted core |
+| stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 11.8 | fast_cold | extracted core |
+| thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.23 V | tt | extracted core |
+| ampm (stretch): AM-PM to OP1dB | at most 5 deg | 2.1 deg | tt | extracted core |
+| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -33.5 dBc | fast_cold | model, fitted on the extracted core |
+| model_agreement: model against the chain's ramp | at most 0.5 dB | 0.27 dB | tt | model against the extracted core |
+| harmonics: worse of H2 and H3 at OP1dB | at most -30 dBc | -31.7 dBc | fast_cold | extracted core |
+| input_match: worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -15.5 dB | fast_cold | extracted core |
+| package_stability: lowest K in the package | at least 1 | 1.19 | slow_cold | extracted core in the package |
+| package_stability_delta: largest \|Delta\| in the package | under 1 | 0.876 | fast_cold | extracted core in the package |
+| supply_impedance: peak at vdd, 0.1 to 3 GHz | at most 6.65 ohm | 5.87 ohm | tt | extracted core in the package |
+| supply_impedance_ps: peak at vdd_ps, 0.1 to 3 GHz | at most 6.65 ohm | 5.46 ohm | tt | extracted core in the package |
+| package_op1db: OP1dB in the package | at least 10 dBm | 11.6 dBm | slow_hot | extracted core in the package |
 
-With every row met, `signoff run signoff/pa_driver.toml --release` was run once at commit 2855e83 and ended in SIGNOFF PASS (release bars, report marked as a release). The open items of `signoff/pending` are the project's own model comparisons, not rows of the specification.
+A release run (`signoff run signoff/pa_driver.toml --release`) was made once, at commit 2855e83, on the circuit before the package work, and ended in SIGNOFF PASS. The present circuit has not had a release run. The open items of `signoff/pending` are the project's own model comparisons and the two cells that are not drawn yet, not rows of the specification.
 
 Each drawn cell also has its own configuration (`signoff/power_stage.toml`, `signoff/linearizer.toml`, `signoff/bias.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell.
 
-The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate, and prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone`, outside CI, schematic) sets each corner's tone level from that corner's own compression run. Its worse product is -39.9 dBc at tt and -28.5 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model lies within 1.5 dB of the worse product at two of five corners. Where memory splits the products (slow_hot, fast_hot_low) it is optimistic, and at tt it is 1.8 dB pessimistic. These corners, and the model's error at the two-tone peak, are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures on both netlists, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
+The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate, and prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone`, outside CI) sets each corner's tone level from that corner's own compression run. On the extracted core its worse product is -38.2 dBc at tt and -31.3 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model is optimistic at every corner and lies within 1.5 dB of the worse product at fast_cold only, because envelope memory splits the products by up to 8.7 dB. These corners, and the model's error at the two-tone peak, are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
+
+### In the package
+
+The package benches (`package`, `package_compression`) put the IP between an ideal board supply and the board ground through bond wires (`bench/package.spice`):
+
+| Connection | Model |
+|---|---|
+| vdd, vdd_ps | one bond each, 1 nH and 0.1 ohm |
+| vss, vss_ps | three parallel downbonds each, 0.3 nH and 0.05 ohm a bond |
+| vss to vss_ps | 1 ohm of substrate, until the tap rings are drawn |
+| rf_in, rf_out | no bond, 50 ohm source and load on the board ground |
+
+The locked benches keep the ideal supply, because the specification names no package. In the package K is 1.19 at slow_cold and 1.64 or more at the other corners, and OP1dB moves by 0.14 dB at most.
 
 ![Compression at tt](doc/compression_tt.png)
 
 ![S-parameters at tt](doc/sparams_tt.png)
+
+![S-parameters at tt in the package](doc/package_sparams_tt.png)
+
+![Harmonics at tt](doc/harmonics_tt.png)
 
 ![IMD3 against tone power](doc/imd3_tt.png)
 
@@ -55,15 +86,19 @@ These plots are written by `make plots` (`doc/plots.py`) from the tt runs of `ma
 
 ## Pins
 
+The top-level subcircuit is `pa_driver` in `spice/pa_driver.spice`, with its ports in this order.
+
 | Pin | Kind | Function |
 |---|---|---|
 | rf_in | RF input | 50 ohm source, AC-coupled inside |
 | rf_out | RF output | 50 ohm load, AC-coupled inside |
-| vdd | supply | 3.0 to 3.6 V |
-| vss | ground | substrate and sources |
+| vdd | supply | 3.0 to 3.6 V, gain-stage load, bias mirror and one supply bypass |
+| vss | ground | input match, gain stage, linearizer, phase network, bias and substrate |
+| vdd_ps | supply | 3.0 to 3.6 V, the same supply as vdd on the board, power-stage drain feed through the output network's choke and one supply bypass |
+| vss_ps | ground | power-stage sources and bulk, vcas bypass and the output network's returns |
 | ibias | bias input | 50 uA drawn out of the pin, which sits about 1.4 V below vdd |
 | vctrl | analog input | linearizer gate bias, 1.2 V at every corner, no DC current while enabled |
-| lin_disable | logic input | high (1.8 V logic) turns the linearizer off; a 100 kohm pull-down keeps an open pin enabled |
+| lin_disable | logic input | high (1.8 V logic) turns the linearizer off, and a 100 kohm pull-down keeps an open pin enabled |
 
 With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 
@@ -71,28 +106,29 @@ With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the tt benches on the chain with the drawn core extracted and prints the results table |
+| `make` | runs the tt benches (the package bench included) on the chain with the drawn core extracted and prints the results table |
 | `make layout` | builds the GDS of each drawn cell in `build/layout` from its Magic script in `layout/` |
 | `make check` | runs the pytest tests, builds the layouts, then `signoff run` on every configuration in `signoff/` |
 | `make records` | the recorded runs outside CI (`records/README.md`) |
-| `make plots` | the PNG plots of the README and the datasheet (needs the venv's Python on `PATH`, as in CI) |
+| `make plots` | runs `make results`, then draws the PNG plots of the README and the datasheet |
 | `make layout-plots` | the three layout PNGs above |
 
-CI runs `.ci/run`, which installs the Python packages of `requirements.txt` in a venv and runs `make check`.
+`make` and `make check` build a venv in `build/venv` from `requirements.txt` first and put it first on `PATH`, so signoff's post scripts use the same packages. CI runs `.ci/run`, which installs make, patch and python3-venv where they are missing, prints `signoff/pending` and runs `make check`.
 
 ## Tools
 
-The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`), Python 3.11 with the packages of `requirements.txt`, KLayout's Python module for the layout plots (`PYTHON_EXE`), and `signoff`, the sign-off command installed on this machine. `signoff` simulates every bench at every corner of the specification and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`), Python 3.11 with venv (the packages of `requirements.txt` are installed by make), KLayout's Python module for the layout plots (`PYTHON_EXE`), and `signoff`, the sign-off command installed on this machine. `signoff` simulates every bench at every corner of the specification and judges the figures. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 ## Status
 
 | View | Status |
 |---|---|
-| schematics (`spice/`) | every block as transistors and kit passives, corners closed on the transistor two-tone (`doc/design_notes.rst`) |
-| benches (`bench/`) | sparams, compression, quiescent, at every corner of their rows; one short bench for each drawn cell |
-| layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain; the gain stage is not drawn |
-| behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections at every corner, imd3 and model_agreement met; off its budget at the two-tone peak and off the transistor two-tone at three corners (listed) |
+| schematics (`spice/`) | every block as transistors and kit passives, split supplies and grounds, supply bypass on each supply, output network with trap and ladder, lossy input match |
+| benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package (every corner) and package_compression (tt, slow_hot) with bond wires on the supply and ground pins, and one short bench for each drawn cell |
+| layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain. The gain stage and the supply bypass are not drawn. |
+| behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections at every corner, imd3 and model_agreement met. Optimistic against the transistor two-tone at every corner and off its budget at the two-tone peak (listed). |
+| records (`records/`) | run on the extracted core. The two-tone, model and power-up entries are on the present circuit, the load-pull is on the schematic with an ideal output network, and the others are from the schematic of the circuit before the package work. |
 | datasheet | `doc/datasheet.rst`, with the plots of `make plots` |
-| planted faults | three: the phase network drawn with one low-pass section and the phase network fed from `gate` (circuit), a via left out of the linearizer's vctrl feed (layout) |
+| planted faults | four: the phase network drawn with one low-pass section, the phase network fed from `gate` and the supply bypass's damping capacitor wired straight to ground (circuit), and a via left out of the linearizer's vctrl feed (layout) |
 
 Open items are listed in `signoff/pending`, which CI prints.

@@ -2,6 +2,8 @@
 
 These benches look at the linearizer and the chain around it in more detail than the specification table does. They are too slow or too specific for CI, so we run them by hand and commit what they print. `make records` runs them all, one simulation at a time, and each target below runs one bench at its corners with `signoff sim records/records.toml BENCH --corner C`. Every run appends its output to `records/results/BENCH.txt`, and a run that prints no figures stops make.
 
+`records/records.toml` names the same drawn cells as `signoff/pa_driver.toml`, so the records simulate the extracted core that is signed off: the power stage, the linearizer and the bias from their layouts, and the gain stage, the supply bypass and the passive networks as schematics. The targets build the layouts and the merged power-stage extraction first. The line that signoff prints under each entry names the cells that ran as schematics. Entries made before the records got the drawn cells name every cell there, and they are schematic figures.
+
 | Target | Bench | Corners | Deck |
 |---|---|---|---|
 | `records-two-tone` | two_tone | all five | whole chain, two tones 20 MHz apart, linearizer on |
@@ -15,6 +17,10 @@ These benches look at the linearizer and the chain around it in more detail than
 | `records-crossings` | sparams, quiescent, compression | the three crossings | the shortest benches at fast_hot_low, slow_hot_low_passives and fast_cold_high_passives |
 | `records-linearizer-loss` | linearizer_loss | tt | the chain and a copy with the cold FET's gate at AC ground, one ramp in each linearizer state |
 | `records-model` | model | all five | the model bench with the chain's ramp at every corner, set beside the latest transistor two-tone of the corner at the same output tone power |
+| `records-power-up` | power_up | fast_cold | whole chain in the package, board supply ramped from zero in 100 ns |
+| `records-load-pull` | load_pull | tt, slow_hot | whole chain with an ideal load network at the drain, one ramp for each load |
+
+"All five" are the four corners of the specification and fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
 The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py` and `tests/test_linearizer_loss.py`.
 
@@ -76,3 +82,29 @@ The deck holds two copies of the chain driven from one source, each with its own
 ## lin_disable left open
 
 The deck holds two copies of the chain. `Xdut` has nothing on its lin_disable pin but the pull-down inside the linearizer, and `Xref` is driven low through 50 ohm as in the other benches. The pin level comes from a transient without RF, and `s21_difference_db` is the open copy's gain less the reference's, which should be zero.
+
+## Power-up
+
+The deck uses the package's pin drivers (`bench/package.spice`) with `supply_start` set to 0, so the board supply ramps from 0 V to the corner's vdd in 100 ns and then stays there. rf_in and rf_out each have 50 ohm to ground, ibias and vctrl are on from the start, and lin_disable is low. The transient runs for 600 ns. We watch the power stage's thin-oxide input device: its gate and its drain (mid) against vss_ps, and gate to mid. We run it at fast_cold, where the supply is highest.
+
+| Figure | Meaning |
+|---|---|
+| `thin_oxide_max_v` | largest of the three voltages over the whole run |
+| `thin_oxide_ramp_v`, `thin_oxide_after_v` | the same during the 100 ns ramp, and after it |
+| `gate_final_v`, `mid_final_v` | gate and mid against vss_ps at the end of the run |
+
+The run does not judge overshoot or ringing on the supplies. A 100 ns ramp rings by millivolts whatever the damping, so the damping is judged by the `supply_impedance` rows instead.
+
+## Load-pull
+
+The load-pull is a command (`records/load_pull.py`) like the two-tone search. It replaces `output_match` with an ideal network and sweeps the carrier load at the power-stage drain over a grid of R + jX, running the whole chain with the linearizer on and the ideal pin drivers of `bench/pins.spice`. Each load gets one ramp from -25 to +3 dBm of available power over 1.2 us, and OP1dB and PAE come from the compression bench's per-cycle analysis. The default grid is R of 60, 75, 100 and 130 ohm by X of 0, 30 and 60 ohm, and `--r` and `--x` take other lists.
+
+The ideal network feeds the drain through 200 nH and shorts the second and third harmonics with series traps of 100 ohm characteristic impedance and 0.5 ohm loss. The carrier load is a series tank with a loaded Q of 5 and an ideal transformer to the 50 ohm load, so rf_out still carries the delivered power. The traps are capacitive at the carrier, so the series branch is computed to give the drain exactly R + jX with them in place. A shunt inductor that cancelled them instead rang with the feed near 11 MHz and spoiled the DC power.
+
+| Figure | Meaning |
+|---|---|
+| `r60_x30_op1db_dbm`, `r60_x30_pae_pct` and so on | OP1dB and PAE for each load (here 60 + j30 ohm) |
+| `best_op1db_dbm`, `best_op1db_r_ohm`, `best_op1db_x_ohm` | the highest OP1dB and its load |
+| `best_pae_pct`, `best_pae_r_ohm`, `best_pae_x_ohm` | the highest PAE and its load |
+
+The network in `spice/output_match.spice` was sized to the flat top of the tt and slow_hot entries.
