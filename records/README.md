@@ -22,7 +22,7 @@ These benches look at the linearizer and the chain around it in more detail than
 
 "All five" are the four corners of the specification and fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
-The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py` and `tests/test_linearizer_loss.py`.
+The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py` and `tests/test_linearizer_loss.py`, and the two commands have `tests/test_two_tone_search.py` and `tests/test_load_pull.py`.
 
 ## Two tones
 
