@@ -847,7 +847,7 @@ which use the extracted core, and from ``records/results``.
 
    IMD3 against output power per tone. The lines are the model bench at tt, and the markers are
    the transistor two-tone of ``make records-two-tone``, one pair per corner, both on the
-   extracted core. The plot's title still says the markers are from the schematic.
+   extracted core.
 
 .. figure:: linearizer_loss_tt.png
 

@@ -670,8 +670,9 @@ of commit 5df27a7, one clone of the project for each corner, and their output is
 The worse transistor product meets the plan's -31 dBc budget at every corner now, the closest at
 fast_cold (-31.3 dBc, against -28.7 dBc on the extracted core before the package work). OP1dB at
 fast_hot_low is 11.56 dBm, against 10.64 dBm on the schematic before. The products still split, by
-2.2 dB (slow_cold) to 8.7 dB (tt), more than before at tt. The model lies between them and within
-1.5 dB of the worse one only at fast_cold. At the other four corners it is 2.5 to 9.3 dB
+2.2 dB (slow_cold) to 8.7 dB (tt), more than before at tt. The model lies between the two products
+at tt, fast_cold and fast_hot_low, below both at slow_hot and slow_cold, and within 1.5 dB of the
+worse one only at fast_cold. At the other four corners it is 2.5 to 9.3 dB
 optimistic, and they are listed in ``signoff/pending`` with both figures (S3). Before the package
 work the model was within the bound at slow_cold and fast_cold on the schematic and 2.3 dB
 optimistic at fast_cold on the extracted core. With the new output network the split at tt grew

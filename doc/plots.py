@@ -313,7 +313,7 @@ def imd3_plot(model_path=MODEL_IMD3, two_tone_path=TWO_TONE, limits_path=LIMITS,
     axis.legend(fontsize=8)
     axis.set_ylim(bottom=max(axis.get_ylim()[0], -80.0))
     axis.set_title("IMD3, tones at 2.43 and 2.45 GHz: model bench at tt, extracted core (lines)\n"
-                   "and make records-two-tone on the schematic, one pair per corner (markers)", fontsize=9)
+                   "and make records-two-tone on the extracted core, one pair per corner (markers)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "imd3_tt.png"), dpi=DPI)
     plt.close(figure)
