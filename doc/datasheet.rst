@@ -892,8 +892,9 @@ following were not run:
   their Q = 10 models
 - the power-up at corners other than fast_cold, and supply ramps faster than 100 ns
 - the linearizer loss, the vctrl sweep, the envelope step, the open lin_disable pin, the phase
-  network, the 2 MHz two-tone, the ramp rate, the crossings and the compression mismatch on the
-  present circuit (their entries are from the schematic of the earlier circuit)
+  network, the 2 MHz two-tone, the ramp rate and the compression mismatch on the present circuit
+  (their entries are from the schematic of the earlier circuit); the crossings were run again on
+  the present circuit's extracted core, without the package
 - the model's agreement with the chain at any corner but tt in CI (the other corners are recorded
   on the extracted core)
 - temperature or supply beyond the four corners, fast_hot_low and the two recorded crossings

@@ -433,6 +433,38 @@ passives and a slow or hot device both pull the interstage off the carrier. A fi
 not yet pass ``--samples 0``. They gave OP1dB from 10.46 to 10.77 dBm, and that run is not kept in
 ``records/results``.
 
+After the package work ``make records-crossings`` ran again, on the extracted core of the packaged
+circuit (ideal supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, K, band S11
+     - Quiescent
+     - OP1dB, extension
+     - AM-PM, thin oxide, worse harmonic
+   * - fast_hot_low
+     - 18.2 dB, 18.8, -14.0 dB
+     - 42.6 mW
+     - 11.56 dBm, 4.15 dB
+     - 5.3 degrees, 1.11 V, -33.8 dBc
+   * - slow_hot_low_passives
+     - 19.6 dB, 18.8, -13.3 dB
+     - 43.4 mW
+     - 11.62 dBm, 2.25 dB
+     - 3.6 degrees, 1.12 V, -34.5 dBc
+   * - fast_cold_high_passives
+     - 23.0 dB, 14.5, -19.5 dB
+     - 54.6 mW
+     - 14.37 dBm, 5.63 dB
+     - 7.7 degrees, 1.18 V, -34.0 dBc
+
+Every row, locked or the project's own, would hold at the crossings. The thinnest margins are now
+the extension at slow_hot_low_passives (0.25 dB over 2 dB, a row held at tt only) and the band S11
+at slow_hot_low_passives (3.3 dB under -10 dB). The stretch AM-PM row (5 degrees, tt only) would miss
+at fast_cold_high_passives with 7.7 degrees. The package benches were not run at the crossings.
+
 Mismatch
 --------
 
@@ -1076,10 +1108,10 @@ two-tone meets the -28 dBc of the imd3 row at every corner. The row itself is ju
 Not run yet
 -----------
 
-The crossings, the mismatch compression run, the 2 MHz two-tone and the recorded runs of the
-linearizer (phase network, envelope step, vctrl sweep, open lin_disable, linearizer loss, ramp rate)
-were not run again on the packaged circuit. The crossings and the mismatch run were made on the
-schematic before the package work. The package benches ran on the extracted core at the four
+The mismatch compression run, the 2 MHz two-tone and the recorded runs of the linearizer (phase
+network, envelope step, vctrl sweep, open lin_disable, linearizer loss, ramp rate) were not run
+again on the packaged circuit. The mismatch run was made on the schematic before the package work.
+The crossings were run again, without the package. The package benches ran on the extracted core at the four
 corners of the locked table only, and ``package_compression`` at tt and slow_hot only. The
 substrate between vss and vss_ps is the 1 ohm assumption, because the gain stage and the supply
 bypass are not drawn. The source of the envelope memory that splits the IMD3 products (C3) is not
