@@ -22,6 +22,17 @@ def run_main(module, folder, monkeypatch, capsys):
     return status, figures, err
 
 
+def assert_post_fails(module, folder, monkeypatch, capsys, words):
+    """The post script fails on folder with one error line that names every word."""
+    status, figures, err = run_main(module, folder, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    assert len(err.strip().splitlines()) == 1
+    assert err.startswith(f"{module.__name__}: error:")
+    for word in words:
+        assert word in err
+
+
 def check_command_line(script, folder, names, missing):
     """The script run as a command prints names in order, then fails once missing is removed."""
     env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}

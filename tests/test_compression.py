@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import compression
-from conftest import check_command_line, run_main
+from conftest import assert_post_fails, check_command_line, run_main
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "compression.py"
 CARRIER_HZ = 2.44e9
@@ -135,13 +135,7 @@ def run(folder, monkeypatch, capsys):
 
 
 def assert_fails(folder, monkeypatch, capsys, words):
-    status, figures, err = run(folder, monkeypatch, capsys)
-    assert status != 0
-    assert figures == {}
-    assert len(err.strip().splitlines()) == 1
-    assert err.startswith("compression: error:")
-    for word in words:
-        assert word in err
+    assert_post_fails(compression, folder, monkeypatch, capsys, words)
 
 
 def test_figures_match_the_closed_form(tmp_path, monkeypatch, capsys):

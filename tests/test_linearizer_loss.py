@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "records" / "post"))
 
 import linearizer_loss  # noqa: E402
-from conftest import check_command_line, run_main  # noqa: E402
+from conftest import assert_post_fails, check_command_line, run_main  # noqa: E402
 
 SCRIPT = ROOT / "records" / "post" / "linearizer_loss.py"
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -104,13 +104,7 @@ def run(folder, monkeypatch, capsys):
 
 
 def assert_fails(folder, monkeypatch, capsys, words):
-    status, figures, err = run(folder, monkeypatch, capsys)
-    assert status != 0
-    assert figures == {}
-    assert len(err.strip().splitlines()) == 1
-    assert err.startswith("linearizer_loss: error:")
-    for word in words:
-        assert word in err
+    assert_post_fails(linearizer_loss, folder, monkeypatch, capsys, words)
 
 
 def test_losses_are_known(tmp_path, monkeypatch, capsys):

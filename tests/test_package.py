@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import package
-from conftest import check_command_line, run_main
+from conftest import assert_post_fails, check_command_line, run_main
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "package.py"
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -71,12 +71,7 @@ def run(folder, monkeypatch, capsys):
 
 
 def assert_fails(folder, monkeypatch, capsys, words):
-    status, figures, err = run(folder, monkeypatch, capsys)
-    assert status != 0
-    assert figures == {}
-    assert len(err.strip().splitlines()) == 1 and err.startswith("package: error:")
-    for word in words:
-        assert word in err
+    assert_post_fails(package, folder, monkeypatch, capsys, words)
 
 
 def test_stable_amplifier_and_damped_supply(tmp_path, monkeypatch, capsys):

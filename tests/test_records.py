@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "records" / "post"))
 
 import envelope_step  # noqa: E402
 import two_tone  # noqa: E402
-from conftest import run_main  # noqa: E402
+from conftest import assert_post_fails, run_main  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -29,13 +29,7 @@ def run(module, folder, monkeypatch, capsys):
 
 
 def assert_fails(module, folder, monkeypatch, capsys, words):
-    status, figures, err = run(module, folder, monkeypatch, capsys)
-    assert status != 0
-    assert figures == {}
-    assert len(err.strip().splitlines()) == 1
-    assert err.startswith(f"{module.__name__}: error:")
-    for word in words:
-        assert word in err
+    assert_post_fails(module, folder, monkeypatch, capsys, words)
 
 
 def dbm(peak_volts, resistance=50.0):

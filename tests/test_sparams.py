@@ -7,7 +7,7 @@ import pytest
 import skrf
 
 import sparams
-from conftest import check_command_line, run_main
+from conftest import assert_post_fails, check_command_line, run_main
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "bench" / "post" / "sparams.py"
 FREQUENCY = np.linspace(0.1e9, 10e9, 199)  # 50 MHz steps, with 2.44 GHz between two points
@@ -77,12 +77,7 @@ def run(folder, monkeypatch, capsys):
 
 
 def assert_fails(folder, monkeypatch, capsys, words):
-    status, figures, err = run(folder, monkeypatch, capsys)
-    assert status != 0
-    assert figures == {}
-    assert len(err.strip().splitlines()) == 1 and err.startswith("sparams: error:")
-    for word in words:
-        assert word in err
+    assert_post_fails(sparams, folder, monkeypatch, capsys, words)
 
 
 def test_attenuator_gives_known_gain_and_k(tmp_path, monkeypatch, capsys):
