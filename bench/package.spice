@@ -1,13 +1,31 @@
 * Pin drivers in a package: bond wires between the board and the supply and ground pins
 .param vctrl_set=1.2
 
-* bond counts and substrate
-* Three downbonds on each ground pin, the most the package takes. The substrate joins the two
-* grounds through 1 ohm, the worse case for isolation, until the tap rings are drawn.
-.param ground_bonds=3
-.param r_substrate=1
+* bond wires, as in the datasheet's package table
+* 25 um gold, 460 um long downbonds at 125 um pitch. vss sits on the input edge and vss_ps on the
+* edge next to the output, at right angles to each other, so the two pins' bonds share no flux.
+.param ground_bonds=2
+.param bond_length=460u bond_radius=12.5u bond_pitch=125u
+.param r_ground_bond=0.05
 .param l_supply_bond=1n r_supply_bond=0.1
-.param l_ground_bond=0.3n r_ground_bond=0.05
+
+* straight round wire at high frequency, and two parallel wires a distance d apart
+.func wire_l(len, rad) {2e-7*len*(ln(2*len/rad) - 1)}
+.func wire_m(len, d) {2e-7*len*(ln(len/d + sqrt(1 + (len/d)**2)) - sqrt(1 + (d/len)**2) + d/len)}
+.param l_ground_bond={wire_l(bond_length, bond_radius)}
+.param k_next={wire_m(bond_length, bond_pitch)/l_ground_bond}
+.param k_apart={wire_m(bond_length, 2*bond_pitch)/l_ground_bond}
+
+* Three bond sites a ground pin; a site past ground_bonds is left open, and its coupling then
+* carries no current.
+.param r_bond2={ground_bonds >= 2 ? r_ground_bond : 1e12}
+.param r_bond3={ground_bonds >= 3 ? r_ground_bond : 1e12}
+
+* substrate between the two grounds
+* 27 ohm is the lower bound for the core floorplan in the datasheet (vss taps within 100 um of one
+* centre, the power stage's within 80 um of another, 800 um apart, 1 ohm cm or more below the p-well).
+* The derivation is in the design notes.
+.param r_substrate=27
 
 * board supply, one bond on each supply pin; i(vdd) is the whole supply current
 * Flat at vdd unless a deck sets supply_start to 0 (alterparam and reset), which ramps the board
@@ -19,11 +37,28 @@ Rbond_vdd vdd_wire vdd {r_supply_bond}
 Lbond_vdd_ps vdd_board vdd_ps_wire {l_supply_bond}
 Rbond_vdd_ps vdd_ps_wire vdd_ps {r_supply_bond}
 
-* ground pins to the board ground through parallel bonds
-Lbond_vss vss vss_wire {l_ground_bond/ground_bonds}
-Rbond_vss vss_wire 0 {r_ground_bond/ground_bonds}
-Lbond_vss_ps vss_ps vss_ps_wire {l_ground_bond/ground_bonds}
-Rbond_vss_ps vss_ps_wire 0 {r_ground_bond/ground_bonds}
+* vss downbonds
+Lbond_vss1 vss vss_wire1 {l_ground_bond}
+Rbond_vss1 vss_wire1 0 {r_ground_bond}
+Lbond_vss2 vss vss_wire2 {l_ground_bond}
+Rbond_vss2 vss_wire2 0 {r_bond2}
+Lbond_vss3 vss vss_wire3 {l_ground_bond}
+Rbond_vss3 vss_wire3 0 {r_bond3}
+Kbond_vss12 Lbond_vss1 Lbond_vss2 {k_next}
+Kbond_vss23 Lbond_vss2 Lbond_vss3 {k_next}
+Kbond_vss13 Lbond_vss1 Lbond_vss3 {k_apart}
+
+* vss_ps downbonds
+Lbond_vss_ps1 vss_ps vss_ps_wire1 {l_ground_bond}
+Rbond_vss_ps1 vss_ps_wire1 0 {r_ground_bond}
+Lbond_vss_ps2 vss_ps vss_ps_wire2 {l_ground_bond}
+Rbond_vss_ps2 vss_ps_wire2 0 {r_bond2}
+Lbond_vss_ps3 vss_ps vss_ps_wire3 {l_ground_bond}
+Rbond_vss_ps3 vss_ps_wire3 0 {r_bond3}
+Kbond_vss_ps12 Lbond_vss_ps1 Lbond_vss_ps2 {k_next}
+Kbond_vss_ps23 Lbond_vss_ps2 Lbond_vss_ps3 {k_next}
+Kbond_vss_ps13 Lbond_vss_ps1 Lbond_vss_ps3 {k_apart}
+
 Rsubstrate vss vss_ps {r_substrate}
 
 * bench bias current with 1 Mohm beside it

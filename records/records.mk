@@ -8,7 +8,7 @@ CROSSING_CORNERS := fast_hot_low slow_hot_low_passives fast_cold_high_passives
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
 	records-mismatch records-crossings records-linearizer-loss records-model records-power-up \
-	records-load-pull
+	records-load-pull records-package-substrate records-package-bonds
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -94,3 +94,12 @@ records-power-up:
 # the drain load for the output network, at the typical corner and the one that sets OP1dB
 records-load-pull:
 	$(call record_bench,load_pull,$@,tt slow_hot,--samples 0)
+
+# the package with two coupled bonds a ground pin, from 1 ohm between the grounds to the
+# floorplan's lower bound
+records-package-substrate:
+	$(call record_bench,package,$@,$(RECORDS_CORNERS),--samples 0 --at r_substrate=1,3,5,7,10,27)
+
+# one, two and three coupled bonds a ground pin, at 1 ohm and at the lower bound
+records-package-bonds:
+	$(call record_bench,package,$@,$(RECORDS_CORNERS),--samples 0 --at ground_bonds=1,2,3 --at r_substrate=1,27)

@@ -14,7 +14,9 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.linspace(0.1e9, 10e9, 199)    # 50 MHz steps
 SUPPLY_FREQUENCY = np.linspace(0.1e9, 3e9, 581)  # 5 MHz steps, 0.5 and 2.44 GHz on the grid
 NAMES = [
-    "kmin", "kmin_on", "kmin_off", "kmin_freq_ghz", "delta_max", "s22_max_db", "s21_db", "s21_off_db",
+    "kmin", "kmin_on", "kmin_off", "kmin_vctrl_zero", "kmin_freq_ghz", "delta_max", "s22_max_db",
+    "s21_db", "s21_off_db", "s21_vctrl_zero_db", "vss_return_on", "vss_return_off", "vss_return_vctrl_zero",
+    "vss_return_kmin",
     "z_vdd_carrier_ohm", "z_vdd_peak_ohm", "z_vdd_peak_ghz",
     "z_vdd_ps_carrier_ohm", "z_vdd_ps_peak_ohm", "z_vdd_ps_peak_ghz",
 ]
@@ -59,9 +61,24 @@ def write(path, columns, names):
     np.savetxt(path, data, fmt="%.9e", header=" ".join(names), comments="")
 
 
-def write_all(folder, on=AMPLIFIER, off=AMPLIFIER, vdd=rlc, vdd_ps=rlc):
+def constant_share(share):
+    return lambda frequency: np.full(frequency.size, share)
+
+
+def return_columns(share, frequency=FREQUENCY):
+    """Load current of 10 mA at -30 degrees, and the vss bonds' current at share of it, in antiphase."""
+    load = 0.01 * np.exp(-1j * np.pi / 6) * np.ones(frequency.size)
+    vss = -share(frequency) * load
+    return {"frequency": frequency, "vssr": vss.real, "vssi": vss.imag, "loadr": load.real, "loadi": load.imag}
+
+
+def write_all(folder, on=AMPLIFIER, off=AMPLIFIER, vdd=rlc, vdd_ps=rlc, vctrl_zero=AMPLIFIER, shares=None):
     write(folder / "sparams_on.dat", s_columns(on), package.sparams.COLUMNS)
     write(folder / "sparams_off.dat", s_columns(off), package.sparams.COLUMNS)
+    write(folder / "sparams_vctrl_zero.dat", s_columns(vctrl_zero), package.sparams.COLUMNS)
+    shares = shares or {}
+    for state, name in package.RETURNS.items():
+        write(folder / name, return_columns(shares.get(state, constant_share(0.25))), package.RETURN_COLUMNS)
     write(folder / "supply_vdd.dat", z_columns(vdd), package.IMPEDANCE_COLUMNS)
     write(folder / "supply_vdd_ps.dat", z_columns(vdd_ps), package.IMPEDANCE_COLUMNS)
 
@@ -83,6 +100,8 @@ def test_stable_amplifier_and_damped_supply(tmp_path, monkeypatch, capsys):
     assert got["delta_max"] == pytest.approx(0.06, abs=1e-6)
     assert got["s22_max_db"] == pytest.approx(20 * np.log10(0.2), abs=1e-3)
     assert got["s21_db"] == pytest.approx(20.0, abs=1e-3)
+    for state in ("on", "off", "vctrl_zero"):
+        assert got[f"vss_return_{state}"] == pytest.approx(0.25, abs=1e-6)
     # |Z| = 1 / sqrt(1/36 + (wC - 1/(wL))^2) at 2.44 GHz, with C = 92.1 pF
     assert got["z_vdd_carrier_ohm"] == pytest.approx(0.7336, abs=1e-4)
     assert got["z_vdd_peak_ohm"] == pytest.approx(PEAK_OHM, abs=1e-4)
@@ -106,19 +125,30 @@ def dip_at_5ghz(frequency):
     return np.where(np.isclose(frequency, 5e9), 0.05, 0.01)
 
 
-@pytest.mark.parametrize("order", ["on", "off"])
+def share_bump(frequency):
+    """0.25 of the load current on the vss bonds, 0.6 at 5 GHz alone."""
+    return np.where(np.isclose(frequency, 5e9), 0.6, 0.25)
+
+
+@pytest.mark.parametrize("order", ["on", "off", "vctrl_zero"])
 def test_worst_state_is_taken(tmp_path, monkeypatch, capsys, order):
-    # The dip state has the lower K, the mismatched state the larger |Delta| and |S22|. Its K is
+    # The dip state has the lower K, the mismatched states the larger |Delta| and |S22|. Their K is
     # (1 - 0.64 - 0.7225 + 0.4356) / 0.04 = 1.83 at 3 GHz and 2.61 elsewhere.
     dip = dict(AMPLIFIER, s12=dip_at_5ghz)
     mismatched = {"s11": 0.8, "s21": 2.0, "s12": 0.01, "s22": lambda f: np.where(np.isclose(f, 3e9), 0.85, 0.8)}
-    on, off = (dip, mismatched) if order == "on" else (mismatched, dip)
-    write_all(tmp_path, on=on, off=off)
+    states = {state: (dip if state == order else mismatched) for state in ("on", "off", "vctrl_zero")}
+    # the return share peaks at 5 GHz in the dip state alone
+    shares = {order: share_bump}
+    write_all(tmp_path, **states, shares=shares)
     _, got, _ = run(tmp_path, monkeypatch, capsys)
     # dip at 5 GHz: Delta = 0.04 - 0.5, K = (0.92 + 0.2116) / 1.0 = 1.1316
     assert got["kmin"] == pytest.approx(1.1316, abs=1e-3)
     assert got["kmin_freq_ghz"] == pytest.approx(5.0)
     assert got[f"kmin_{order}"] == pytest.approx(1.1316, abs=1e-3)
+    for other in {"on", "off", "vctrl_zero"} - {order}:
+        assert got[f"kmin_{other}"] == pytest.approx(1.83, abs=1e-2)
+    assert got["vss_return_kmin"] == pytest.approx(0.6, abs=1e-6)
+    assert got[f"vss_return_{order}"] == pytest.approx(0.25, abs=1e-6)
     # mismatched at 3 GHz: Delta = 0.8 * 0.85 - 0.02 = 0.66, against 0.46 for the dip
     assert got["delta_max"] == pytest.approx(0.66, abs=1e-4)
     assert got["s22_max_db"] == pytest.approx(20 * np.log10(0.85), abs=1e-3)
@@ -155,7 +185,10 @@ def test_higher_of_two_peaks(tmp_path, monkeypatch, capsys, order):
     assert got["z_vdd_peak_ghz"] == pytest.approx(0.6 if order == "first" else 2.0)
 
 
-@pytest.mark.parametrize("name", ["sparams_on.dat", "sparams_off.dat", "supply_vdd.dat", "supply_vdd_ps.dat"])
+@pytest.mark.parametrize("name", [
+    "sparams_on.dat", "sparams_off.dat", "sparams_vctrl_zero.dat", "supply_vdd.dat", "supply_vdd_ps.dat",
+    "return_on.dat", "return_off.dat", "return_vctrl_zero.dat",
+])
 def test_missing_file_fails(tmp_path, monkeypatch, capsys, name):
     write_all(tmp_path)
     (tmp_path / name).unlink()
@@ -166,6 +199,20 @@ def test_garbled_supply_file_fails(tmp_path, monkeypatch, capsys):
     write_all(tmp_path)
     shutil.copy(CASES / "package_supply_garbled.dat", tmp_path / "supply_vdd_ps.dat")
     assert_fails(tmp_path, monkeypatch, capsys, ["supply_vdd_ps.dat", "line 4"])
+
+
+def test_garbled_return_file_fails(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path)
+    columns = return_columns(constant_share(0.25))
+    write(tmp_path / "return_on.dat", columns, ("frequency", "loadr", "loadi", "vssr", "vssi"))
+    assert_fails(tmp_path, monkeypatch, capsys, ["return_on.dat", "header"])
+
+
+def test_return_sweep_short_of_the_carrier_fails(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path)
+    columns = return_columns(constant_share(0.25), np.linspace(0.1e9, 2e9, 40))
+    write(tmp_path / "return_on.dat", columns, package.RETURN_COLUMNS)
+    assert_fails(tmp_path, monkeypatch, capsys, ["return_on.dat", "outside the sweep"])
 
 
 def test_garbled_sparams_header_fails(tmp_path, monkeypatch, capsys):

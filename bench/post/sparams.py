@@ -109,11 +109,11 @@ def band_worst_s11(data):
     return float(s11_db[worst]), float(frequency[band][worst])
 
 
-def read_states(folder, name):
+def read_states(folder, name, states=STATES):
     """Two-port and stability of each linearizer state's sweep, named NAME_STATE."""
     networks = {}
     results = {}
-    for state, file_name in STATES:
+    for state, file_name in states:
         path = os.path.join(folder, file_name)
         data = read_wrdata(path, COLUMNS)
         try:
