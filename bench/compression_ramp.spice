@@ -36,6 +36,10 @@ let stack = v(xdut.xb.nstack)
 let drain = v(xdut.drain)
 wrdata compression_on.dat src out isup vsup gate mid replica stack drain
 
+* After a transient, ngspice's operating point is wrong in a circuit with coupled inductors (the
+* package's bonds): the disabled ramp started with the power-stage gate 0.13 V high. reset clears
+* the first ramp's state.
+reset
 alter vdis dc = $logic_high
 tran 12.807377p $stop_time 0 6.4037p
 linearize v(src) v(rf_out) i(vdd) v(vdd) v(xdut.gate) v(xdut.xps.mid) v(xdut.vbias_ps) v(xdut.xb.nstack) v(xdut.drain)

@@ -19,6 +19,9 @@ records: $(RECORDS_TARGETS)
 
 $(RECORDS_TARGETS): | venv layout build/extracted/power_stage.merged.spice
 
+# make's call splits its arguments at commas, so a list of values in them is written with $(comma)
+comma := ,
+
 # BENCH CORNER: name=number, name=number ...
 figures_line = ^$(1) $$corner( [^:]*)?: [a-z0-9_]+=[-+.0-9e]+(, [a-z0-9_]+=[-+.0-9e]+)*$$
 
@@ -98,8 +101,8 @@ records-load-pull:
 # the package with two coupled bonds a ground pin, from 1 ohm between the grounds to the
 # floorplan's lower bound
 records-package-substrate:
-	$(call record_bench,package,$@,$(RECORDS_CORNERS),--samples 0 --at r_substrate=1,3,5,7,10,27)
+	$(call record_bench,package,$@,$(RECORDS_CORNERS),--samples 0 --at r_substrate=1$(comma)3$(comma)5$(comma)7$(comma)10$(comma)27)
 
 # one, two and three coupled bonds a ground pin, at 1 ohm and at the lower bound
 records-package-bonds:
-	$(call record_bench,package,$@,$(RECORDS_CORNERS),--samples 0 --at ground_bonds=1,2,3 --at r_substrate=1,27)
+	$(call record_bench,package,$@,$(RECORDS_CORNERS),--samples 0 --at ground_bonds=1$(comma)2$(comma)3 --at r_substrate=1$(comma)27)
