@@ -10,8 +10,9 @@ stage starts to compress. vctrl sets the linearizer's gate bias, and lin_disable
 
 The IP is meant to be bonded into a package. The power stage has a supply and a ground of its own
 (vdd_ps and vss_ps), so that less of its drain current returns through the ground bonds of the
-small-signal blocks. The two grounds still meet in the substrate, so the split helps only in part,
-and each ground pin needs three downbonds as well. Each supply has an on-chip bypass
+small-signal blocks. The two grounds meet in the substrate, so the floorplan keeps the power
+stage's substrate taps 800 um away from those of the other blocks, which puts 27 ohm or more
+between the grounds, and each ground pin takes two downbonds or more. Each supply has an on-chip bypass
 (``supply_bypass``). Its undamped 31 pF leg is the RF ground for the carrier current of L_load or
 the drain choke, and its damping leg of 89 pF in series with 4.0 ohm holds the bond-wire resonance
 near 0.55 GHz to a Q of about 2.
@@ -129,8 +130,9 @@ corner. The recorded runs add fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
 The specification's own benches drive the pins from an ideal supply and ground, because its
 conditions name no package. The package benches (``package`` and ``package_compression``) replace
-the pin drivers with the package model of ``bench/package.spice``. A package with more bond
-inductance than this model has not been run.
+the pin drivers with the package model of ``bench/package.spice``, which takes each bond wire as
+its own inductor and couples the bonds of one pin. A package with more bond inductance than this
+model has not been run.
 
 .. list-table::
    :header-rows: 1
@@ -139,21 +141,40 @@ inductance than this model has not been run.
      - Package model
    * - vdd, vdd_ps
      - one bond each, 1 nH in series with 0.1 ohm, to an ideal board supply
-   * - vss, vss_ps
-     - three parallel bonds each (downbonds to an exposed pad), each 0.3 nH in series with
-       0.05 ohm, to the board ground
+   * - vss
+     - two downbonds to the exposed pad on the die's input edge, next to rf_in
+   * - vss_ps
+     - two downbonds to the exposed pad on the edge next to rf_out, at right angles to the vss
+       bonds, so the two pins' bonds share no flux
+   * - each downbond
+     - 25 um gold, 460 um long, 0.30 nH in series with 0.05 ohm, 125 um from its neighbour;
+       coupling k = 0.38 to the next bond and 0.24 to the one after, from the mutual inductance of
+       parallel wires
    * - vss to vss_ps
-     - 1 ohm of substrate
+     - 27 ohm of substrate, the lower bound for the floorplan below
    * - rf_in, rf_out
      - no bond, with the 50 ohm source and load returned to the board ground
    * - ibias, vctrl, lin_disable
      - no bond, driven as in the other benches
 
-The supply loop is one supply bond and three ground bonds in parallel, 1.1 nH. The 1 ohm between
-the grounds is the worse case for isolation, and it stands until the gain stage and the bypass are
-drawn and their tap rings give a real figure. The board's own match is expected to absorb the RF
-bond wires. Fewer ground bonds were not run on the present circuit. On an earlier one, one or two
-bonds a ground pin left K under 1 at slow_cold (``doc/design_notes.rst``, in the package).
+Two coupled bonds on a ground pin are 0.21 nH, and three 0.17 nH. The board's own match is
+expected to absorb the RF bond wires.
+
+The substrate figure holds for this floorplan of the core, which a layout that uses the IP must
+keep:
+
+- every substrate tap on vss (the gain stage, the linearizer and the bias, each in its own guard
+  ring) within 100 um of one centre
+- every substrate tap on vss_ps (the power stage's guard ring) within 80 um of another centre
+- the two centres 800 um apart or more, with the inductors between them
+- no substrate tap in the supply bypasses or the passive networks
+- a non-conductive die attach
+
+27 ohm is a lower bound that takes 1 ohm cm for the bulk and 2.2 kohm/sq for the p-well, which is
+half of the kit's 4.4 kohm/sq (the derivation is in ``doc/design_notes.rst``). It does not hold for
+a wafer with a heavily doped bulk, or for a conductive die attach. With 1 ohm between the grounds
+the lowest K is 0.18 at slow_cold, and with one bond on each ground pin it is 0.70 at slow_cold
+even at 27 ohm (``records/results/package.txt``).
 
 Specification
 -------------
@@ -331,55 +352,60 @@ package and keep its harmonics and input match:
      - extracted core
      - ``signoff run``
    * - package_stability
-     - lowest Rollett K from 0.1 to 10 GHz, linearizer on and disabled, in the package
+     - lowest Rollett K from 0.1 to 10 GHz, linearizer on, disabled and at vctrl 0 V, in the
+       package
      - >= 1
-     - 1.19 (slow_cold)
-     - 1.83
-     - 2.12 (slow_hot)
+     - 2.52 (slow_cold)
+     - 3.70
+     - 4.18 (slow_hot)
      -
      - extracted core in the package
-     - ``signoff run``
+     - ``make records-package-substrate``
    * - package_stability_delta
-     - largest \|S11 S22 - S12 S21\| from 0.1 to 10 GHz, linearizer on and disabled, in the
+     - largest \|S11 S22 - S12 S21\| from 0.1 to 10 GHz, in the same three states, in the
        package
      - < 1
-     - 0.856 (tt)
-     - 0.856
+     - 0.839 (slow_cold)
+     - 0.847
      - 0.876 (fast_cold)
      -
      - extracted core in the package
-     - ``signoff run``
+     - ``make records-package-substrate``
    * - supply_impedance
      - peak chip-side impedance from vdd to vss, 0.1 to 3 GHz, in the package, tt only
      - <= 6.65
      -
-     - 5.87
+     - 6.41
      -
      - ohm
      - extracted core in the package
-     - ``signoff run``
+     - ``make records-package-substrate``
    * - supply_impedance_ps
      - peak chip-side impedance from vdd_ps to vss_ps, 0.1 to 3 GHz, in the package, tt only
      - <= 6.65
      -
-     - 5.46
+     - 5.85
      -
      - ohm
      - extracted core in the package
-     - ``signoff run``
+     - ``make records-package-substrate``
    * - package_op1db
-     - OP1dB into 50 ohms, linearizer on, in the package, tt and slow_hot
+     - OP1dB into 50 ohms, linearizer on, in the package
      - >= 10
-     - 11.55 (slow_hot)
-     - 13.59
-     -
+     - 11.62 (slow_hot)
+     - 13.67
+     - 14.13 (fast_cold)
      - dBm
      - extracted core in the package
-     - ``signoff run``
+     - ``signoff sim``
 
+The package rows above come from the package model at 27 ohm between the grounds (commit f59798b),
+the others from the last ``signoff run``.
 K alone would pass a two-port with negative resistance at both ports, so the package is also held
 to a largest \|Delta\| under 1. The supply impedance limit is a Q of 2 on the bond loop, 2.2 times
-sqrt(1.1 nH / 120.3 pF), where 120.3 pF is the whole bypass of one supply.
+sqrt(1.1 nH / 120.3 pF), where 120.3 pF is the whole bypass of one supply. It was set when the loop
+was one supply bond with three uncoupled ground bonds (1.1 nH). With two coupled bonds the loop is
+1.21 nH, and the row keeps the tighter 6.65 ohm.
 
 Figures at each corner
 ----------------------
@@ -502,9 +528,12 @@ fast_cold. The DC block and the ladder's shunt capacitor see 3.5 V.
 In the package
 --------------
 
-The same sign-off run gives these figures with the package model in place (extracted core). K and
-\|Delta\| are taken over 0.1 to 10 GHz in both linearizer states, and the supply impedance over
-0.1 to 3 GHz with the RF ports terminated in 50 ohms.
+These figures come from the package model above, with two coupled bonds on each ground pin and
+27 ohm between the grounds, on the extracted core at commit f59798b: the S-parameter and supply
+figures from ``make records-package-substrate``, and the compression figures from ``signoff sim
+signoff/pa_driver.toml package_compression`` at each corner. K and \|Delta\| are taken over 0.1
+to 10 GHz in three states (linearizer on, lin_disable high, and enabled with vctrl at 0 V), and
+the supply impedance over 0.1 to 3 GHz with the RF ports terminated in 50 ohms.
 
 .. list-table::
    :header-rows: 1
@@ -515,73 +544,66 @@ The same sign-off run gives these figures with the package model in place (extra
      - slow_cold
      - fast_cold
    * - Lowest K, and where (GHz)
-     - 1.83 at 2.48
-     - 2.12 at 2.36
-     - 1.19 at 2.38
-     - 1.64 at 2.62
+     - 3.70 at 2.58
+     - 4.18 at 2.44
+     - 2.52 at 2.46
+     - 3.37 at 6.34
    * - Lowest K, linearizer on
-     - 2.76
-     - 3.02
-     - 1.85
-     - 2.66
+     - 4.28
+     - 5.15
+     - 3.24
+     - 3.37
    * - Largest \|Delta\|
-     - 0.856
-     - 0.871
-     - 0.857
+     - 0.847
+     - 0.855
+     - 0.839
      - 0.876
-   * - Largest \|S22\| (dB)
-     - -0.09
-     - -0.09
-     - -0.09
-     - -0.09
    * - \|S21\|, linearizer on (dB)
-     - 22.23
-     - 19.65
-     - 23.90
-     - 23.40
-   * - \|S21\|, lin_disable high (dB)
-     - 25.49
      - 22.03
-     - 26.72
-     - 26.34
+     - 19.98
+     - 24.08
+     - 22.67
+   * - Load current returning through vss at the carrier
+     - 13 %
+     - 18 %
+     - 16 %
+     - 10 %
    * - vdd at the carrier, peak (ohm)
-     - 1.93, 5.87 at 0.54 GHz
-     - 1.86, 5.63 at 0.57 GHz
-     - 1.84, 5.59 at 0.56 GHz
-     - 1.96, 6.54 at 0.52 GHz
+     - 1.91, 6.41 at 0.50 GHz
+     - 1.84, 6.04 at 0.52 GHz
+     - 1.83, 6.01 at 0.51 GHz
+     - 1.93, 7.27 at 0.49 GHz
    * - vdd_ps at the carrier, peak (ohm)
-     - 1.95, 5.46 at 0.55 GHz
-     - 1.85, 5.28 at 0.59 GHz
-     - 1.83, 5.23 at 0.58 GHz
-     - 2.00, 6.00 at 0.53 GHz
+     - 1.94, 5.85
+     - 1.83, 5.55
+     - 1.82, 5.48
+     - 2.00, 6.51
    * - OP1dB, linearizer on (dBm)
-     - 13.59
-     - 11.55
-     - not run
-     - not run
+     - 13.67
+     - 11.62
+     - 13.57
+     - 14.13
    * - OP1dB extension (dB)
-     - 3.88
-     - 2.94
-     - not run
-     - not run
+     - 4.13
+     - 3.25
+     - 3.84
+     - 4.54
    * - PAE at OP1dB (%)
-     - 29.1
+     - 29.0
      - 21.1
-     - not run
-     - not run
+     - 29.3
+     - 31.7
    * - H2, H3 at rf_out at OP1dB (dBc)
-     - -42.8, -43.3
-     - -36.9, -45.8
-     - not run
-     - not run
+     - -44.6, -43.2
+     - -36.8, -45.7
+     - -34.8, -45.3
+     - -32.3, -45.5
 
-The lowest K in the package is with the linearizer disabled at every corner, and slow_cold keeps
-the thinnest margin. The largest \|S22\| is at 10 GHz, the top of the sweep, and \|Delta\|
-stays under 1 there. The package moves the small-signal gain by -0.1 to +0.9 dB and OP1dB by
--0.14 dB at most. The supply impedance rows are held at tt. At fast_cold the vdd peak is
-6.54 ohm, inside the same 6.65 ohm, and vdd_ps shows 2.00 ohm at the carrier. The compression
-ramp in the package runs at tt and slow_hot only, because it takes minutes and slow_hot has the
-least OP1dB.
+The lowest K at tt, slow_hot and slow_cold is in the band, with vctrl at 0 V (the
+disabled state is within 0.01 of it). At fast_cold it lies at 6.34 GHz with the linearizer on.
+The supply impedance rows are held at tt. At fast_cold, with the MIM corner low, the vdd peak is
+7.27 ohm, and vdd_ps shows 2.00 ohm at the carrier. The ramp's thin-oxide figure in the package
+is read against the board ground, so it carries the ground bounce and is not judged there.
 
 ``make records-power-up`` (extracted core) ramps the board supply from 0 to 3.6 V in 100 ns at
 fast_cold with the package in place and 50 ohms on rf_in and rf_out. The largest voltage across
@@ -884,9 +906,10 @@ following were not run:
   and H3, or the two tones and their third-order products
 - any large-signal run into a load other than 50 ohms with the real output network (the load-pull
   uses an ideal network, and the stability rows cover passive terminations at small signal only)
-- the compression ramp in the package at slow_cold and fast_cold
-- packages other than the one modelled, the RF bond wires, coupling between bond wires, and, on the
-  present circuit, a substrate resistance other than 1 ohm between vss and vss_ps
+- packages other than the one modelled, the RF bond wires, coupling between the two ground pins'
+  bonds or between supply and ground bonds, a conductive die attach, and a substrate resistance
+  between vss and vss_ps other than 1, 3, 5, 7, 10 and 27 ohm
+- the package benches at the crossings, and the compression ramp in the package at fast_hot_low
 - ESD, because the netlists have no ESD devices
 - the gain stage, the supply bypass and the passive networks as layout, and the inductors beyond
   their Q = 10 models

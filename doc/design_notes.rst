@@ -57,7 +57,7 @@ Figures at the four corners
 ---------------------------
 
 Every figure below comes from ``signoff run signoff/pa_driver.toml`` at commit 5df27a7 (extracted,
-ideal supply, SIGNOFF PASS), with the package rows from the same run. The linearizer is on unless
+ideal supply, SIGNOFF PASS). The package figures are in the sections on the package. The linearizer is on unless
 the name says ``off``. The compression figures come from one 1.6 us ramp for each linearizer state.
 The circuit before the package work (high-pass output match, first-cut input match, one supply and
 one ground) gave the figures of commit 75913e3, quoted where they are compared.
@@ -786,7 +786,8 @@ so the bench joins vss and vss_ps through 1 ohm, the worse case for isolation, u
 stage and the bypass are drawn and the tap rings give a real figure. Two benches use it:
 ``package`` (S-parameters in both linearizer states and the chip-side impedance of each supply, at
 every corner) and ``package_compression`` (the compression ramp, at tt and slow_hot). The locked
-benches keep the ideal supply.
+benches keep the ideal supply. This section keeps the figures of that first package model. The
+model with coupled bonds that replaced it is in "Stable in a real package", below.
 
 Finding the loop
 ~~~~~~~~~~~~~~~~
@@ -1050,6 +1051,243 @@ gate to mid, against vss_ps) is 0.86 V, during the ramp and after it, and the ga
 0.75 V. Review finding P4 keeps this run for thin-oxide stress only, because a 100 ns ramp rings by
 millivolts whatever the damping.
 
+Stable in a real package
+------------------------
+
+The package of the section above modelled three parallel downbonds as one inductor of a third of
+0.3 nH. Parallel bonds couple, so three bonds at 125 um pitch are about 0.17 nH and two about
+0.21 nH. The package model now has one inductor a bond with its 0.05 ohm, and K elements between
+the bonds of one pin. A 25 um gold bond of 460 um is 0.30 nH (ln(2l/r) - 1 form), and the mutual
+inductance of two parallel wires gives k = 0.38 at one pitch and 0.24 at two. vss sits on the input
+edge of the die and vss_ps on the edge next to the output, at right angles, so their bonds share no
+flux. Two bonds a ground pin are the default. The supply bonds stay at 1 nH and 0.1 ohm.
+
+``package`` now sweeps three states: enabled, lin_disable high, and enabled with vctrl at 0 V (the
+chain before the radio sets vctrl). ``package.kmin`` and ``package.delta_max`` take the worst of
+the three. The deck also drives rf_in and writes the current in the vss bonds and in the load, so
+the bench prints the share of the load current that returns through vss, at the carrier in each
+state (``vss_return_on`` and so on) and at the lowest K in the worst state (``vss_return_kmin``).
+
+The ngspice trap below turned up on the way: the disabled compression ramp in the package started
+with the power-stage gate at 1.76 V and gave an OP1dB of -0.16 dBm. After a transient, ngspice's
+operating point is wrong in a circuit with coupled inductors. A scratch deck at slow_cold showed it
+with two or three bonds, and not with the coupling set to 1e-6 or with a ``reset`` before the
+second run. ``bench/compression_ramp.spice`` now resets the circuit before the disabled ramp.
+With that, the disabled OP1dB in the package at slow_cold is 9.73 dBm.
+
+Finding the loop
+~~~~~~~~~~~~~~~~
+
+``make records-package-substrate`` runs the package with two coupled bonds at 1, 3, 5, 7, 10 and
+27 ohm between the grounds at five corners (extracted core, ``records/results/package.txt``).
+
+.. list-table:: lowest K in the package, two coupled bonds a ground pin (extracted)
+   :header-rows: 1
+
+   * - Substrate
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot_low
+   * - 1 ohm
+     - 0.53
+     - 0.65
+     - 0.18
+     - 0.46
+     - 1.23
+   * - 3 ohm
+     - 0.53
+     - 0.62
+     - 0.16
+     - 0.49
+     - 1.32
+   * - 5 ohm
+     - 0.69
+     - 0.77
+     - 0.26
+     - 0.65
+     - 1.59
+   * - 7 ohm
+     - 0.93
+     - 1.03
+     - 0.45
+     - 0.87
+     - 1.98
+   * - 10 ohm
+     - 1.36
+     - 1.50
+     - 0.77
+     - 1.27
+     - 2.64
+   * - 27 ohm
+     - 3.70
+     - 4.18
+     - 2.52
+     - 3.37
+     - 6.14
+
+Up to 10 ohm every minimum sits in the band (2.36 to 2.64 GHz), in the state with vctrl at 0 V,
+and the disabled state is within 0.01 of it. The enabled state is well above them (0.50 at
+slow_cold, 1 ohm), because the cold FET's loss lowers the gain by 3 to 3.5 dB. The vctrl at 0 V
+state is the disabled state's gain with the enabled state's gate network, so the two nearly
+coincide. At 1 ohm 33 to 39 % of the load current returns through the vss bonds at the carrier
+(``vss_return_on``), and at 27 ohm 10 to 18 %. With the grounds 1 Mohm apart (a run while
+designing, slow_cold, tt and fast_cold) it is still 7 to 12 %, so that part does not pass through
+the substrate. Its path was not traced. With the grounds 27 ohm apart the lowest K at tt, slow_hot
+and slow_cold stays in the band (2.44 to 2.58 GHz), and at fast_cold and fast_hot_low it moves out
+of band, to 6.3 to 6.8 GHz, with the linearizer enabled. So the loop is the
+one the review described: the power stage's return current builds a voltage on the vss bonds, in
+series with the input, whose source returns to the board. The substrate resistance is the lever
+that cuts it, and it costs no gain.
+
+Substrate between the grounds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The isolation is the floorplan's. Every substrate tap on vss (the gain stage, the linearizer and
+the bias, each in its own guard ring) lies within 100 um of one centre, every tap on vss_ps (the
+power stage's guard ring, 152 x 36 um, 78 um from its centre to a corner) within 80 um of another,
+and the two centres are 800 um apart or more. The supply bypasses and the passive networks carry
+no substrate tap. The inductors between the two groups make that spacing cost no area. The
+datasheet states this rule.
+
+Magic extracts no substrate resistance, so we bound it from below. Take the p-type bulk with a
+conductivity sigma under a p-well of sheet conductance g at the surface, and give each group's
+taps the whole half-ball of its radius r (a larger electrode can only lower the resistance). The
+radial potential from that half-ball to a half-sphere of radius R about the same centre, with the
+two half-balls apart (R1 + R2 no more than the spacing) and the rest of the die held at one
+potential, is an admissible trial field. Its dissipation bounds the conductance from above, so the
+resistance is at least the sum of two shell integrals. On a half-sphere of radius r the bulk has
+area 2 pi r^2 and the p-well a band of 2 pi r times its depth, so
+
+    R >= sum over both groups of 1 / (2 pi g) ln[ R (sigma r + g) / (r (sigma R + g)) ]
+
+The kit gives the p-well as 4.4 kohm/sq (Magic's extraction table) and no figure for the bulk. We
+take half the well figure, 2.2 kohm/sq, and 1 ohm cm for the bulk, a tenth of a lightly doped
+p-type bulk. With R1 = R2 = 400 um the vss group gives 11.6 ohm and the power stage 15.4 ohm, so
+the substrate is 27 ohm or more. The nwells and junctions on the way only add resistance at DC.
+The bound does not hold for a wafer with a heavily doped bulk under an epitaxial layer, or with a
+conductive die attach that ties the back of the die to the exposed pad. The datasheet asks for a
+non-conductive attach, and ``records/results/package.txt`` keeps 1 ohm beside every figure.
+
+``bench/package.spice`` runs every package row at 27 ohm. Deep n-well under the vss cells was not
+needed, so the linearizer and bias layouts are unchanged.
+
+Bond counts
+~~~~~~~~~~~
+
+``make records-package-bonds`` runs one, two and three coupled bonds a ground pin, at 1 ohm and at
+27 ohm (extracted core).
+
+.. list-table:: lowest K in the package by bond count (extracted)
+   :header-rows: 1
+
+   * - Bonds a ground pin, substrate
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot_low
+   * - one, 1 ohm
+     - 0.16
+     - 0.25
+     - -0.10
+     - 0.11
+     - 0.70
+   * - two, 1 ohm
+     - 0.53
+     - 0.65
+     - 0.18
+     - 0.46
+     - 1.23
+   * - three, 1 ohm
+     - 0.82
+     - 0.98
+     - 0.40
+     - 0.73
+     - 1.66
+   * - one, 27 ohm
+     - 1.36
+     - 1.43
+     - 0.70
+     - 1.35
+     - 2.88
+   * - two, 27 ohm
+     - 3.70
+     - 4.18
+     - 2.52
+     - 3.37
+     - 6.14
+   * - three, 27 ohm
+     - 5.09
+     - 6.11
+     - 3.85
+     - 3.99
+     - 7.07
+
+One bond a ground pin fails at slow_cold even with the grounds apart, so the datasheet asks for two
+or more.
+
+The fix and the rows
+~~~~~~~~~~~~~~~~~~~~
+
+The floorplan's isolation, the cheapest lever, met the target alone, so no size changed. The gain
+stage has no source degeneration and keeps its 3 mA, and the enabled gain at slow_hot stays at
+19.1 dB (ideal supply), above the 17.5 dB the low-power mode needs. model_agreement and the
+locked rows are therefore as before.
+
+.. list-table:: package rows, two coupled bonds a ground pin, 27 ohm between the grounds (extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - kmin, at, state
+     - 3.70, 2.58 GHz, vctrl 0 V
+     - 4.18, 2.44 GHz, vctrl 0 V
+     - 2.52, 2.46 GHz, vctrl 0 V
+     - 3.37, 6.34 GHz, enabled
+   * - delta_max
+     - 0.847
+     - 0.855
+     - 0.839
+     - 0.876
+   * - vdd at the carrier, peak (ohm)
+     - 1.91, 6.41
+     - 1.84, 6.04
+     - 1.83, 6.01
+     - 1.93, 7.27
+   * - vdd_ps at the carrier (ohm)
+     - 1.94
+     - 1.83
+     - 1.82
+     - 2.00
+   * - package OP1dB, extension
+     - 13.67 dBm, 4.13 dB
+     - 11.62 dBm, 3.25 dB
+     - 13.57 dBm, 3.84 dB
+     - 14.13 dBm, 4.54 dB
+
+The package figures come from ``make records-package-substrate`` (27 ohm), and OP1dB from
+``signoff sim signoff/pa_driver.toml package_compression`` at each corner, both at commit f59798b
+(extracted). ``package_op1db`` now runs at every corner. In the package PAE at OP1dB is 29.0 % at tt
+and 21.1 % at slow_hot, and the worse harmonic is -32.3 dBc (H2, fast_cold).
+
+The vdd peak rose from 5.87 to 6.41 ohm at tt, because vss no longer borrows the vss_ps bonds
+through 1 ohm and the supply loop is now one supply bond with two coupled ground bonds (1.21 nH).
+The row keeps its 6.65 ohm. At fast_cold, where the row does not apply and the MIM corner is low,
+the peak is 7.27 ohm, a Q of 2.3 on the new loop. A scratch copy with the damping resistor at 23
+and 21 units (4.35 and 4.76 ohm) lowered that peak to 7.05 and 6.88 ohm, and raised the vdd_ps
+carrier figure at fast_cold to 2.08 and 2.16 ohm, over the plan's 2 ohm. The 25 units stay.
+
+The records of this step ran on the extracted core at commit 51c68e2, whose circuit is the final
+one. ``make records-two-tone`` gives -38.2 dBc at tt and -31.3 dBc at fast_cold for the worse
+product, and ``make records-model`` puts the model 3.4 dB (tt) and 0.8 dB (fast_cold) optimistic
+against it, the same as before because the circuit did not change. ``make records-power-up`` in the
+new package gives a thin-oxide stress of 0.86 V at fast_cold.
+
 Recorded runs
 -------------
 
@@ -1098,8 +1336,16 @@ two-tone, spacing, crossing and mismatch runs are in the sections above.
        ideal load network (schematic, before the records got the drawn cells).
      - P2
    * - ``make records-power-up``
-     - Thin-oxide stress 0.86 V at fast_cold in the package (extracted).
+     - Thin-oxide stress 0.86 V at fast_cold in the package (extracted), in the first package model
+       and again with two coupled bonds a ground pin and 27 ohm between the grounds.
      - P4
+   * - ``make records-package-substrate``
+     - Lowest K with two coupled bonds a ground pin from 1 to 27 ohm between the grounds, at five
+       corners (extracted, in "Stable in a real package").
+     - B1, B4
+   * - ``make records-package-bonds``
+     - Lowest K with one, two and three coupled bonds a ground pin, at 1 and 27 ohm (extracted).
+     - B1
 
 The small-signal linearizer loss is now inside the plan's 2.5 to 3.5 dB. The transistor
 two-tone meets the -28 dBc of the imd3 row at every corner. The row itself is judged on the model
@@ -1111,9 +1357,12 @@ Not run yet
 The mismatch compression run, the 2 MHz two-tone and the recorded runs of the linearizer (phase
 network, envelope step, vctrl sweep, open lin_disable, linearizer loss, ramp rate) were not run
 again on the packaged circuit. The mismatch run was made on the schematic before the package work.
-The crossings were run again, without the package. The package benches ran on the extracted core at the four
-corners of the locked table only, and ``package_compression`` at tt and slow_hot only. The
-substrate between vss and vss_ps is the 1 ohm assumption, because the gain stage and the supply
-bypass are not drawn. The source of the envelope memory that splits the IMD3 products (C3) is not
+The crossings were run again, without the package. The package S-parameters ran at the five
+record corners and ``package_compression`` at the four corners of the locked table, and neither at
+the crossings. The substrate between vss and vss_ps is a bound from the floorplan and an assumed
+bulk resistivity, not an extraction, and the gain stage and the supply bypass are not drawn yet.
+Coupling between the supply and ground bonds, and between the two ground pins' bonds, is not in the
+package model. Source degeneration of the gain stage (review case B3) was not built or run,
+because the isolation met the target alone. The source of the envelope memory that splits the IMD3 products (C3) is not
 found, and the model's error at the two-tone peak (M1) is still over its budget. No row judges the
 cascode's drain stress (6.4 V peak at fast_cold).

@@ -10,6 +10,9 @@ changed, and the test or run that now covers it. Rows marked *open* are not clos
 named and stand in ``signoff/pending``. The model was then built, and its runs found M1 and M2.
 The plan's section on bonding the IP into a package was read by one more reviewer, with the
 specification and the measured figures of the built circuit, by hand calculation (P1 to P5).
+Runs on the packaged circuit showed that it needed three ground bonds a pin, and the plan's
+paragraph on package stability was read once more, by hand and with the measured K figures
+(B1 to B5).
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +273,51 @@ specification and the measured figures of the built circuit, by hand calculation
      - A second row holds the largest |Delta| under 1. It is 0.876 at worst (fast_cold).
      - ``package_stability_delta`` at every corner; tests/test_package.py has the 1.96 / 1.24
        case.
+   * - B1
+     - The package bench took three parallel downbonds as one inductor of a third. Parallel bonds
+       couple (k of 0.3 to 0.4 at 100 to 150 um pitch), so three 0.3 nH bonds are about 0.17 nH
+       and two about 0.20 nH. With coupling K falls to 0.39 (three bonds) and 0.21 (two) at
+       slow_cold with 1 ohm between the grounds.
+     - serious
+     - One inductor a bond with K elements from the bond length and pitch (460 um, 125 um, k of
+       0.38 and 0.24), two bonds a ground pin, vss and vss_ps on edges at right angles. One and
+       three bonds are recorded. With 1 ohm between the grounds the bench gives K of 0.18 at
+       slow_cold, close to the review's figure.
+     - ``package_stability`` at every corner on the coupled two-bond package; ``make
+       records-package-bonds``.
+   * - B2
+     - The excess gain was counted in the disabled state at slow_cold, while the 12 dB row binds
+       the enabled state at slow_hot (19.1 dB), and the low-power mode needs 4.5 to 6 dB of it. A
+       degeneration sized for slow_cold would take 2.4 to 4.8 dB at slow_hot.
+     - serious
+     - The isolation came first and was enough, so no gain was given up. The enabled gain at
+       slow_hot is 19.1 dB (ideal supply) and 20.0 dB in the package.
+     - ``gain`` row at every corner; ``low_power_gain`` when the mode is built.
+   * - B3
+     - A lower gain-stage current doubles the second harmonic at ``gate``, which is the whole of
+       the model's error at tt, and takes model_agreement to about 0.54 dB against 0.5 dB.
+     - serious
+     - The gain stage keeps its 3 mA and has no degeneration, because the isolation met the
+       target. model_agreement stays at 0.27 dB (tt, extracted).
+     - ``model_agreement`` at tt; ``input_match`` at every corner; ``op1db_extension``.
+   * - B4
+     - The 10 ohm run was read as "isolation does not help", while the loop gain is about
+       (|S21|/2)(|Z_vss|/50) and falls with the share of the load current in the vss bonds. A
+       bench resistance that is only a number would pass the row on one unchecked figure.
+     - serious
+     - The substrate resistance is bounded from below from the drawn tap rings and the floorplan's
+       spacing (vss taps within 100 um of one centre, the power stage's within 80 um of another,
+       800 um apart, 1 ohm cm bulk or more): 27 ohm. The rows run there, and K is 2.52 or more at
+       every corner (slow_cold). At 1 ohm the bench gives 0.18, kept beside it. The bound fails
+       for a heavily doped bulk or a conductive die attach, which the datasheet rules out.
+     - ``package_stability`` at 27 ohm; ``make records-package-substrate`` (1, 3, 5, 7, 10 and
+       27 ohm at five corners); the derivation in ``doc/design_notes.rst``.
+   * - B5
+     - Enabled with vctrl at 0 V (before the radio sets vctrl) the chain has the disabled gain
+       with the enabled gate network, and neither planned state covers it.
+     - serious
+     - The package bench sweeps a third state with vctrl at 0 V, and ``package.kmin`` and
+       ``package.delta_max`` take the worst of the three. It is the lowest state at tt,
+       slow_hot and slow_cold, 0.01 or less under the disabled one.
+     - ``package_stability`` and ``package_stability_delta``; tests/test_package.py picks the
+       worst of the three states in each order.

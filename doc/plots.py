@@ -27,6 +27,7 @@ DPI = 80
 CYCLE_COLUMNS = ("state", "cycle", "pin_dbm", "pout_dbm", "gain_db", "phase_deg", "pdc_mw", "h2_dbc", "h3_dbc")
 MODEL_COLUMNS = ("tone_out_dbm", "imd3_lower_dbc", "imd3_upper_dbc")
 STATES = (("on", "linearizer on"), ("off", "lin_disable high"))
+PACKAGE_STATES = STATES + (("vctrl_zero", "vctrl at 0 V"),)
 REFERENCE_CYCLES = 10
 
 # BENCH CORNER[ QUALIFIER]: name=number, name=number ...
@@ -164,13 +165,13 @@ def read_network(path):
         raise PlotError(f"{path}: cannot read: {error}") from None
 
 
-def sparams_axes(networks, title, path, reference=None):
+def sparams_axes(networks, title, path, reference=None, states=STATES):
     """|S21|, |S11| and |S22|, and K of each linearizer state, with an optional reference |S21|."""
     figure, (gain_axis, match_axis, k_axis) = plt.subplots(3, 1, figsize=(6, 5.5), sharex=True)
     if reference is not None:
         network, label = reference
         gain_axis.plot(network.f / 1e9, network.s_db[:, 1, 0], color="gray", label=label)
-    for (state, label), color in zip(STATES, ("tab:blue", "tab:orange")):
+    for (state, label), color in zip(states, ("tab:blue", "tab:orange", "tab:green")):
         network = networks[state]
         frequency = network.f / 1e9
         gain_axis.plot(frequency, network.s_db[:, 1, 0], color=color, label=label)
@@ -203,9 +204,10 @@ def sparams_plot(folder, out=OUT):
 def package_plot(bare_folder, package_folder, out=OUT):
     bare = read_network(os.path.join(bare_folder, "pa_driver_on.s2p"))
     networks = {state: read_network(os.path.join(package_folder, f"pa_driver_package_{state}.s2p"))
-                for state, _ in STATES}
+                for state, _ in PACKAGE_STATES}
     sparams_axes(networks, "S-parameters at tt in the package, drawn core extracted (make plots)",
-                 os.path.join(out, "package_sparams_tt.png"), (bare, "linearizer on, ideal supply"))
+                 os.path.join(out, "package_sparams_tt.png"), (bare, "linearizer on, ideal supply"),
+                 PACKAGE_STATES)
 
 
 def harmonics_plot(folder, config_path=CONFIG, out=OUT):

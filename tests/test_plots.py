@@ -116,7 +116,7 @@ def write_touchstone(folder, name):
 
 def test_package_plot_is_written(tmp_path):
     write_touchstone(tmp_path, "pa_driver_on")
-    for state in ("on", "off"):
+    for state in ("on", "off", "vctrl_zero"):
         write_touchstone(tmp_path, f"pa_driver_package_{state}")
     plots.package_plot(tmp_path, tmp_path, out=tmp_path)
     assert (tmp_path / "package_sparams_tt.png").stat().st_size > 0
@@ -126,6 +126,14 @@ def test_package_plot_without_the_disabled_state_fails(tmp_path):
     write_touchstone(tmp_path, "pa_driver_on")
     write_touchstone(tmp_path, "pa_driver_package_on")
     with pytest.raises(plots.PlotError, match="pa_driver_package_off.s2p: no Touchstone file"):
+        plots.package_plot(tmp_path, tmp_path, out=tmp_path)
+
+
+def test_package_plot_without_the_vctrl_zero_state_fails(tmp_path):
+    write_touchstone(tmp_path, "pa_driver_on")
+    for state in ("on", "off"):
+        write_touchstone(tmp_path, f"pa_driver_package_{state}")
+    with pytest.raises(plots.PlotError, match="pa_driver_package_vctrl_zero.s2p: no Touchstone file"):
         plots.package_plot(tmp_path, tmp_path, out=tmp_path)
 
 

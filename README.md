@@ -43,11 +43,24 @@ The first twelve rows are the specification's (`signoff/pa_driver.limits.toml`, 
 | model_agreement: model against the chain's ramp | at most 0.5 dB | 0.27 dB | tt | model against the extracted core |
 | harmonics: worse of H2 and H3 at OP1dB | at most -30 dBc | -31.7 dBc | fast_cold | extracted core |
 | input_match: worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -15.5 dB | fast_cold | extracted core |
-| package_stability: lowest K in the package | at least 1 | 1.19 | slow_cold | extracted core in the package |
+| package_stability: lowest K in the package, three linearizer states | at least 1 | 2.52 | slow_cold | extracted core in the package |
 | package_stability_delta: largest \|Delta\| in the package | under 1 | 0.876 | fast_cold | extracted core in the package |
-| supply_impedance: peak at vdd, 0.1 to 3 GHz | at most 6.65 ohm | 5.87 ohm | tt | extracted core in the package |
-| supply_impedance_ps: peak at vdd_ps, 0.1 to 3 GHz | at most 6.65 ohm | 5.46 ohm | tt | extracted core in the package |
+| supply_impedance: peak at vdd, 0.1 to 3 GHz | at most 6.65 ohm | 6.41 ohm | tt | extracted core in the package |
+| supply_impedance_ps: peak at vdd_ps, 0.1 to 3 GHz | at most 6.65 ohm | 5.85 ohm | tt | extracted core in the package |
 | package_op1db: OP1dB in the package | at least 10 dBm | 11.6 dBm | slow_hot | extracted core in the package |
+
+The package rows come from the package model below, at commit f59798b: K, Delta and the supply impedance from `make records-package-substrate` at 27 ohm between the grounds, and OP1dB from `signoff sim signoff/pa_driver.toml package_compression` at each corner. The package model changed there, and the circuit did not.
+
+### Known issues
+
+Read these before bonding the IP.
+
+- The package rows assume the package of the next section: two downbonds on each ground pin (25 um gold, 460 um long, 125 um pitch, k = 0.38 between neighbours), vss and vss_ps on edges at right angles, and 27 ohm or more between the grounds. The 27 ohm is a lower bound that holds for the core floorplan of the datasheet (vss taps within 100 um of one centre, the power stage's within 80 um of another, 800 um apart), a bulk of 1 ohm cm or more and a non-conductive die attach. A heavily doped bulk or a conductive attach breaks it. With 1 ohm between the grounds K falls to 0.18 at slow_cold, and with one bond a ground pin to 0.70 at slow_cold even at 27 ohm (`make records-package-substrate`, `make records-package-bonds`, extracted core).
+- K is thinnest at slow_cold, 2.52 at 2.46 GHz, with the linearizer enabled and vctrl still at 0 V (`records/results/package.txt`).
+- The second harmonic at fast_cold is -31.7 dBc against the -30 dBc row, 1.7 dB of margin, because the trap's MIM moves with the capacitor corner (last `signoff run`, commit 5df27a7). In the package it is -32.3 dBc (`signoff sim`, f59798b).
+- The supply impedance at vdd_ps is 2.00 ohm at the carrier at fast_cold, at the plan's 2 ohm budget, and the vdd peak at fast_cold is 7.27 ohm, over the 6.65 ohm that the row holds at tt (`make records-package-substrate`).
+- The model that judges the imd3 row is optimistic against the transistor two-tone by 3.4 dB at tt and up to 9.3 dB at slow_hot, because envelope memory splits the two products by up to 8.7 dB (`make records-two-tone`, `make records-model`, extracted core). The transistor products still meet -28 dBc at every corner (-31.3 dBc at fast_cold).
+- Not run: a release run on the present circuit, the package benches at the crossings, a conductive die attach, coupling between the supply and ground bonds, and the linearizer's own recorded runs (vctrl sweep, envelope step, phase network, linearizer loss) on the packaged circuit.
 
 A release run (`signoff run signoff/pa_driver.toml --release`) was made once, at commit 2855e83, on the circuit before the package work, and ended in SIGNOFF PASS. The present circuit has not had a release run. The open items of `signoff/pending` are the project's own model comparisons and the two cells that are not drawn yet, not rows of the specification.
 
@@ -62,11 +75,11 @@ The package benches (`package`, `package_compression`) put the IP between an ide
 | Connection | Model |
 |---|---|
 | vdd, vdd_ps | one bond each, 1 nH and 0.1 ohm |
-| vss, vss_ps | three parallel downbonds each, 0.3 nH and 0.05 ohm a bond |
-| vss to vss_ps | 1 ohm of substrate, until the tap rings are drawn |
+| vss, vss_ps | two downbonds each, 0.30 nH and 0.05 ohm a bond, with k = 0.38 between them; the two pins on edges at right angles |
+| vss to vss_ps | 27 ohm of substrate, the lower bound for the datasheet's floorplan |
 | rf_in, rf_out | no bond, 50 ohm source and load on the board ground |
 
-The locked benches keep the ideal supply, because the specification names no package. In the package K is 1.19 at slow_cold and 1.64 or more at the other corners, and OP1dB moves by 0.14 dB at most.
+The locked benches keep the ideal supply, because the specification names no package. The package bench sweeps three linearizer states (enabled, lin_disable high, and enabled with vctrl at 0 V). In the package K is 2.52 at slow_cold and 3.37 or more at the other corners, and OP1dB moves by 0.08 dB at most.
 
 ![Compression at tt](doc/compression_tt.png)
 
@@ -124,7 +137,7 @@ The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`)
 | View | Status |
 |---|---|
 | schematics (`spice/`) | every block as transistors and kit passives, split supplies and grounds, supply bypass on each supply, output network with trap and ladder, lossy input match |
-| benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package (every corner) and package_compression (tt, slow_hot) with bond wires on the supply and ground pins, and one short bench for each drawn cell |
+| benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package and package_compression at every corner, with coupled bond wires on the supply and ground pins, and one short bench for each drawn cell |
 | layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain. The gain stage and the supply bypass are not drawn. |
 | behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections at every corner, imd3 and model_agreement met. Optimistic against the transistor two-tone at every corner and off its budget at the two-tone peak (listed). |
 | records (`records/`) | run on the extracted core. The two-tone, model, crossing and power-up entries are on the present circuit, the load-pull is on the schematic with an ideal output network, and the others are from the schematic of the circuit before the package work. |

@@ -18,6 +18,8 @@ These benches look at the linearizer and the chain around it in more detail than
 | `records-linearizer-loss` | linearizer_loss | tt | the chain and a copy with the cold FET's gate at AC ground, one ramp in each linearizer state |
 | `records-model` | model | all five | the model bench with the chain's ramp at every corner, set beside the latest transistor two-tone of the corner at the same output tone power |
 | `records-power-up` | power_up | fast_cold | whole chain in the package, board supply ramped from zero in 100 ns |
+| `records-package-substrate` | package | all five | the package bench with two coupled bonds a ground pin, at 1, 3, 5, 7, 10 and 27 ohm between the grounds |
+| `records-package-bonds` | package | all five | the package bench with one, two and three coupled bonds a ground pin, at 1 and 27 ohm |
 | `records-load-pull` | load_pull | tt, slow_hot | whole chain with an ideal load network at the drain, one ramp for each load |
 
 "All five" are the four corners of the specification and fast_hot_low (ff, 3.0 V, 85 C, passives low).
