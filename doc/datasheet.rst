@@ -600,7 +600,7 @@ the supply impedance over 0.1 to 3 GHz with the RF ports terminated in 50 ohms.
      - -32.3, -45.5
 
 The lowest K at tt, slow_hot and slow_cold is in the band, with vctrl at 0 V (the
-disabled state is within 0.01 of it). At fast_cold it lies at 6.34 GHz with the linearizer on.
+disabled state is within 0.04 of it). At fast_cold it lies at 6.34 GHz with the linearizer on.
 The supply impedance rows are held at tt. At fast_cold, with the MIM corner low, the vdd peak is
 7.27 ohm, and vdd_ps shows 2.00 ohm at the carrier. The ramp's thin-oxide figure in the package
 is read against the board ground, so it carries the ground bounce and is not judged there.

@@ -1127,16 +1127,16 @@ Finding the loop
      - 3.37
      - 6.14
 
-Up to 10 ohm every minimum sits in the band (2.36 to 2.64 GHz), in the state with vctrl at 0 V,
-and the disabled state is within 0.01 of it. The enabled state is well above them (0.50 at
-slow_cold, 1 ohm), because the cold FET's loss lowers the gain by 3 to 3.5 dB. The vctrl at 0 V
+Up to 10 ohm every minimum sits in or near the band (2.36 to 2.70 GHz), in the state with vctrl
+at 0 V, and the disabled state is within 0.03 of it. The enabled state is well above them (0.50 at
+slow_cold, 1 ohm), because the cold FET's loss lowers the gain by 2.2 to 3.5 dB. The vctrl at 0 V
 state is the disabled state's gain with the enabled state's gate network, so the two nearly
 coincide. At 1 ohm 33 to 39 % of the load current returns through the vss bonds at the carrier
 (``vss_return_on``), and at 27 ohm 10 to 18 %. With the grounds 1 Mohm apart (a run while
 designing, slow_cold, tt and fast_cold) it is still 7 to 12 %, so that part does not pass through
 the substrate. Its path was not traced. With the grounds 27 ohm apart the lowest K at tt, slow_hot
 and slow_cold stays in the band (2.44 to 2.58 GHz), and at fast_cold and fast_hot_low it moves out
-of band, to 6.3 to 6.8 GHz, with the linearizer enabled. So the loop is the
+of band, to 6.3 to 6.8 GHz. So the loop is the
 one the review described: the power stage's return current builds a voltage on the vss bonds, in
 series with the input, whose source returns to the board. The substrate resistance is the lever
 that cuts it, and it costs no gain.

@@ -318,6 +318,6 @@ paragraph on package stability was read once more, by hand and with the measured
      - serious
      - The package bench sweeps a third state with vctrl at 0 V, and ``package.kmin`` and
        ``package.delta_max`` take the worst of the three. It is the lowest state at tt,
-       slow_hot and slow_cold, 0.01 or less under the disabled one.
+       slow_hot and slow_cold, 0.04 or less under the disabled one.
      - ``package_stability`` and ``package_stability_delta``; tests/test_package.py picks the
        worst of the three states in each order.
