@@ -149,7 +149,7 @@ Against the circuit before the package work, the new output network lifts the ga
 2.2 dB and PAE at tt from 25.2 to 29.8 %, because its drain load sits nearer the load-pull's
 optimum. OP1dB moves by -0.27 dB (slow_cold) to +0.38 dB (fast_cold). The extension at tt falls from 4.71 to 3.68 dB, and AM-PM at slow_cold and
 fast_cold is 5.8 and 6.8 degrees (3.6 and 9.3 before). The gain's second peak near 4.5 to 5 GHz is
-gone (|S21| at 4.88 GHz is -12.0 dB at tt and +0.8 dB at fast_cold, against 15.8 and 17.3 dB
+gone (\|S21\| at 4.88 GHz is -12.0 dB at tt and +0.8 dB at fast_cold, against 15.8 and 17.3 dB
 before), and K without the package is now lowest near the band, at 11.8 or more.
 
 The expansion is 1.03 dB at fast_cold, so the plan's +1 dB budget is still missed there by 0.03 dB.
@@ -794,13 +794,13 @@ Finding the loop
 
 Before any size changed we ran the S-parameters of the circuit as it was, with vss and vss_ps
 joined and 0.15 nH under them (ideal vdd, no bypass). K fell to -0.81 (tt), -0.91 (slow_hot),
--1.05 (slow_cold) and -0.55 (fast_cold), all at 4.6 to 4.9 GHz. The out-of-band peak of |S21| rose
-from 17.7 to 21.1 dB at tt (linearizer disabled) and |S22| reached +5.8 dB. The same 0.15 nH under
+-1.05 (slow_cold) and -0.55 (fast_cold), all at 4.6 to 4.9 GHz. The out-of-band peak of \|S21\| rose
+from 17.7 to 21.1 dB at tt (linearizer disabled) and \|S22\| reached +5.8 dB. The same 0.15 nH under
 the small-signal blocks alone (vss) left K at 2.57 (tt) and 1.95 (slow_cold), and under the power
 stage alone (vss_ps) gave -0.20 and -0.36. So the loop closes through the power stage's own ground
 current, and sharing that ground with the gain stage makes it worse. In a scratch copy an ideal
 100 ohm trap at 4.88 GHz at the drain made K worse (-3.21 at tt), an ideal low-pass after the
-series capacitor gave -1.17 with |S22| up to +14 dB, and both together -1.75.
+series capacitor gave -1.17 with \|S22\| up to +14 dB, and both together -1.75.
 
 Supply bypass
 ~~~~~~~~~~~~~
@@ -866,18 +866,18 @@ ones on the extracted core.
        (fast_cold). One bond a ground pin gave 0.50 and 0.25 (tt, slow_cold), two gave 0.85 and
        0.48. No bypass variant passed 0.87 at slow_cold without breaking the carrier budget. The
        substrate needs 5 ohm or more (1.07), and isolated grounds give 2.26. At 2.18 GHz the package
-       brings S12 from -65 to -38 dB, and |S11| and |S22| are -3.7 and -2.8 dB on the low skirt of
+       brings S12 from -65 to -38 dB, and \|S11\| and \|S22\| are -3.7 and -2.8 dB on the low skirt of
        the band, which leaves K's numerator almost nothing.
    * - 3
      - The input match with a lossy shunt leg (below), which holds S11 low on the band's skirts.
      - K 2.06 (tt), 2.05 (slow_hot), 1.70 (slow_cold), 1.64 (fast_cold), now near 4.5 to 5 GHz or
        at the top of the sweep. A second-harmonic trap at ``gate`` (review case M1) on top of it
-       took K to 0.27 (slow_cold), 0.85 (tt) and 0.69 (fast_cold) near 4.8 to 5.4 GHz with |S22|
+       took K to 0.27 (slow_cold), 0.85 (tt) and 0.69 (fast_cold) near 4.8 to 5.4 GHz with \|S22\|
        above 0 dB, so that trap was left out.
    * - 4
      - The output network with its trap and ladder (below), on top of attempt 3.
      - K 1.83 (tt, 2.48 GHz), 2.12 (slow_hot), 1.19 (slow_cold, 2.38 GHz), 1.64 (fast_cold), all
-       with the linearizer disabled. The largest |Delta| is 0.876 (fast_cold). Kept.
+       with the linearizer disabled. The largest \|Delta\| is 0.876 (fast_cold). Kept.
 
 In attempt 2's circuit an ideal trap at the drain had lowered K (-0.96 at slow_cold), and an ideal
 trap with a low-pass gave 0.21, both returned to vss_ps. With the new input match and the real
@@ -1148,8 +1148,8 @@ The isolation is the floorplan's. Every substrate tap on vss (the gain stage, th
 the bias, each in its own guard ring) lies within 100 um of one centre, every tap on vss_ps (the
 power stage's guard ring, 152 x 36 um, 78 um from its centre to a corner) within 80 um of another,
 and the two centres are 800 um apart or more. The supply bypasses and the passive networks carry
-no substrate tap. The inductors between the two groups make that spacing cost no area. The
-datasheet states this rule.
+no substrate tap. The datasheet
+states this rule.
 
 Magic extracts no substrate resistance, so we bound it from below. Take the p-type bulk with a
 conductivity sigma under a p-well of sheet conductance g at the surface, and give each group's
@@ -1158,13 +1158,13 @@ radial potential from that half-ball to a half-sphere of radius R about the same
 two half-balls apart (R1 + R2 no more than the spacing) and the rest of the die held at one
 potential, is an admissible trial field. Its dissipation bounds the conductance from above, so the
 resistance is at least the sum of two shell integrals. On a half-sphere of radius r the bulk has
-area 2 pi r^2 and the p-well a band of 2 pi r times its depth, so
+area 2 pi r^2 and the p-well a band of 2 pi r times its depth, so::
 
     R >= sum over both groups of 1 / (2 pi g) ln[ R (sigma r + g) / (r (sigma R + g)) ]
 
 The kit gives the p-well as 4.4 kohm/sq (Magic's extraction table) and no figure for the bulk. We
-take half the well figure, 2.2 kohm/sq, and 1 ohm cm for the bulk, a tenth of a lightly doped
-p-type bulk. With R1 = R2 = 400 um the vss group gives 11.6 ohm and the power stage 15.4 ohm, so
+take half the well figure, 2.2 kohm/sq, and 1 ohm cm for the bulk, a tenth of the 10 ohm cm
+or more that is usual for a lightly doped p-type bulk. With R1 = R2 = 400 um the vss group gives 11.6 ohm and the power stage 15.4 ohm, so
 the substrate is 27 ohm or more. The nwells and junctions on the way only add resistance at DC.
 The bound does not hold for a wafer with a heavily doped bulk under an epitaxial layer, or with a
 conductive die attach that ties the back of the die to the exposed pad. The datasheet asks for a

@@ -267,10 +267,10 @@ paragraph on package stability was read once more, by hand and with the measured
        thin-oxide stress only.
      - ``make records-power-up`` (package, fast_cold, extracted core).
    * - P5
-     - K alone passes a two-port with negative resistance at both ports (|S11| = |S22| = 1.1 with
-       |Delta| = 1.24 gives K = 1.96), and the package had shown |S22| above 0 dB.
+     - K alone passes a two-port with negative resistance at both ports (\|S11\| = \|S22\| = 1.1 with
+       \|Delta\| = 1.24 gives K = 1.96), and the package had shown \|S22\| above 0 dB.
      - minor
-     - A second row holds the largest |Delta| under 1. It is 0.876 at worst (fast_cold).
+     - A second row holds the largest \|Delta\| under 1. It is 0.876 at worst (fast_cold).
      - ``package_stability_delta`` at every corner; tests/test_package.py has the 1.96 / 1.24
        case.
    * - B1
@@ -302,7 +302,7 @@ paragraph on package stability was read once more, by hand and with the measured
      - ``model_agreement`` at tt; ``input_match`` at every corner; ``op1db_extension``.
    * - B4
      - The 10 ohm run was read as "isolation does not help", while the loop gain is about
-       (|S21|/2)(|Z_vss|/50) and falls with the share of the load current in the vss bonds. A
+       (\|S21\|/2)(\|Z_vss\|/50) and falls with the share of the load current in the vss bonds. A
        bench resistance that is only a number would pass the row on one unchecked figure.
      - serious
      - The substrate resistance is bounded from below from the drawn tap rings and the floorplan's
