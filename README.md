@@ -140,7 +140,7 @@ The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`)
 | benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package and package_compression at every corner, with coupled bond wires on the supply and ground pins, and one short bench for each drawn cell |
 | layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain. The gain stage and the supply bypass are not drawn. |
 | behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections at every corner, imd3 and model_agreement met. Optimistic against the transistor two-tone at every corner and off its budget at the two-tone peak (listed). |
-| records (`records/`) | run on the extracted core. The two-tone, model, crossing and power-up entries are on the present circuit, the load-pull is on the schematic with an ideal output network, and the others are from the schematic of the circuit before the package work. |
+| records (`records/`) | run on the extracted core. The two-tone, model, crossing, power-up and package (substrate and bond-count) entries are on the present circuit, the load-pull is on the schematic with an ideal output network, and the others are from the schematic of the circuit before the package work. |
 | datasheet | `doc/datasheet.rst`, with the plots of `make plots` |
 | planted faults | four: the phase network drawn with one low-pass section, the phase network fed from `gate` and the supply bypass's damping capacitor wired straight to ground (circuit), and a via left out of the linearizer's vctrl feed (layout) |
 
