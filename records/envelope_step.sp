@@ -24,14 +24,25 @@ Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable pa_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rf_out) v(xdut.lin_drain)
+* every node whose level can follow the envelope: the linearizer drain and its gate with its bias
+* node, the cascode gate, the power-stage gate and its bias, the gain-stage gate and its bias
+save v(src) v(rf_out) v(xdut.lin_drain) v(xdut.lin_gate) v(xdut.xlin.gbias) v(xdut.vcas)
++ v(xdut.gate) v(xdut.vbias_ps) v(xdut.gs_gate) v(xdut.vbias_gs)
 
 * 32 points a carrier period for the per-cycle averages, step at 60 ns, settled well before 300 ns
 tran 12.807377p 300n 0 3.2018443p
-linearize v(src) v(rf_out) v(xdut.lin_drain)
+linearize v(src) v(rf_out) v(xdut.lin_drain) v(xdut.lin_gate) v(xdut.xlin.gbias) v(xdut.vcas)
++ v(xdut.gate) v(xdut.vbias_ps) v(xdut.gs_gate) v(xdut.vbias_gs)
 let src = v(src)
 let out = v(rf_out)
 let lin_drain = v(xdut.lin_drain)
-wrdata envelope_step.dat src out lin_drain
+let lin_gate = v(xdut.lin_gate)
+let lin_gbias = v(xdut.xlin.gbias)
+let vcas = v(xdut.vcas)
+let gate = v(xdut.gate)
+let vbias_ps = v(xdut.vbias_ps)
+let gs_gate = v(xdut.gs_gate)
+let vbias_gs = v(xdut.vbias_gs)
+wrdata envelope_step.dat src out lin_drain lin_gate lin_gbias vcas gate vbias_ps gs_gate vbias_gs
 .endc
 .end

@@ -205,6 +205,14 @@ STEP_CASE = {
     "out_low": 0.15, "out_high": 1.5, "out_tau": 8e-9, "out_dip": 0.5,
     "drain_low": 0.03, "drain_step": 1.0, "drain_tau": 5e-9,
 }
+# the bias nodes: (level before, step, kick that decays back, time constant); vcas steps down
+# slowly, gate kicks and comes back, the others step or kick by small amounts
+NODE_CASE = {
+    "lin_gate": (1.2, 0.0, 0.020, 3e-9), "lin_gbias": (1.2, 0.0, 0.010, 3e-9),
+    "vcas": (1.95, -0.020, 0.0, 12e-9), "gate": (0.80, 0.0, 0.010, 13e-9),
+    "vbias_ps": (0.80, 0.0, 0.002, 13e-9), "gs_gate": (1.17, -0.001, 0.0, 1e-9),
+    "vbias_gs": (1.17, -0.001, 0.0, 2e-9),
+}
 
 
 def settle_after_mid(tau, fraction):
@@ -226,12 +234,16 @@ def envelope_record(stop=300e-9, **changes):
     out_amp = np.where(after, case["out_high"] * (1 - case["out_dip"] * decay(case["out_tau"])), case["out_low"])
     drain = case["drain_low"] + case["drain_step"] * (1 - decay(case["drain_tau"]))
     wt = 2 * np.pi * CARRIER * t
-    return {
+    record = {
         "time": t,
         "src": src_amp * np.sin(wt),
         "out": out_amp * np.cos(wt + 2.5),
         "lin_drain": drain + 0.4 * out_amp * np.cos(wt),
     }
+    for name, (before, step, kick, tau) in dict(NODE_CASE, **case.get("nodes", {})).items():
+        level = before + step * (1 - decay(tau)) + kick * np.where(after, decay(tau), 0.0)
+        record[name] = level + 0.01 * np.cos(wt + 1.0)
+    return record
 
 
 def write_envelope(folder, record=None, names=envelope_step.COLUMNS):
@@ -243,9 +255,10 @@ def out_settle_after_mid(tau, dip):
     return tau * math.log(dip / (1 - 10 ** (-0.1 / 20)))
 
 
-def assert_settle(got, expected_ns):
-    # figures fall on carrier-cycle centres, so allow one cycle late and a little early
-    assert expected_ns - 0.1 <= got <= expected_ns + 1e9 * PERIOD + 0.1
+def assert_settle(got, expected_ns, periods=1):
+    # figures fall on carrier-cycle centres, so allow one cycle late and a little early; a kick's
+    # band is a tenth of its first cycle, itself up to one cycle late, so a kick allows two
+    assert expected_ns - 0.1 <= got <= expected_ns + periods * 1e9 * PERIOD + 0.1
 
 
 def test_envelope_step_figures_are_known(tmp_path, monkeypatch, capsys):
@@ -259,6 +272,43 @@ def test_envelope_step_figures_are_known(tmp_path, monkeypatch, capsys):
     assert_settle(got["out_settle_ns"], 1e9 * out_settle_after_mid(STEP_CASE["out_tau"], STEP_CASE["out_dip"]))
     assert got["out_final_dbm"] == pytest.approx(dbm(STEP_CASE["out_high"]), abs=0.01)
     assert got["in_final_dbm"] == pytest.approx(dbm(STEP_CASE["src_high"], 200.0), abs=0.01)
+
+
+@pytest.mark.parametrize("name", sorted(NODE_CASE))
+def test_envelope_step_bias_node_figures_are_known(tmp_path, monkeypatch, capsys, name):
+    write_envelope(tmp_path)
+    _, got, _ = run(envelope_step, tmp_path, monkeypatch, capsys)
+    before, step, kick, tau = NODE_CASE[name]
+    assert got[f"{name}_step_mv"] == pytest.approx(1e3 * step, abs=0.02)
+    # a kick is read at the first cycle centre after the step, up to one carrier period late
+    swing = 1e3 * max(abs(step), kick)
+    assert swing * math.exp(-PERIOD / tau) - 0.01 <= got[f"{name}_swing_mv"] <= swing + 0.01
+    assert_settle(got[f"{name}_settle_ns"], 1e9 * settle_after_mid(tau, 0.1), 2 if kick else 1)
+
+
+def test_envelope_step_slower_node_reads_slower_and_no_other(tmp_path, monkeypatch, capsys):
+    # vcas 2.5 times slower, gate twice as fast: each reads its own settling, in both orders
+    write_envelope(tmp_path, envelope_record(nodes={"vcas": (1.95, -0.020, 0.0, 30e-9),
+                                                    "gate": (0.80, 0.0, 0.010, 6.5e-9)}))
+    _, got, _ = run(envelope_step, tmp_path, monkeypatch, capsys)
+    assert_settle(got["vcas_settle_ns"], 1e9 * settle_after_mid(30e-9, 0.1))
+    assert_settle(got["gate_settle_ns"], 1e9 * settle_after_mid(6.5e-9, 0.1), 2)
+    assert_settle(got["vbias_ps_settle_ns"], 1e9 * settle_after_mid(13e-9, 0.1), 2)
+
+
+def test_envelope_step_rising_and_falling_steps_keep_their_sign(tmp_path, monkeypatch, capsys):
+    write_envelope(tmp_path, envelope_record(nodes={"vcas": (1.95, 0.020, 0.0, 12e-9),
+                                                    "gs_gate": (1.17, -0.004, 0.0, 1e-9)}))
+    _, got, _ = run(envelope_step, tmp_path, monkeypatch, capsys)
+    assert got["vcas_step_mv"] == pytest.approx(20.0, abs=0.02)
+    assert got["gs_gate_step_mv"] == pytest.approx(-4.0, abs=0.02)
+
+
+def test_envelope_step_node_that_does_not_move_fails(tmp_path, monkeypatch, capsys):
+    record = envelope_record()
+    record["vbias_gs"] = np.full_like(record["time"], 1.17)
+    write_envelope(tmp_path, record)
+    assert_fails(envelope_step, tmp_path, monkeypatch, capsys, ["envelope_step.dat", "vbias_gs", "does not move"])
 
 
 def test_envelope_step_slower_drain_doubles_its_settling(tmp_path, monkeypatch, capsys):
@@ -310,7 +360,7 @@ def test_envelope_step_missing_file_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_envelope_step_missing_column_fails(tmp_path, monkeypatch, capsys):
-    write_envelope(tmp_path, names=("time", "src", "out"))
+    write_envelope(tmp_path, names=envelope_step.COLUMNS[:-1])
     assert_fails(envelope_step, tmp_path, monkeypatch, capsys, ["envelope_step.dat", "header"])
 
 

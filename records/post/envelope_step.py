@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Settling of the linearizer drain level and the output after an envelope step, from envelope_step.dat."""
+"""Settling of every envelope-following node and of the output after an envelope step, from envelope_step.dat.
+
+Each node is read as its mean over a carrier cycle. Its step is the final level less the level
+before the step, and its settling is the time from the step until it stays within a tenth of its
+largest distance from the final level. A node that kicks and comes back has a step near zero
+and still a settling time.
+"""
 
 import os
 import pathlib
@@ -19,11 +25,13 @@ GUARD_NS = 1.0
 FINAL_NS = 20.0
 MIN_CYCLES = 5
 MIN_SOURCE_STEP = 0.1
-DRAIN_BAND = 0.1
+SETTLE_FRACTION = 0.1
 OUT_BAND_DB = 0.1
 MAX_DRIFT = 0.1
 
-COLUMNS = ("time", "src", "out", "lin_drain")
+# the linearizer drain first; the others are the bias nodes that could hold envelope memory
+NODES = ("lin_drain", "lin_gate", "lin_gbias", "vcas", "gate", "vbias_ps", "gs_gate", "vbias_gs")
+COLUMNS = ("time", "src", "out") + NODES
 DATA_NAME = "envelope_step.dat"
 
 
@@ -39,12 +47,14 @@ def cycles(data):
 
     time = per_cycle("time")
     carrier = np.exp(-2j * np.pi * CARRIER_HZ * time)
-    return {
+    table = {
         "time": np.mean(time, axis=1),
         "src": np.abs(2.0 * np.mean(per_cycle("src") * carrier, axis=1)),
         "out": np.abs(2.0 * np.mean(per_cycle("out") * carrier, axis=1)),
-        "lin_drain": np.mean(per_cycle("lin_drain"), axis=1),
     }
+    for name in NODES:
+        table[name] = np.mean(per_cycle(name), axis=1)
+    return table
 
 
 def step_time(time, amplitude):
@@ -65,12 +75,17 @@ def step_time(time, amplitude):
 def levels(time, values, t_step):
     """Mean level just before the step and over the final window."""
     before = (time > t_step - 1e-9 * (BEFORE_NS + GUARD_NS)) & (time < t_step - 1e-9 * GUARD_NS)
-    final = time > time[-1] - 1e-9 * FINAL_NS
+    final = final_window(time)
     if np.count_nonzero(before) < MIN_CYCLES:
         raise MeasureError(f"fewer than {MIN_CYCLES} carrier cycles before the step")
     if time[final][0] < t_step + 1e-9 * GUARD_NS:
         raise MeasureError(f"the last {FINAL_NS:g} ns of the record reach back to the step")
     return np.mean(values[before]), np.mean(values[final]), final
+
+
+def final_window(time):
+    """Cycles in the final window of the record."""
+    return time > time[-1] - 1e-9 * FINAL_NS
 
 
 def settling_ns(time, values, t_step, final_level, band, final, name):
@@ -87,20 +102,35 @@ def settling_ns(time, values, t_step, final_level, band, final, name):
     return 1e9 * (time[first_settled] - t_step)
 
 
+def node_figures(time, values, t_step, name):
+    """Step, largest distance from the final level after the step, and settling of one node's cycle mean."""
+    before, final_level, final = levels(time, values, t_step)
+    after = time > t_step
+    excursion = max(abs(before - final_level), np.max(np.abs(values[after] - final_level)))
+    band = SETTLE_FRACTION * excursion
+    if band == 0:
+        raise MeasureError(f"the {name} level does not move")
+    return {
+        f"{name}_step_mv": 1e3 * (final_level - before),
+        f"{name}_swing_mv": 1e3 * excursion,
+        f"{name}_settle_ns": settling_ns(time, values, t_step, final_level, band, final, name),
+    }, final_level
+
+
 def measure(folder):
     path = os.path.join(folder, DATA_NAME)
     data = read_wrdata(path, COLUMNS)
+    figures = {}
     try:
         table = cycles(data)
         time = table["time"]
         t_step = step_time(time, table["src"])
 
-        drain_before, drain_final, final = levels(time, table["lin_drain"], t_step)
-        drain_step = drain_final - drain_before
-        drain_band = DRAIN_BAND * abs(drain_step)
-        if drain_band == 0:
-            raise MeasureError("the linearizer drain level does not move")
-        drain_settle = settling_ns(time, table["lin_drain"], t_step, drain_final, drain_band, final, "lin_drain")
+        for name in NODES:
+            node, final_level = node_figures(time, table[name], t_step, name)
+            figures.update(node)
+            if name == "lin_drain":
+                figures["lin_drain_final_mv"] = 1e3 * final_level
 
         with np.errstate(divide="ignore"):
             out_dbm = 10.0 * np.log10(table["out"] ** 2 / (2.0 * R_LOAD) / 1e-3)
@@ -108,19 +138,16 @@ def measure(folder):
         if not np.all(np.isfinite(out_dbm)):
             raise MeasureError("the output amplitude is zero in a carrier cycle")
         _, out_final, _ = levels(time, out_dbm, t_step)
-        out_settle = settling_ns(time, out_dbm, t_step, out_final, OUT_BAND_DB, final, "out")
+        out_settle = settling_ns(time, out_dbm, t_step, out_final, OUT_BAND_DB, final_window(time), "out")
     except MeasureError as err:
         raise MeasureError(f"{path}: {err}") from None
 
-    figures = {
-        "lin_drain_step_mv": 1e3 * drain_step,
-        "lin_drain_settle_ns": drain_settle,
+    figures.update({
         "out_settle_ns": out_settle,
-        "lin_drain_final_mv": 1e3 * drain_final,
         "out_final_dbm": out_final,
-        "in_final_dbm": np.mean(in_dbm[final]),
+        "in_final_dbm": np.mean(in_dbm[final_window(time)]),
         "step_ns": 1e9 * t_step,
-    }
+    })
     return finite(figures, path)
 
 
