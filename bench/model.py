@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""AM-AM/AM-PM model of the PA driver at one corner: block benches, fit, IMD3 and agreement."""
+"""AM-AM/AM-PM model of the PA driver at one corner: block benches, fit, envelope memory, IMD3 and agreement."""
 
 import argparse
 import math
@@ -50,6 +50,24 @@ IMPEDANCES = ("source_r", "source_x", "input_r", "input_x", "termination_r", "te
 SWEEP_STEP_DB = 0.25
 SWEEP_LOW_DBM = P_START_DBM - 6.0
 
+SPACING_HZ = pa_model.SPACING_HZ
+NARROW_SPACING_HZ = 2e6
+
+# The chain's carrier steps from the ramps' start to the two-tone envelope peak of the static
+# model, twice its tone EMF, and the memory is fitted to the gain's settling after the step.
+STEP_LOW_DBM = P_START_DBM
+STEP_AT_NS = 40.0
+STEP_EDGE_NS = 1.0
+STEP_STOP_NS = 300.0
+EDGE_WINDOW_NS = 2.0          # cycles this near the half-way crossing belong to the edge
+BEFORE_NS = 10.0
+MIN_LEVEL_CYCLES = 5
+MIN_STEP_RATIO = 2.0          # envelope power of the higher level against the lower
+MAX_LEVEL_SPREAD = 0.01
+# The fit starts 8 ns after the step, because the networks' RF transient and the linearizer
+# drain's fast self-bias are still moving before that and would pull the one tau down.
+GUARD_NS = 8.0
+
 
 # decks
 
@@ -88,6 +106,11 @@ def impedance_lines(name, resistance, reactance, block_farad):
         lines += [f"C1 a n1 {-1.0 / (OMEGA * reactance):.6g}", f"R1 n1 b {resistance:.6g}"]
     lines.append(".ends")
     return lines
+
+
+def step_lines(amp_low, amp_high):
+    return [f".param amp_low={amp_low:.8g} amp_high={amp_high:.8g} t_step={STEP_AT_NS:g}n "
+            f"t_edge={STEP_EDGE_NS:g}n stop={STEP_STOP_NS:g}n carrier={CARRIER_HZ:g}"]
 
 
 def ramp_lines(amp_start, db_span, ns):
@@ -139,7 +162,7 @@ def read_impedances(text, where="impedance run"):
 
 
 def phasors(path, columns):
-    """Complex fundamental of each analysed carrier cycle, by column."""
+    """Complex fundamental of each analysed carrier cycle, by column, and each cycle's centre time."""
     data = compression.read_wrdata(str(path), ("time",) + columns)
     try:
         count = compression.samples_per_period(data["time"], CARRIER_HZ)
@@ -150,12 +173,59 @@ def phasors(path, columns):
         raise MeasureError(f"{path}: {cycles} carrier cycles, need more than {SKIP_CYCLES + REFERENCE_CYCLES}")
     keep = slice(SKIP_CYCLES * count, cycles * count)
     time = data["time"][keep].reshape(-1, count)
-    result = {}
+    result = {"time": np.mean(time, axis=1)}
     for name in columns:
         result[name] = compression.fundamental(time, data[name][keep].reshape(-1, count), CARRIER_HZ)
         if not np.all(np.abs(result[name]) > 0):
             raise MeasureError(f"{path}: {name} has a cycle with no signal")
     return result
+
+
+def envelope_step(path):
+    """Time from the step, complex gain of each cycle past the guard, and envelope power before and after.
+
+    The step instant is the centroid of the rise in envelope power. Each cycle's power is close to
+    the cycle mean of p, and the centroid of the rises between cycle means, placed at the cycle
+    boundaries, is that of dp/dt, so the instant does not depend on the edge's shape.
+    """
+    cycles = phasors(path, ("src", "out"))
+    time, source = cycles["time"], cycles["src"]
+    power = np.abs(source) ** 2
+
+    # one clean step from the first level to the last, either way
+    first = np.mean(power[:MIN_LEVEL_CYCLES])
+    last = np.mean(power[-MIN_LEVEL_CYCLES:])
+    ratio = max(first, last) / min(first, last)
+    if not ratio >= MIN_STEP_RATIO:
+        raise MeasureError(f"{path}: the envelope power steps by a factor of {ratio:.3g}, need {MIN_STEP_RATIO:g}")
+    k = np.flatnonzero((power - (first + last) / 2.0) * np.sign(last - first) >= 0)[0]
+    before = time < time[k] - 1e-9 * EDGE_WINDOW_NS
+    after = time > time[k] + 1e-9 * EDGE_WINDOW_NS
+    if np.count_nonzero(before) < MIN_LEVEL_CYCLES or np.count_nonzero(after) < MIN_LEVEL_CYCLES:
+        raise MeasureError(f"{path}: the step lies within {EDGE_WINDOW_NS:g} ns of the record's ends")
+    for name, level, held in (("before", first, before), ("after", last, after)):
+        spread = np.max(np.abs(power[held] / level - 1.0))
+        if not spread <= MAX_LEVEL_SPREAD:
+            raise MeasureError(f"{path}: the source power moves by {spread:.3g} of its level {name} the step")
+
+    # instant and levels
+    edge = np.flatnonzero(~before & ~after)
+    rises = np.diff(power[edge[0] - 1:edge[-1] + 2])
+    boundaries = (time[edge[0] - 1:edge[-1] + 1] + time[edge[0]:edge[-1] + 2]) / 2.0
+    instant = np.sum(boundaries * rises) / np.sum(rises)
+    power_before = np.mean(power[before & (time > time[k] - 1e-9 * BEFORE_NS)])
+    power_after = np.mean(power[after])
+
+    keep = time >= instant + 1e-9 * GUARD_NS
+    return time[keep] - instant, cycles["out"][keep] / source[keep], power_before, power_after
+
+
+def memory_from_step(path):
+    """Envelope memory fitted to the step record at path."""
+    try:
+        return pa_model.fit_memory(*envelope_step(path))
+    except ModelError as error:
+        raise ModelError(f"{path}: {error}") from None
 
 
 def transistor_two_tone(path, corner):
@@ -202,13 +272,13 @@ def measured_ip1db(pin, pout):
     return float(ip1db), float(ip1db + target)
 
 
-def imd3_sweep(transfer, high_dbm):
+def imd3_sweep(transfer, high_dbm, memory):
     """(tone out, lower, upper) from low drive up to high_dbm available per tone."""
     rows = []
     for tone_dbm in np.arange(SWEEP_LOW_DBM, high_dbm + 1e-9, SWEEP_STEP_DB):
         emf = pa_model.emf_for(tone_dbm)
-        lower, upper = pa_model.imd3(transfer, emf)
-        rows.append((pa_model.tone_output_dbm(transfer, emf), lower, upper))
+        lower, upper = pa_model.imd3(transfer, emf, SPACING_HZ, memory)
+        rows.append((pa_model.tone_output_dbm(transfer, emf, SPACING_HZ, memory), lower, upper))
     return rows
 
 
@@ -262,22 +332,39 @@ def model_figures(folder, corner, chain, rf_ramp, two_tone_path):
     grid = np.arange(P_START_DBM, high_dbm, 0.01)
     ip1db, op1db = pa_model.compression_point(transfer, grid)
 
-    # two tones, each at the model's own OP1dB less 9 dB
+    # envelope memory from the chain's step to the static model's two-tone envelope peak
     target = op1db - BACKOFF_DB
-    tone_emf = pa_model.tone_emf_for(transfer, target, P_START_DBM, high_dbm - 6.0)
-    lower, upper = pa_model.imd3(transfer, tone_emf)
+    static_emf = pa_model.tone_emf_for(transfer, target, P_START_DBM, high_dbm - 6.0)
+    step_dir = folder / "envelope"
+    step = step_lines(float(pa_model.emf_for(STEP_LOW_DBM)), 2.0 * static_emf)
+    finish(simulate(deck_text("model_envelope.sp"), step_dir, step))
+    memory = memory_from_step(step_dir / "envelope.dat")
+
+    # two tones, each at the model's own OP1dB less 9 dB
+    tone_emf = pa_model.tone_emf_for(transfer, target, P_START_DBM, high_dbm - 6.0, memory=memory)
+    lower, upper = pa_model.imd3(transfer, tone_emf, SPACING_HZ, memory)
+    narrow_lower, narrow_upper = pa_model.imd3(transfer, tone_emf, NARROW_SPACING_HZ, memory)
     figures.update(
         imd3_dbc=pa_model.worse_product(lower, upper),
         imd3_lower_dbc=lower,
         imd3_upper_dbc=upper,
         op1db_dbm=op1db,
         ip1db_dbm=ip1db,
-        tone_out_dbm=pa_model.tone_output_dbm(transfer, tone_emf),
+        tone_out_dbm=pa_model.tone_output_dbm(transfer, tone_emf, SPACING_HZ, memory),
         tone_in_dbm=float(pa_model.available_dbm(tone_emf)),
         source_r_ohm=z["source_r"],
         source_x_ohm=z["source_x"],
+        imd3_static_dbc=pa_model.worse_product(*pa_model.imd3(transfer, static_emf)),
+        imd3_2mhz_dbc=pa_model.worse_product(narrow_lower, narrow_upper),
+        imd3_2mhz_lower_dbc=narrow_lower,
+        imd3_2mhz_upper_dbc=narrow_upper,
+        memory_tau_ns=1e9 * memory.tau,
+        memory_c_per_v2=abs(memory.c),
+        memory_c_phase_deg=math.degrees(np.angle(memory.c)),
+        memory_residual=memory.residual,
+        memory_step_dbm=float(pa_model.available_dbm(2.0 * static_emf)),
     )
-    sweep = imd3_sweep(transfer, high_dbm - 6.0)
+    sweep = imd3_sweep(transfer, high_dbm - 6.0, memory)
     write_csv(folder / "model_imd3_sweep.csv", "tone_out_dbm,imd3_lower_dbc,imd3_upper_dbc", sweep)
     levels = np.linspace(P_START_DBM, high_dbm, 200)
     write_csv(folder / "model_curves.csv", "pin_dbm,pout_dbm,phase_deg",
@@ -286,8 +373,8 @@ def model_figures(folder, corner, chain, rf_ramp, two_tone_path):
     # model against the recorded transistor two-tone at the same output tone power
     if two_tone_path:
         tone_out, transistor_lower, transistor_upper = transistor_two_tone(two_tone_path, corner)
-        emf = pa_model.tone_emf_for(transfer, tone_out, P_START_DBM, high_dbm - 6.0)
-        at_tone = pa_model.worse_product(*pa_model.imd3(transfer, emf))
+        emf = pa_model.tone_emf_for(transfer, tone_out, P_START_DBM, high_dbm - 6.0, memory=memory)
+        at_tone = pa_model.worse_product(*pa_model.imd3(transfer, emf, SPACING_HZ, memory))
         worse = pa_model.worse_product(transistor_lower, transistor_upper)
         figures.update(model_at_transistor_tone_dbc=at_tone, transistor_worse_dbc=worse,
                        model_gap_db=at_tone - worse)

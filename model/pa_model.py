@@ -1,7 +1,9 @@
-"""AM-AM and AM-PM model of the PA driver: two memoryless sections meeting at the gate voltage."""
+"""AM-AM and AM-PM model of the PA driver: two memoryless sections meeting at the gate voltage,
+and a first-order memory of the envelope power."""
 
 import numpy as np
 from scipy.interpolate import make_lsq_spline
+from scipy.optimize import minimize_scalar
 
 R_SOURCE = 50.0
 R_LOAD = 50.0
@@ -11,6 +13,14 @@ MAX_PHASE_RESIDUAL_DEG = 0.3
 MIN_POINTS = 50
 ENVELOPE_POINTS = 4096        # samples of one beat period
 COMPRESSION_DB = 1.0
+SPACING_HZ = 20e6             # two-tone spacing of the IMD3 row
+
+# memory fit
+MIN_MEMORY_POINTS = 20
+MIN_TAU_S = 0.1e-9
+TAU_GRID_POINTS = 200
+SETTLING_SPANS = 5.0          # the fitted span holds at least this many tau
+MAX_MEMORY_RESIDUAL = 0.05    # rms, against the deviation at the first fitted point
 
 
 class ModelError(Exception):
@@ -123,21 +133,103 @@ class Cascade:
         return signal
 
 
-def two_tone(transfer, tone_emf, points=ENVELOPE_POINTS):
+class EnvelopeMemory:
+    """First-order memory of the envelope power p = |x|^2 at the cascade input x.
+
+    A state z follows p through tau dz/dt = p - z, and the cascade's output becomes
+    y = G(|x|) x (1 + c (z - p)) with c complex, in 1/V^2 of source EMF. In steady CW z = p, so
+    every single-tone figure is that of the static cascade.
+    """
+
+    def __init__(self, tau, c, residual=0.0):
+        self.tau = float(tau)
+        self.c = complex(c)
+        self.residual = float(residual)
+
+    def factor(self, envelope, period):
+        """1 + c (z - p) over one period of a periodic envelope, sampled evenly from time 0."""
+        power = np.abs(np.asarray(envelope)) ** 2
+        points = power.size
+        omega = 2.0 * np.pi * np.fft.rfftfreq(points, d=period / points)
+        # numpy's forward FFT puts e^{+j omega t} in the bin of positive frequency, so d/dt is
+        # j omega there, and the steady state of the low-pass is P / (1 + j omega tau)
+        state = np.fft.irfft(np.fft.rfft(power) / (1.0 + 1j * omega * self.tau), points)
+        return 1.0 + self.c * (state - power)
+
+
+def fit_memory(time, gain, power_before, power_after):
+    """Memory term from the complex gain settling after a step of envelope power at time 0.
+
+    After the step, g(t) = g_final (1 + c (power_before - power_after) exp(-t / tau)). The
+    points given must start after the network's own RF transient. We search tau on a log grid,
+    each with g_final and the deviation solved by least squares, then refine about the best.
+    """
+    time = np.asarray(time, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if time.shape != gain.shape or time.ndim != 1:
+        raise ModelError("memory fit: times and gains differ in shape")
+    if time.size < MIN_MEMORY_POINTS:
+        raise ModelError(f"memory fit: {time.size} points, need at least {MIN_MEMORY_POINTS}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(gain))):
+        raise ModelError("memory fit: a point is not finite")
+    if not np.all(np.diff(time) > 0) or time[0] <= 0:
+        raise ModelError("memory fit: times must rise from after the step")
+    step = power_before - power_after
+    if not (np.isfinite(step) and abs(step) > 0):
+        raise ModelError("memory fit: the envelope power does not step")
+
+    # g = final + deviation exp(-t / tau), linear in both for a given tau
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(time), np.exp(-(time - time[0]) / tau)])
+        coefficients = np.linalg.lstsq(basis, gain, rcond=None)[0]
+        return coefficients, gain - basis @ coefficients
+
+    def cost(log_tau):
+        return float(np.sum(np.abs(solve(np.exp(log_tau))[1]) ** 2))
+
+    span = time[-1] - time[0]
+    grid = np.linspace(np.log(MIN_TAU_S), np.log(span), TAU_GRID_POINTS)
+    costs = [cost(value) for value in grid]
+    best = int(np.argmin(costs))
+    if best in (0, grid.size - 1):
+        raise ModelError(f"memory fit: no settling between {MIN_TAU_S * 1e9:g} ns and {span * 1e9:.4g} ns")
+    refined = minimize_scalar(cost, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                              options={"xatol": 1e-6})
+    tau = float(np.exp(refined.x))
+    (final, deviation), residual = solve(tau)
+
+    # quality of the fit
+    if not span >= SETTLING_SPANS * tau:
+        raise ModelError(
+            f"memory fit: tau {tau * 1e9:.4g} ns does not settle within {span * 1e9:.4g} ns of fitted record")
+    if final == 0 or deviation == 0:
+        raise ModelError("memory fit: the gain or its deviation is zero")
+    relative = float(np.sqrt(np.mean(np.abs(residual) ** 2)) / abs(deviation))
+    if not relative <= MAX_MEMORY_RESIDUAL:
+        raise ModelError(f"memory fit: residual {relative:.3g} of the deviation, over {MAX_MEMORY_RESIDUAL}")
+    c = deviation / final * np.exp(time[0] / tau) / step
+    return EnvelopeMemory(tau, c, relative)
+
+
+def two_tone(transfer, tone_emf, spacing_hz=SPACING_HZ, memory=None, points=ENVELOPE_POINTS):
     """Output phasors (lower tone, upper tone, lower product, upper product) of a two-tone drive.
 
     Tones at -delta and +delta about the carrier, each of peak amplitude tone_emf, make the real
     envelope 2 A cos(theta) over one beat period; bin k of its spectrum is the offset k delta.
+    Time runs with theta, and one beat period lasts 1 / delta.
     """
     theta = 2.0 * np.pi * np.arange(points) / points
     envelope = tone_emf * (np.exp(-1j * theta) + np.exp(1j * theta))
-    spectrum = np.fft.fft(transfer.apply(envelope)) / points
+    output = transfer.apply(envelope)
+    if memory is not None:
+        output = output * memory.factor(envelope, 2.0 / spacing_hz)
+    spectrum = np.fft.fft(output) / points
     return spectrum[-1], spectrum[1], spectrum[-3], spectrum[3]
 
 
-def imd3(transfer, tone_emf):
+def imd3(transfer, tone_emf, spacing_hz=SPACING_HZ, memory=None):
     """Each third-order product against its neighbouring tone, in dBc: (lower, upper)."""
-    lower_tone, upper_tone, lower_product, upper_product = two_tone(transfer, tone_emf)
+    lower_tone, upper_tone, lower_product, upper_product = two_tone(transfer, tone_emf, spacing_hz, memory)
     return float(db(lower_product / lower_tone)), float(db(upper_product / upper_tone))
 
 
@@ -146,8 +238,8 @@ def worse_product(lower_dbc, upper_dbc):
     return max(lower_dbc, upper_dbc)
 
 
-def tone_output_dbm(transfer, tone_emf):
-    lower_tone, upper_tone, _, _ = two_tone(transfer, tone_emf)
+def tone_output_dbm(transfer, tone_emf, spacing_hz=SPACING_HZ, memory=None):
+    lower_tone, upper_tone, _, _ = two_tone(transfer, tone_emf, spacing_hz, memory)
     return float(delivered_dbm((abs(lower_tone) + abs(upper_tone)) / 2.0))
 
 
@@ -174,17 +266,21 @@ def compression_point(transfer, pin_dbm):
     return float(ip1db), float(ip1db + target)
 
 
-def tone_emf_for(transfer, target_dbm, low_dbm, high_dbm, tolerance_db=0.001):
+def tone_emf_for(transfer, target_dbm, low_dbm, high_dbm, tolerance_db=0.001, spacing_hz=SPACING_HZ,
+                 memory=None):
     """Source EMF per tone that puts each output tone at target_dbm, by bisection in input power."""
-    low_out = tone_output_dbm(transfer, emf_for(low_dbm - 3.0))
-    high_out = tone_output_dbm(transfer, emf_for(high_dbm - 3.0))
+    def output(dbm):
+        return tone_output_dbm(transfer, emf_for(dbm), spacing_hz, memory)
+
+    low_out = output(low_dbm - 3.0)
+    high_out = output(high_dbm - 3.0)
     if not low_out <= target_dbm <= high_out:
         raise ModelError(
             f"output tone {target_dbm:.2f} dBm lies outside {low_out:.2f} to {high_out:.2f} dBm")
     low, high = low_dbm - 3.0, high_dbm - 3.0
     for _ in range(60):
         middle = (low + high) / 2.0
-        if tone_output_dbm(transfer, emf_for(middle)) < target_dbm:
+        if output(middle) < target_dbm:
             low = middle
         else:
             high = middle

@@ -1,4 +1,4 @@
-"""Tests of the AM-AM/AM-PM model and of the model bench's readers, on curves with known answers."""
+"""Tests of the AM-AM/AM-PM model, its envelope memory and the model bench's readers, on known answers."""
 
 import importlib.util
 import math
@@ -12,10 +12,12 @@ from scipy.special import jv
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "records" / "post"))
 
 import pa_model  # noqa: E402
+import two_tone as two_tone_record  # noqa: E402
 from compression import MeasureError  # noqa: E402
-from pa_model import Cascade, GainCurve, ModelError  # noqa: E402
+from pa_model import Cascade, EnvelopeMemory, GainCurve, ModelError  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
 model_bench = importlib.util.module_from_spec(spec)
@@ -132,6 +134,199 @@ def test_tone_level_search():
     assert pa_model.tone_output_dbm(curve, emf) == pytest.approx(5.0, abs=0.01)
     with pytest.raises(ModelError, match="outside"):
         pa_model.tone_emf_for(curve, 40.0, -40.0, -6.0)
+
+
+# envelope memory
+
+class Exact:
+    """A transfer given by a function, without a spline fit."""
+
+    def __init__(self, function):
+        self.function = function
+
+    def apply(self, x):
+        return self.function(np.asarray(x, dtype=complex))
+
+
+def lag(tau, spacing):
+    """(z - p) / A^2 of a two-tone at the upper and lower envelope lines, offsets +spacing and -spacing."""
+    w = 2 * math.pi * spacing
+    return -1j * w * tau / (1 + 1j * w * tau), 1j * w * tau / (1 - 1j * w * tau)
+
+
+def test_memory_alone_products_closed_form():
+    gain = 4.0 * np.exp(0.5j)
+    tau, c, tone = 5e-9, 0.6 * np.exp(0.7j), 0.1
+    memory = EnvelopeMemory(tau, c)
+    for spacing in (20e6, 2e6):
+        lower_tone, upper_tone, lower, upper = pa_model.two_tone(Exact(lambda x: gain * x), tone, spacing, memory)
+        plus, minus = lag(tau, spacing)
+        assert upper == pytest.approx(gain * c * tone ** 3 * plus, rel=1e-9)
+        assert lower == pytest.approx(gain * c * tone ** 3 * minus, rel=1e-9)
+        assert upper_tone == pytest.approx(gain * tone * (1 + c * tone ** 2 * plus), rel=1e-9)
+        assert lower_tone == pytest.approx(gain * tone * (1 + c * tone ** 2 * minus), rel=1e-9)
+
+
+def first_order(power, step, tau, start):
+    """State of tau dz/dt = p - z at every sample, stepped exactly for p linear between samples."""
+    decay = math.exp(-step / tau)
+    state = np.empty_like(power)
+    state[0] = start
+    for n in range(power.size - 1):
+        slope = (power[n + 1] - power[n]) / step
+        state[n + 1] = power[n + 1] - slope * tau + (state[n] - power[n] + slope * tau) * decay
+    return state
+
+
+def test_memory_state_against_time_integration():
+    tau, spacing, tone, points, periods = 7e-9, 20e6, 0.2, 4096, 20
+    period = 2 / spacing
+    theta = 2 * np.pi * np.arange(points) / points
+    envelope = tone * (np.exp(-1j * theta) + np.exp(1j * theta))
+    power = np.abs(envelope) ** 2
+    state = first_order(np.tile(power, periods), period / points, tau, power[0])[-points:]
+    factor = EnvelopeMemory(tau, 1.0).factor(envelope, period)
+    assert np.max(np.abs(factor - 1 + power - state)) < 1e-4 * np.max(power)
+
+
+def test_memory_is_silent_in_steady_cw():
+    factor = EnvelopeMemory(10e-9, 3.0 - 2.0j).factor(np.full(256, 0.4 * np.exp(1j)), 1e-7)
+    assert np.max(np.abs(factor - 1)) < 1e-12
+
+
+def test_cubic_with_memory_closed_form():
+    tau, c, tone = 12e-9, 0.8 * np.exp(-0.4j), 0.15
+    memory = EnvelopeMemory(tau, c)
+    static_tone = A1 * tone + 3 * A3 * tone ** 3
+    static_product = A3 * tone ** 3
+    for spacing in (20e6, 2e6):
+        lower_tone, upper_tone, lower, upper = pa_model.two_tone(Exact(cubic), tone, spacing, memory)
+        plus, minus = lag(tau, spacing)
+        assert upper == pytest.approx(static_product + c * tone ** 2 * static_tone * plus, rel=1e-9)
+        assert lower == pytest.approx(static_product + c * tone ** 2 * static_tone * minus, rel=1e-9)
+        assert upper_tone == pytest.approx(
+            static_tone + c * tone ** 2 * (static_tone * plus + static_product * minus), rel=1e-9)
+        assert lower_tone == pytest.approx(
+            static_tone + c * tone ** 2 * (static_tone * minus + static_product * plus), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_memory_split_sign_and_spacing(sign):
+    # A3 < 0, so with Im c > 0 the lower product is the worse one, at either spacing
+    tau, tone = 1e-9, 0.3
+    memory = EnvelopeMemory(tau, 0.05 + sign * 0.05j)
+    splits = {}
+    for spacing in (20e6, 2e6):
+        lower, upper = pa_model.imd3(fitted(cubic), tone, spacing, memory)
+        assert np.sign(lower - upper) == sign
+        splits[spacing] = abs(lower - upper)
+
+    # the split goes as w tau / (1 + (w tau)^2)
+    expected = 10 * (1 + (2 * math.pi * 2e6 * tau) ** 2) / (1 + (2 * math.pi * 20e6 * tau) ** 2)
+    assert splits[20e6] > 0.5
+    assert splits[20e6] / splits[2e6] == pytest.approx(expected, rel=0.05)
+
+
+def test_memory_against_ngspice_two_tone(tmp_path):
+    # the same stage in ngspice, read by the transistor two-tone's own reader, ties the model's
+    # lower and upper products to the recorded ones
+    deck = tmp_path / "memory_two_tone.sp"
+    deck.write_text((CASES / "memory_two_tone.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    measured = two_tone_record.measure(str(tmp_path), 20e6)
+
+    a3, c = -4 + 3j, 1.5 - 2.6j
+    stage = Exact(lambda x: x * (1 + a3 * np.abs(x) ** 2))
+    lower, upper = pa_model.imd3(stage, 0.1, 20e6, EnvelopeMemory(10e-9, c))
+    assert lower == pytest.approx(measured["imd3_low_dbc"], abs=0.01)
+    assert upper == pytest.approx(measured["imd3_high_dbc"], abs=0.01)
+    assert upper - lower > 0.5
+
+
+def test_memory_in_tone_search():
+    memory = EnvelopeMemory(10e-9, -3.0)
+    curve = fitted(cubic)
+    emf = pa_model.tone_emf_for(curve, 5.0, -40.0, -6.0, memory=memory)
+    assert pa_model.tone_output_dbm(curve, emf, memory=memory) == pytest.approx(5.0, abs=0.01)
+    assert pa_model.tone_output_dbm(curve, emf) != pytest.approx(5.0, abs=0.01)
+
+
+# memory fit from a step of the chain's carrier
+
+CARRIER = 2.44e9
+STEP_AT = 40e-9
+
+
+def step_record(path, tau, c, rising=True, edge=1e-9, stop=300e-9, levels=(0.02, 0.16)):
+    """Step record of a circuit with memory tau and c, and a fast ringing that the fit must skip."""
+    per_period = 32
+    time = np.arange(int(round(stop * CARRIER)) * per_period) / (CARRIER * per_period)
+    low, high = levels if rising else levels[::-1]
+    amplitude = low + (high - low) * np.clip((time - STEP_AT) / edge, 0, 1)
+    power = amplitude ** 2
+
+    state = first_order(power, time[1] - time[0], tau, power[0])
+    envelope = -1j * amplitude
+    static = 6.0 * np.exp(-1j) * (1 - 0.3 * power) * np.exp(0.2j * power)
+    after = np.clip(time - STEP_AT, 0, None)
+    ringing = np.where(time > STEP_AT, 0.1 * np.exp(-after / 0.7e-9 + 2j * np.pi * 0.3e9 * after), 0)
+    output = static * envelope * (1 + c * (state - power) + ringing)
+    carrier = np.exp(2j * np.pi * CARRIER * time)
+    rows = np.column_stack([time, np.real(envelope * carrier), np.real(output * carrier)])
+    write_wrdata(path, ("time", "src", "out"), rows)
+    return path
+
+
+@pytest.mark.parametrize("tau, c, rising", [
+    (12e-9, 0.8 * np.exp(0.3j), True),
+    (12e-9, 0.8 * np.exp(-0.3j), False),
+    (3e-9, -1.5 * np.exp(0.5j), True),
+    (3e-9, -1.5 * np.exp(-0.5j), False),
+])
+def test_memory_fit_recovers_step(tmp_path, tau, c, rising):
+    memory = model_bench.memory_from_step(step_record(tmp_path / "envelope.dat", tau, c, rising))
+    assert memory.tau == pytest.approx(tau, rel=0.01)
+    # The per-cycle DFT leaves an image of the gain's slope, about T / (4 pi tau) of the deviation,
+    # so |c| and its phase are held to 2% and 1 degree at tau = 3 ns.
+    assert abs(memory.c) == pytest.approx(abs(c), rel=0.02)
+    assert np.degrees(np.angle(memory.c / c)) == pytest.approx(0.0, abs=1.0)
+    assert memory.residual < 0.01
+
+
+def test_memory_fit_refuses_bad_records(tmp_path):
+    path = tmp_path / "envelope.dat"
+    with pytest.raises(MeasureError, match="not found"):
+        model_bench.memory_from_step(path)
+
+    path.write_text((CASES / "model_envelope_garbled.dat").read_text())
+    with pytest.raises(MeasureError, match="non-numeric"):
+        model_bench.memory_from_step(path)
+
+    step_record(path, 12e-9, 0.8)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2].rsplit(" ", 1)[0] + "\n")
+    with pytest.raises(MeasureError, match="fields"):
+        model_bench.memory_from_step(path)
+
+    step_record(path, 12e-9, 0.8, levels=(0.1, 0.12))
+    with pytest.raises(MeasureError, match="steps by a factor"):
+        model_bench.memory_from_step(path)
+
+    step_record(path, 150e-9, 0.8)
+    with pytest.raises(ModelError, match="settl"):
+        model_bench.memory_from_step(path)
+
+    step_record(path, 12e-9, 0.0)
+    with pytest.raises(ModelError, match="residual"):
+        model_bench.memory_from_step(path)
+
+
+def test_memory_fit_refuses_two_time_constants():
+    time = np.linspace(8e-9, 260e-9, 600)
+    gain = 5.0 * (1 + 0.1 * np.exp(-time / 4e-9) - 0.01 * np.exp(-time / 20e-9))
+    with pytest.raises(ModelError, match="residual"):
+        pa_model.fit_memory(time, gain, 0.0004, 0.025)
 
 
 # worst of the two products
