@@ -10,7 +10,7 @@
 Vin in 0 dc 0 ac 1
 Vsense in net_in 0
 Xph net_in out 0 phase_network
-Xblock in lin_drain sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+Xblock in lin_drain sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 Xlin lin_drain out vctrl lin_disable 0 linearizer
 
 .control

@@ -54,7 +54,7 @@ records-two-tone:
 
 # the 20 MHz runs are part of records-two-tone
 records-two-tone-spacing:
-	$(call record_bench,two_tone_2mhz,$@,fast_cold slow_hot)
+	$(call record_bench,two_tone_2mhz,$@,$(RECORDS_CORNERS))
 
 # ten fixed-seed samples, five simulations at a time
 records-mismatch:
