@@ -272,13 +272,13 @@ def measured_ip1db(pin, pout):
     return float(ip1db), float(ip1db + target)
 
 
-def imd3_sweep(transfer, high_dbm, memory):
+def imd3_sweep(transfer, high_dbm, memory, spacing_hz=SPACING_HZ):
     """(tone out, lower, upper) from low drive up to high_dbm available per tone."""
     rows = []
     for tone_dbm in np.arange(SWEEP_LOW_DBM, high_dbm + 1e-9, SWEEP_STEP_DB):
         emf = pa_model.emf_for(tone_dbm)
-        lower, upper = pa_model.imd3(transfer, emf, SPACING_HZ, memory)
-        rows.append((pa_model.tone_output_dbm(transfer, emf, SPACING_HZ, memory), lower, upper))
+        lower, upper = pa_model.imd3(transfer, emf, spacing_hz, memory)
+        rows.append((pa_model.tone_output_dbm(transfer, emf, spacing_hz, memory), lower, upper))
     return rows
 
 
@@ -364,8 +364,9 @@ def model_figures(folder, corner, chain, rf_ramp, two_tone_path):
         memory_residual=memory.residual,
         memory_step_dbm=float(pa_model.available_dbm(2.0 * static_emf)),
     )
-    sweep = imd3_sweep(transfer, high_dbm - 6.0, memory)
-    write_csv(folder / "model_imd3_sweep.csv", "tone_out_dbm,imd3_lower_dbc,imd3_upper_dbc", sweep)
+    for name, spacing in (("model_imd3_sweep.csv", SPACING_HZ), ("model_imd3_sweep_2mhz.csv", NARROW_SPACING_HZ)):
+        sweep = imd3_sweep(transfer, high_dbm - 6.0, memory, spacing)
+        write_csv(folder / name, "tone_out_dbm,imd3_lower_dbc,imd3_upper_dbc", sweep)
     levels = np.linspace(P_START_DBM, high_dbm, 200)
     write_csv(folder / "model_curves.csv", "pin_dbm,pout_dbm,phase_deg",
               zip(levels, *pa_model.single_tone(transfer, levels)))

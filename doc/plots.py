@@ -17,7 +17,9 @@ import skrf
 
 RUNS = "build/signoff/pa_driver.sim.{bench}/spec/{bench}/tt"
 MODEL_IMD3 = "build/signoff/pa_driver.sim.model/spec/model/tt/model_imd3_sweep.csv"
+MODEL_IMD3_2MHZ = "build/signoff/pa_driver.sim.model/spec/model/tt/model_imd3_sweep_2mhz.csv"
 TWO_TONE = "records/results/two_tone.txt"
+TWO_TONE_2MHZ = "records/results/two_tone_2mhz.txt"
 LINEARIZER_LOSS = "records/results/linearizer_loss.txt"
 LIMITS = "signoff/pa_driver.limits.toml"
 CONFIG = "signoff/pa_driver.toml"
@@ -272,9 +274,9 @@ def read_model_imd3(path):
     return {name: data[:, index] for index, name in enumerate(MODEL_COLUMNS)}
 
 
-def two_tone_points(path):
+def two_tone_points(path, bench="two_tone"):
     """Per corner: mean output tone, lower and upper product of the latest two-tone run."""
-    entries = read_records(path, "two_tone")
+    entries = read_records(path, bench)
     names = ("tone_out_dbm", "imd3_low_dbc", "imd3_high_dbc")
     return {corner: tuple(need(figures, names, path, corner)) for corner, figures in entries.items()}
 
@@ -296,26 +298,31 @@ def imd3_limit(path=LIMITS):
     return row_max(path, "imd3")
 
 
-def imd3_plot(model_path=MODEL_IMD3, two_tone_path=TWO_TONE, limits_path=LIMITS, out=OUT):
-    model = read_model_imd3(model_path)
-    points = two_tone_points(two_tone_path)
+def imd3_plot(model_path=MODEL_IMD3, two_tone_path=TWO_TONE, limits_path=LIMITS, out=OUT,
+              model_2mhz_path=MODEL_IMD3_2MHZ, two_tone_2mhz_path=TWO_TONE_2MHZ):
+    panels = (("20 MHz spacing (2.43 and 2.45 GHz)", read_model_imd3(model_path), two_tone_points(two_tone_path)),
+              ("2 MHz spacing", read_model_imd3(model_2mhz_path),
+               two_tone_points(two_tone_2mhz_path, "two_tone_2mhz")))
     limit = imd3_limit(limits_path)
-    figure, axis = plt.subplots(figsize=(6, 4))
-    axis.plot(model["tone_out_dbm"], model["imd3_lower_dbc"], color="tab:blue", label="model, lower product")
-    axis.plot(model["tone_out_dbm"], model["imd3_upper_dbc"], color="tab:orange", label="model, upper product")
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
     markers = "osD^v<>"
-    for (corner, (tone, lower, upper)), marker in zip(sorted(points.items()), markers * len(points)):
-        axis.plot(tone, lower, marker=marker, color="tab:blue", linestyle="none")
-        axis.plot(tone, upper, marker=marker, color="tab:orange", linestyle="none")
-        axis.annotate(corner, (tone, max(lower, upper)), textcoords="offset points", xytext=(4, 4), fontsize=7)
-    axis.axhline(limit, color="black", linewidth=0.8, label=f"imd3 row, {limit:g} dBc")
-    axis.set_xlabel("output power per tone (dBm)")
-    axis.set_ylabel("IMD3 (dBc)")
-    axis.grid(True)
-    axis.legend(fontsize=8)
-    axis.set_ylim(bottom=max(axis.get_ylim()[0], -80.0))
-    axis.set_title("IMD3, tones at 2.43 and 2.45 GHz: model bench at tt, extracted core (lines)\n"
-                   "and make records-two-tone on the extracted core, one pair per corner (markers)", fontsize=9)
+    for axis, (title, model, points) in zip(axes, panels):
+        axis.plot(model["tone_out_dbm"], model["imd3_lower_dbc"], color="tab:blue", label="model at tt, lower")
+        axis.plot(model["tone_out_dbm"], model["imd3_upper_dbc"], color="tab:orange", label="model at tt, upper")
+        for (corner, (tone, lower, upper)), marker in zip(sorted(points.items()), markers * len(points)):
+            axis.plot(tone, lower, marker=marker, color="tab:blue", linestyle="none")
+            axis.plot(tone, upper, marker=marker, color="tab:orange", linestyle="none")
+            axis.annotate(corner, (tone, max(lower, upper)), textcoords="offset points", xytext=(4, 4), fontsize=7)
+        axis.axhline(limit, color="black", linewidth=0.8, label=f"imd3 row, {limit:g} dBc")
+        axis.set_xlabel("output power per tone (dBm)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True)
+    axes[0].set_ylabel("IMD3 (dBc)")
+    axes[0].legend(fontsize=8)
+    axes[0].set_ylim(bottom=max(axes[0].get_ylim()[0], -80.0))
+    figure.suptitle("IMD3: model bench at tt with its envelope memory (lines), and make records-two-tone and\n"
+                    "make records-two-tone-spacing, one lower (blue) and upper (orange) pair per corner (markers); "
+                    "extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "imd3_tt.png"), dpi=DPI)
     plt.close(figure)

@@ -268,11 +268,40 @@ def test_imd3_limit_is_the_specification_row():
     assert plots.imd3_limit(ROOT / "signoff" / "pa_driver.limits.toml") == -28.0
 
 
+def write_two_tone_2mhz(tmp_path):
+    path = tmp_path / "two_tone_2mhz.txt"
+    path.write_text(TWO_TONE_TEXT.replace("two_tone ", "two_tone_2mhz "))
+    return path
+
+
 def test_imd3_plot_is_written(tmp_path):
     two_tone = tmp_path / "two_tone.txt"
     two_tone.write_text(TWO_TONE_TEXT)
-    plots.imd3_plot(MODEL_CSV, two_tone, ROOT / "signoff" / "pa_driver.limits.toml", out=tmp_path)
+    plots.imd3_plot(MODEL_CSV, two_tone, ROOT / "signoff" / "pa_driver.limits.toml", out=tmp_path,
+                    model_2mhz_path=MODEL_CSV, two_tone_2mhz_path=write_two_tone_2mhz(tmp_path))
     assert (tmp_path / "imd3_tt.png").stat().st_size > 0
+
+
+def write_two_tone_20(tmp_path):
+    path = tmp_path / "two_tone.txt"
+    path.write_text(TWO_TONE_TEXT)
+    return path
+
+
+def test_two_tone_points_at_2_mhz_read_their_own_bench(tmp_path):
+    points = plots.two_tone_points(write_two_tone_2mhz(tmp_path), "two_tone_2mhz")
+    assert points["fast_cold"] == (4.3, -28.5, -33.0)
+    assert points["tt"] == (4.31, -39.93, -40.99)
+    # the 20 MHz file holds no 2 MHz entry, so it must not stand in for one
+    with pytest.raises(plots.PlotError, match="no two_tone_2mhz entry"):
+        plots.two_tone_points(write_two_tone_20(tmp_path), "two_tone_2mhz")
+
+
+def test_imd3_plot_fails_without_the_2_mhz_records(tmp_path):
+    two_tone = write_two_tone_20(tmp_path)
+    with pytest.raises(plots.PlotError, match="two_tone_2mhz.txt"):
+        plots.imd3_plot(MODEL_CSV, two_tone, ROOT / "signoff" / "pa_driver.limits.toml", out=tmp_path,
+                        model_2mhz_path=MODEL_CSV, two_tone_2mhz_path=tmp_path / "two_tone_2mhz.txt")
 
 
 def test_plots_command_fails_on_a_missing_model_sweep(tmp_path, monkeypatch, capsys):
