@@ -355,7 +355,6 @@ def model_figures(folder, corner, chain, rf_ramp, two_tone_path):
         source_r_ohm=z["source_r"],
         source_x_ohm=z["source_x"],
         imd3_static_dbc=pa_model.worse_product(*pa_model.imd3(transfer, static_emf)),
-        imd3_2mhz_dbc=pa_model.worse_product(narrow_lower, narrow_upper),
         imd3_2mhz_lower_dbc=narrow_lower,
         imd3_2mhz_upper_dbc=narrow_upper,
         memory_tau_ns=1e9 * memory.tau,
