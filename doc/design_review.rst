@@ -12,7 +12,8 @@ The plan's section on bonding the IP into a package was read by one more reviewe
 specification and the measured figures of the built circuit, by hand calculation (P1 to P5).
 Runs on the packaged circuit showed that it needed three ground bonds a pin, and the plan's
 paragraph on package stability was read once more, by hand and with the measured K figures
-(B1 to B5).
+(B1 to B5). The plan's paragraphs on symmetric products were read by a reviewer by hand (Q2, Q3),
+before the memory was traced by run.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +47,8 @@ paragraph on package stability was read once more, by hand and with the measured
      - Once the linearizer drain rectifies, the conductance that restores its DC level falls,
        and the self-bias lags a 20 MHz two-tone envelope by 38 to 51 degrees.
      - serious
-     - C_block is 0.9 pF. With the FET's 880 ohm beside the 1.57 kohm return (564 ohm) the time
-       constant is 0.51 ns at tt (T1).
+     - C_block is 0.45 pF. With the FET's 880 ohm beside the 1.57 kohm return (564 ohm) the time
+       constant is 0.25 ns at tt (T1, Q2).
      - ``make records-envelope-step`` (drain DC settling); ``make records-two-tone`` (IMD3 on
        transistors at tt).
    * - R4
@@ -141,18 +142,18 @@ paragraph on package stability was read once more, by hand and with the measured
      - The two IMD3 products split by 2.1 dB at fast_cold and 9.3 dB at slow_cold, against a
        budget of 1 dB.
      - serious
-     - Not met. The split is 1.1 to 8.4 dB over the corners. At 2 MHz spacing it falls to 0.6 dB
-       at fast_cold and 3.1 dB at slow_hot, so it is envelope memory, whose source is still open.
-       The model that judges IMD3 must be compared with the worse product (S3).
-     - ``make records-two-tone-spacing`` (fast_cold and slow_hot at 2 MHz) beside
-       ``make records-two-tone``.
+     - Not met. The memory was traced by run (Q2, Q3) to the linearizer drain's self-bias at
+       every corner, the linearizer gate at tt and the power-stage gate at the fast corners, and
+       C_block went from 0.9 to 0.45 pF. On the extracted core the split is 1.6 to 5.7 dB at
+       20 MHz and 0.5 to 7.3 dB at 2 MHz. *Open*: listed in ``signoff/pending``.
+     - ``make records-two-tone`` and ``make records-two-tone-spacing`` at five corners.
    * - S2
      - The bias nodes that the 20 MHz envelope reaches (linearizer drain, power-stage gate feed,
        vcas) have time constants near 8 to 18 ns and could split the products.
      - serious
-     - The drain return is 1.57 kohm (1.41 ns with C_block at tt). A copy with a four times slower
-       gate feed split the products no more. vcas keeps about 9 ns (T3). The products still split
-       (C3).
+     - The drain return is 1.57 kohm (0.7 ns with C_block at tt). The envelope step prints every
+       such node's settling, and a diagnostic two-tone held each in turn (Q3). The products still
+       split (C3).
      - ``make records-two-tone`` prints the envelope ripple at ``gate``, vcas and the linearizer
        drain; ``make records-two-tone-spacing``.
    * - S3
@@ -321,3 +322,27 @@ paragraph on package stability was read once more, by hand and with the measured
        slow_hot and slow_cold, 0.04 or less under the disabled one.
      - ``package_stability`` and ``package_stability_delta``; tests/test_package.py picks the
        worst of the three states in each order.
+   * - Q2
+     - The lin_drain ripple is 88 to 126 mV against a few mV at ``gate`` and vcas, so a diagnostic
+       points there. Holding lin_drain at DC (a bypass, a low return or a choke) turns the
+       linearizer's expansion into compression and loses op1db_extension.
+     - serious
+     - lin_drain is never held, in the product or in a diagnostic. Its self-bias is made faster
+       instead: C_block 0.45 pF (0.25 ns at tt), which lowers the split at all five corners
+       (8.7 to 3.9 dB at tt, 7.2 to 4.4 dB at fast_hot_low). The extension is 3.54 dB at tt and
+       AM-PM 8.8 degrees at fast_cold (extracted). A quarter of C_block was tried and gave
+       -29.3 dBc and 10.1 degrees at fast_cold.
+     - ``make records-envelope-step`` (lin_drain_settle_ns and the other nodes); the two-tone at
+       2 and 20 MHz at five corners; ``op1db_extension``.
+   * - Q3
+     - A larger bypass at a bias node only moves the memory to a lower spacing, where a 20 MHz
+       record cannot see it.
+     - serious
+     - No bypass was enlarged. The diagnostic holds each node with a low source resistance at the
+       envelope rate, and even with every node held and C_block at a quarter, tt keeps a 5.4 dB
+       split and slow_hot 4.1 dB. Lower feed resistances at ``gate`` (1.5 kohm, four times the
+       replica current) and at the linearizer gate (2 + 2 kohm) were tried on the extracted
+       netlist and left slow_hot at 6.0 to 8.8 dB, so they were not built. Every change was judged
+       at 20 MHz, and the kept one at 2 MHz too. *Open*: the 2 dB split is listed.
+     - ``make records-two-tone`` and ``make records-two-tone-spacing`` at five corners; the
+       diagnostic and attempt tables in ``doc/design_notes.rst`` (symmetric products).
