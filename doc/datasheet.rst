@@ -180,8 +180,8 @@ Specification
 -------------
 
 Every row below comes from the last full run of ``signoff run signoff/pa_driver.toml``, at commit
-5df27a7, which ended in SIGNOFF PASS (``build/signoff/pa_driver/spec/values.csv``). The circuit
-has not changed since. That run simulates the chain with the power stage, the linearizer and the
+8ec99ed (C_block 0.45 pF, the model with its envelope memory), which ended in SIGNOFF PASS
+(``build/signoff/pa_driver/spec/values.csv``). That run simulates the chain with the power stage, the linearizer and the
 bias drawn and extracted by Magic (capacitance only), and with the gain stage, the supply bypass
 and the passive networks as schematics. We call this the extracted core. Inductors are Q = 10
 models. The sign-off table labels these rows "met on the schematic" because the gain stage and the
@@ -210,7 +210,7 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
      - OP1dB into 50 ohms, linearizer on, tt only
      - >= 10
      -
-     - 13.70
+     - 13.71
      -
      - dBm
      - extracted core
@@ -218,18 +218,18 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
    * - op1db
      - OP1dB into 50 ohms, linearizer on
      - >= 10
-     - 11.69 (slow_hot)
-     - 13.70
-     - 14.21 (fast_cold)
+     - 11.72 (slow_hot)
+     - 13.71
+     - 14.05 (fast_cold)
      - dBm
      - extracted core
      - ``signoff run``
    * - gain
      - \|S21\| at 2.44 GHz, linearizer on
      - >= 12
-     - 19.12 (slow_hot)
-     - 21.78
-     - 23.50 (fast_cold)
+     - 19.15 (slow_hot)
+     - 21.98
+     - 24.08 (fast_cold)
      - dB
      - extracted core
      - ``signoff run``
@@ -237,7 +237,7 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
      - OP1dB with the linearizer on less OP1dB with lin_disable high, tt only
      - >= 2
      -
-     - 3.68
+     - 3.54
      -
      - dB
      - extracted core
@@ -246,7 +246,7 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
      - power-added efficiency at OP1dB, linearizer on, tt only
      - >= 15
      -
-     - 29.8
+     - 29.9
      -
      - %
      - extracted core
@@ -272,9 +272,9 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
    * - stability
      - lowest Rollett K from 0.1 to 10 GHz, linearizer on and disabled
      - >= 1
-     - 11.8 (fast_cold)
-     - 16.4
-     - 24.1 (slow_hot)
+     - 11.7 (fast_cold)
+     - 16.3
+     - 23.9 (slow_hot)
      -
      - extracted core
      - ``signoff run``
@@ -291,9 +291,9 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
    * - imd3
      - tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB, worse product
      - <= -28
-     - -44.8 (slow_hot)
-     - -42.7
-     - -33.5 (fast_cold)
+     - -39.7 (slow_hot)
+     - -38.0
+     - -31.8 (fast_cold)
      - dBc
      - model, fitted on the extracted core
      - ``signoff run``
@@ -311,7 +311,7 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
      - AM-PM from small signal to OP1dB, linearizer on, tt only
      - <= 5
      -
-     - 2.05
+     - 0.72
      -
      - deg
      - extracted core
@@ -336,18 +336,18 @@ package and keep its harmonics and input match:
    * - harmonics
      - worse of H2 and H3 at rf_out at OP1dB, linearizer on
      - <= -30
-     - -43.0 (tt)
-     - -43.0
-     - -31.7 (fast_cold)
+     - -42.8 (tt)
+     - -42.8
+     - -32.0 (fast_cold)
      - dBc
      - extracted core
      - ``signoff run``
    * - input_match
      - worst \|S11\| from 2.400 to 2.4835 GHz, linearizer on and disabled
      - <= -10
-     - -22.6 (slow_hot)
+     - -23.0 (slow_hot)
      - -21.3
-     - -15.5 (fast_cold)
+     - -16.1 (fast_cold)
      - dB
      - extracted core
      - ``signoff run``
@@ -355,31 +355,31 @@ package and keep its harmonics and input match:
      - lowest Rollett K from 0.1 to 10 GHz, linearizer on, disabled and at vctrl 0 V, in the
        package
      - >= 1
-     - 2.52 (slow_cold)
-     - 3.70
-     - 4.18 (slow_hot)
+     - 2.50 (slow_cold)
+     - 3.68
+     - 4.15 (slow_hot)
      -
      - extracted core in the package
-     - ``make records-package-substrate``
+     - ``signoff run``
    * - package_stability_delta
      - largest \|S11 S22 - S12 S21\| from 0.1 to 10 GHz, in the same three states, in the
        package
      - < 1
      - 0.839 (slow_cold)
      - 0.847
-     - 0.876 (fast_cold)
+     - 0.875 (fast_cold)
      -
      - extracted core in the package
-     - ``make records-package-substrate``
+     - ``signoff run``
    * - supply_impedance
      - peak chip-side impedance from vdd to vss, 0.1 to 3 GHz, in the package, tt only
      - <= 6.65
      -
-     - 6.41
+     - 6.44
      -
      - ohm
      - extracted core in the package
-     - ``make records-package-substrate``
+     - ``signoff run``
    * - supply_impedance_ps
      - peak chip-side impedance from vdd_ps to vss_ps, 0.1 to 3 GHz, in the package, tt only
      - <= 6.65
@@ -388,19 +388,18 @@ package and keep its harmonics and input match:
      -
      - ohm
      - extracted core in the package
-     - ``make records-package-substrate``
+     - ``signoff run``
    * - package_op1db
      - OP1dB into 50 ohms, linearizer on, in the package
      - >= 10
-     - 11.62 (slow_hot)
-     - 13.67
-     - 14.13 (fast_cold)
+     - 11.64 (slow_hot)
+     - 13.66
+     - 13.92 (fast_cold)
      - dBm
      - extracted core in the package
-     - ``signoff sim``
+     - ``signoff run``
 
-The package rows above come from the package model at 27 ohm between the grounds (commit f59798b),
-the others from the last ``signoff run``.
+The package rows run the package model at 27 ohm between the grounds.
 K alone would pass a two-port with negative resistance at both ports, so the package is also held
 to a largest \|Delta\| under 1. The supply impedance limit is a Q of 2 on the bond loop, 2.2 times
 sqrt(1.1 nH / 120.3 pF), where 120.3 pF is the whole bypass of one supply. It was set when the loop
@@ -424,100 +423,100 @@ band is named.
      - slow_cold
      - fast_cold
    * - OP1dB, linearizer on (dBm)
-     - 13.70
-     - 11.69
-     - 13.62
-     - 14.21
+     - 13.71
+     - 11.72
+     - 13.67
+     - 14.05
    * - OP1dB, lin_disable high (dBm)
-     - 10.02
-     - 9.02
-     - 10.49
-     - 9.35
+     - 10.17
+     - 9.09
+     - 10.58
+     - 9.47
    * - OP1dB extension (dB)
-     - 3.68
-     - 2.67
-     - 3.12
-     - 4.86
+     - 3.54
+     - 2.63
+     - 3.09
+     - 4.58
    * - Input 1-dB point (dBm, available)
-     - -7.17
-     - -6.43
-     - -8.52
-     - -8.47
+     - -7.35
+     - -6.42
+     - -8.48
+     - -9.18
    * - Psat, highest output over the ramp (dBm)
-     - 15.19
-     - 13.75
-     - 15.44
-     - 16.01
+     - 15.21
+     - 13.77
+     - 15.45
+     - 16.05
    * - PAE at OP1dB (%)
-     - 29.8
-     - 21.6
-     - 30.2
-     - 32.3
+     - 29.9
+     - 21.8
+     - 30.5
+     - 31.4
    * - DC power at OP1dB (mW)
      - 78.0
      - 67.1
-     - 75.7
-     - 81.2
+     - 75.8
+     - 80.6
    * - AM-PM to OP1dB (deg)
-     - 2.05
-     - 3.70
-     - 5.78
-     - 6.78
+     - 0.72
+     - 3.16
+     - 5.19
+     - 8.78
    * - Gain expansion before compression (dB)
-     - 1.00
+     - 0.95
      - 0.44
      - 0.54
-     - 1.03
+     - 0.83
    * - H2 at rf_out at OP1dB (dBc)
      - -43.0
-     - -37.0
-     - -34.6
-     - -31.7
+     - -36.8
+     - -34.5
+     - -32.0
    * - H3 at rf_out at OP1dB (dBc)
-     - -43.0
+     - -42.8
      - -45.6
-     - -45.1
-     - -43.7
+     - -45.2
+     - -43.5
    * - Drain peak over the ramp (V)
-     - 5.43
-     - 4.41
-     - 4.81
+     - 5.45
+     - 4.42
+     - 4.80
      - 6.43
    * - \|S21\|, linearizer on (dB)
-     - 21.78
-     - 19.12
-     - 23.02
-     - 23.50
+     - 21.98
+     - 19.15
+     - 23.04
+     - 24.08
    * - \|S21\|, lin_disable high (dB)
-     - 24.87
-     - 21.31
+     - 24.92
+     - 21.32
      - 25.49
-     - 26.78
+     - 26.89
    * - \|S11\| (dB)
-     - -36.1
-     - -26.7
-     - -25.3
-     - -19.0
+     - -32.8
+     - -27.3
+     - -26.0
+     - -19.5
    * - Worst \|S11\| from 2.400 to 2.4835 GHz (dB), and where (GHz)
-     - -21.3 at 2.4835
-     - -22.6 at 2.4835
-     - -21.3 at 2.4835
-     - -15.5 at 2.400
+     - -21.3 at 2.483
+     - -23.0 at 2.483
+     - -21.4 at 2.483
+     - -16.1 at 2.4
    * - \|S22\| (dB)
-     - -7.04
-     - -5.71
-     - -6.12
-     - -9.61
+     - -7.14
+     - -5.74
+     - -6.17
+     - -9.77
    * - Lowest K, and where (GHz)
-     - 16.4 at 2.44
-     - 24.1 at 2.32
-     - 16.1 at 2.32
-     - 11.8 at 2.56
+     - 16.3 at 2.44
+     - 23.9 at 2.32
+     - 16.0 at 2.32
+     - 11.7 at 2.54
 
 At tt the quiescent 48.1 mW splits into 3.00 mA in the gain stage, 11.33 mA in the power stage
 and 0.24 mA in the bias. The output return loss is only 5.7 to 9.6 dB, because the network gives
 the drain the load for power (about 68 + j37 ohm) and not a conjugate match. The gain expands by up
-to 1.03 dB (fast_cold) before it compresses, which shows in the power sweep below.
+to 0.95 dB (tt) before it compresses, which shows in the power sweep below.
 
 H2 has the thinnest harmonic margin at fast_cold (1.7 dB), because the trap's MIM moves with the
 capacitor corner and the trap lands near 5.27 GHz at cap low (4.57 GHz at cap high). The drain
@@ -529,9 +528,8 @@ In the package
 --------------
 
 These figures come from the package model above, with two coupled bonds on each ground pin and
-27 ohm between the grounds, on the extracted core at commit f59798b: the S-parameter and supply
-figures from ``make records-package-substrate``, and the compression figures from ``signoff sim
-signoff/pa_driver.toml package_compression`` at each corner. K and \|Delta\| are taken over 0.1
+27 ohm between the grounds, on the extracted core, from the same ``signoff run`` as the rows
+(``package`` and ``package_compression``). K and \|Delta\| are taken over 0.1
 to 10 GHz in three states (linearizer on, lin_disable high, and enabled with vctrl at 0 V), and
 the supply impedance over 0.1 to 3 GHz with the RF ports terminated in 50 ohms.
 
@@ -544,65 +542,65 @@ the supply impedance over 0.1 to 3 GHz with the RF ports terminated in 50 ohms.
      - slow_cold
      - fast_cold
    * - Lowest K, and where (GHz)
-     - 3.70 at 2.58
-     - 4.18 at 2.44
-     - 2.52 at 2.46
-     - 3.37 at 6.34
+     - 3.68 at 2.56
+     - 4.15 at 2.44
+     - 2.50 at 2.46
+     - 3.35 at 2.72
    * - Lowest K, linearizer on
-     - 4.28
-     - 5.15
-     - 3.24
-     - 3.37
+     - 4.32
+     - 5.18
+     - 3.26
+     - 3.42
    * - Largest \|Delta\|
      - 0.847
      - 0.855
      - 0.839
-     - 0.876
+     - 0.875
    * - \|S21\|, linearizer on (dB)
-     - 22.03
-     - 19.98
-     - 24.08
-     - 22.67
+     - 22.33
+     - 20.03
+     - 24.15
+     - 23.35
    * - Load current returning through vss at the carrier
-     - 13 %
+     - 14 %
      - 18 %
      - 16 %
-     - 10 %
+     - 11 %
    * - vdd at the carrier, peak (ohm)
-     - 1.91, 6.41 at 0.50 GHz
-     - 1.84, 6.04 at 0.52 GHz
-     - 1.83, 6.01 at 0.51 GHz
-     - 1.93, 7.27 at 0.49 GHz
+     - 1.91, 6.44 at 0.49 GHz
+     - 1.84, 6.05 at 0.52 GHz
+     - 1.83, 6.03 at 0.51 GHz
+     - 1.93, 7.31 at 0.48 GHz
    * - vdd_ps at the carrier, peak (ohm)
      - 1.94, 5.85
-     - 1.83, 5.55
+     - 1.82, 5.55
      - 1.82, 5.48
      - 2.00, 6.51
    * - OP1dB, linearizer on (dBm)
-     - 13.67
-     - 11.62
-     - 13.57
-     - 14.13
+     - 13.66
+     - 11.64
+     - 13.62
+     - 13.92
    * - OP1dB extension (dB)
-     - 4.13
-     - 3.25
-     - 3.84
-     - 4.54
+     - 3.97
+     - 3.17
+     - 3.82
+     - 4.16
    * - PAE at OP1dB (%)
-     - 29.0
-     - 21.1
-     - 29.3
-     - 31.7
+     - 29.1
+     - 21.2
+     - 29.6
+     - 30.7
    * - H2, H3 at rf_out at OP1dB (dBc)
      - -44.6, -43.2
-     - -36.8, -45.7
-     - -34.8, -45.3
-     - -32.3, -45.5
+     - -36.7, -45.8
+     - -34.7, -45.5
+     - -32.4, -45.4
 
-The lowest K at tt, slow_hot and slow_cold is in the band, with vctrl at 0 V (the
-disabled state is within 0.04 of it). At fast_cold it lies at 6.34 GHz with the linearizer on.
+The lowest K is in or near the band at every corner (2.44 to 2.72 GHz), with vctrl at 0 V, and
+the disabled state is within 0.04 of it.
 The supply impedance rows are held at tt. At fast_cold, with the MIM corner low, the vdd peak is
-7.27 ohm, and vdd_ps shows 2.00 ohm at the carrier. The ramp's thin-oxide figure in the package
+7.31 ohm, and vdd_ps shows 2.00 ohm at the carrier. The ramp's thin-oxide figure in the package
 is read against the board ground, so it carries the ground bounce and is not judged there.
 
 ``make records-power-up`` (extracted core) ramps the board supply from 0 to 3.6 V in 100 ns at
@@ -616,9 +614,10 @@ Transistor two-tone
 -------------------
 
 ``make records-two-tone`` (``records/results/two_tone.txt``) runs two equal tones 20 MHz apart on
-the extracted core with an ideal supply, linearizer on. Each corner sets the mean output tone to
-its own OP1dB less 9 dB, taking OP1dB from its own compression run on the same netlist. Each
-product is taken against its own tone.
+the extracted core with an ideal supply, linearizer on, and ``make records-two-tone-spacing``
+(``two_tone_2mhz.txt``) the same search 2 MHz apart. Each corner sets the mean output tone to its
+own OP1dB less 9 dB, taking OP1dB from its own compression run on the same netlist. Each product is
+taken against its own tone. These runs are at commit 6fbf690 (C_block 0.45 pF).
 
 .. list-table::
    :header-rows: 1
@@ -626,100 +625,109 @@ product is taken against its own tone.
    * - Corner
      - OP1dB (own run)
      - Output per tone
-     - Lower product
-     - Upper product
+     - 20 MHz: lower, upper product
+     - 2 MHz: lower, upper product
    * - tt
-     - 13.70 dBm
-     - 4.69 dBm
-     - -46.8 dBc
-     - -38.2 dBc
+     - 13.71 dBm
+     - 4.70 dBm
+     - -45.4, -41.5 dBc
+     - -57.3, -50.0 dBc
    * - slow_hot
-     - 11.69 dBm
-     - 2.59 dBm
-     - -42.6 dBc
-     - -35.8 dBc
+     - 11.72 dBm
+     - 2.63 dBm
+     - -42.7, -37.0 dBc
+     - -42.8, -40.8 dBc
    * - slow_cold
-     - 13.62 dBm
-     - 4.60 dBm
-     - -34.6 dBc
-     - -32.4 dBc
+     - 13.67 dBm
+     - 4.66 dBm
+     - -34.7, -33.1 dBc
+     - -36.2, -35.6 dBc
    * - fast_cold
-     - 14.21 dBm
-     - 5.18 dBm
-     - -31.3 dBc
-     - -37.4 dBc
+     - 14.05 dBm
+     - 5.02 dBm
+     - -30.2, -34.3 dBc
+     - -32.0, -32.5 dBc
    * - fast_hot_low
-     - 11.56 dBm
-     - 2.55 dBm
-     - -34.3 dBc
-     - -41.5 dBc
+     - 11.45 dBm
+     - 2.44 dBm
+     - -33.3, -37.7 dBc
+     - -34.9, -35.5 dBc
 
-The worse product is -31.3 dBc at fast_cold, the worst of the five corners, so the -28 dBc of the
-imd3 row also holds on transistors. The two products differ by 6.1 to 8.7 dB at every corner but
-slow_cold (2.2 dB), so the chain has memory at the envelope rate. The 2 MHz spacing (``make
-records-two-tone-spacing``) has not been run on the present circuit. On the schematic of the
-earlier circuit the products came within 0.6 dB (fast_cold) and 3.0 dB (slow_hot) of each other
-at 2 MHz, against 4.4 and 8.4 dB at 20 MHz.
+The worse product at 20 MHz is -30.2 dBc at fast_cold, the worst of the five corners, so the
+-28 dBc of the imd3 row also holds on transistors. The products differ by 1.6 dB (slow_cold) to
+5.7 dB (slow_hot) at 20 MHz and by 0.5 to 2.0 dB at 2 MHz, except at tt, where both are 50 dB or
+more below the tones and differ by 7.3 dB. The chain has memory at the envelope rate. Its nodes
+and the attempts to remove it are in ``doc/design_notes.rst`` (symmetric products). A radio that
+needs symmetric products at 20 MHz spacing should take the worse product of this table.
 
 Model
 -----
 
 IMD3 is judged on an AM-AM and AM-PM model. At every corner the model bench fits two memoryless
-sections from block benches of the extracted core: rf_in to the power stage's gate, and that gate
-to rf_out. It cascades them and passes a two-tone envelope through the cascade. A static model
-gives equal products, and the transistor two-tone above shows memory, so ``make records-model``
-(``records/results/model.txt``) sets the model beside it on the same netlist and runs the chain's
-ramp at every corner for the agreement. At the four corners of the specification the model's own
-IMD3 is the same as in the sign-off run.
+sections from block benches of the extracted core (rf_in to the power stage's gate, and that gate
+to rf_out) and a first-order envelope memory from the chain's gain after a step in drive. The
+memory term has a time constant tau and a complex gain c, y = G(\|x\|) x (1 + c (z - p)), where p
+is the envelope power and z follows it through tau. It leaves every single-tone figure alone and
+lets the two-tone products depend on the spacing. ``make records-model`` (``records/results/model.txt``)
+sets the model beside the transistor two-tone on the same netlist, at the transistor's own output
+tone power, and runs the chain's ramp at every corner for the agreement. At the four corners of the
+specification the model's own IMD3 is the same as in the sign-off run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model IMD3, own tones
+     - tau
      - Model at the transistor tone power
      - Worse transistor product
      - Model less worse product
      - Agreement with the chain's ramp
    * - tt
-     - -42.7 dBc
-     - -41.6 dBc
-     - -38.2 dBc
-     - -3.4 dB
+     - -38.0 dBc
+     - 11.4 ns
+     - -37.2 dBc
+     - -41.5 dBc
+     - +4.3 dB
      - 0.27 dB
    * - slow_hot
-     - -44.8 dBc
-     - -45.1 dBc
-     - -35.8 dBc
-     - -9.3 dB
-     - 0.07 dB
+     - -39.7 dBc
+     - 13.6 ns
+     - -39.8 dBc
+     - -37.0 dBc
+     - -2.8 dB
+     - 0.09 dB
    * - slow_cold
-     - -35.9 dBc
-     - -35.4 dBc
-     - -32.4 dBc
-     - -3.0 dB
-     - 0.12 dB
+     - -33.6 dBc
+     - 12.4 ns
+     - -33.1 dBc
+     - -33.1 dBc
+     - +0.0 dB
+     - 0.14 dB
    * - fast_cold
-     - -33.5 dBc
-     - -32.1 dBc
-     - -31.3 dBc
-     - -0.8 dB
-     - 0.30 dB
+     - -31.8 dBc
+     - 7.6 ns
+     - -30.6 dBc
+     - -30.2 dBc
+     - -0.4 dB
+     - 0.25 dB
    * - fast_hot_low
-     - -37.3 dBc
-     - -36.8 dBc
-     - -34.3 dBc
-     - -2.5 dB
-     - 0.23 dB
+     - -34.8 dBc
+     - 8.7 ns
+     - -34.4 dBc
+     - -33.3 dBc
+     - -1.1 dB
+     - 0.19 dB
 
-The model is optimistic at every corner, and it is within 1.5 dB of the worse transistor product
-at fast_cold only. At slow_hot and slow_cold it lies below both products, by 9.3 dB and 3.0 dB
-against the worse one. The imd3 row still holds on transistors, as the two-tone above shows. The
-cascade's largest difference from the chain's ramp, up to 2 dB past the input 1-dB point, is 0.07
-to 0.30 dB over the five corners. At the two-tone peak (3 dB below OP1dB) at tt it differs from
-the chain by 0.27 dB and 2.1 degrees, because the model does not carry the gain stage's second
-harmonic into the power stage. The four corners outside 1.5 dB and the error at the peak are
-listed in ``signoff/pending``.
+The model is within 1.5 dB of the worse transistor product at slow_cold, fast_cold and
+fast_hot_low. It is 4.3 dB pessimistic at tt and 2.8 dB optimistic at slow_hot. Its memory term
+raises both products but hardly splits them (0.2 to 1.8 dB), and its worse product is the lower
+one at every corner, where the transistors' is the upper one at tt, slow_hot and slow_cold. The
+imd3 row holds on transistors as well, as the two-tone above shows. The cascade's largest
+difference from the chain's ramp, up to 2 dB past the input 1-dB point, is 0.09 to 0.27 dB over the
+five corners. At the two-tone peak (3 dB below OP1dB) at tt it differs from the chain by 0.27 dB
+and 1.6 degrees, because the model does not carry the gain stage's second harmonic into the power
+stage. tt and slow_hot outside 1.5 dB and the error at the peak are listed in ``signoff/pending``.
 
 Linearizer
 ----------
@@ -867,9 +875,10 @@ which use the extracted core, and from ``records/results``.
 
 .. figure:: imd3_tt.png
 
-   IMD3 against output power per tone. The lines are the model bench at tt, and the markers are
-   the transistor two-tone of ``make records-two-tone``, one pair per corner, both on the
-   extracted core.
+   IMD3 against output power per tone at 20 MHz spacing (left) and 2 MHz (right). The lines are
+   the model bench at tt with its envelope memory, and the markers are the transistor two-tone of
+   ``make records-two-tone`` and ``make records-two-tone-spacing``, the lower (blue) and upper
+   (orange) product of each corner, all on the extracted core.
 
 .. figure:: linearizer_loss_tt.png
 
@@ -914,10 +923,10 @@ following were not run:
 - the gain stage, the supply bypass and the passive networks as layout, and the inductors beyond
   their Q = 10 models
 - the power-up at corners other than fast_cold, and supply ramps faster than 100 ns
-- the linearizer loss, the vctrl sweep, the envelope step, the open lin_disable pin, the phase
-  network, the 2 MHz two-tone, the ramp rate and the compression mismatch on the present circuit
-  (their entries are from the schematic of the earlier circuit); the crossings were run again on
-  the present circuit's extracted core, without the package
+- the linearizer loss, the vctrl sweep, the open lin_disable pin and the ramp rate on the present
+  circuit (their entries are from the schematic of the earlier circuit); the envelope step, the
+  phase network, the 2 MHz two-tone, the crossings, the compression mismatch and the package sweeps
+  were run again on the present circuit's extracted core
 - the model's agreement with the chain at any corner but tt in CI (the other corners are recorded
   on the extracted core)
 - temperature or supply beyond the four corners, fast_hot_low and the two recorded crossings

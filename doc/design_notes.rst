@@ -56,8 +56,8 @@ The quiescent power is 48.1 mW at tt (``quiescent`` bench).
 Figures at the four corners
 ---------------------------
 
-Every figure below comes from ``signoff run signoff/pa_driver.toml`` at commit 5df27a7 (extracted,
-ideal supply, SIGNOFF PASS). The package figures are in the sections on the package. The linearizer is on unless
+Every figure below comes from ``signoff run signoff/pa_driver.toml`` at commit 8ec99ed (extracted,
+ideal supply, SIGNOFF PASS), with C_block at 0.45 pF and the model with its envelope memory. The package figures are in the sections on the package. The linearizer is on unless
 the name says ``off``. The compression figures come from one 1.6 us ramp for each linearizer state.
 The circuit before the package work (high-pass output match, first-cut input match, one supply and
 one ground) gave the figures of commit 75913e3, quoted where they are compared.
@@ -71,88 +71,91 @@ one ground) gave the figures of commit 75913e3, quoted where they are compared.
      - slow_cold
      - fast_cold
    * - s21_db
-     - 21.78
-     - 19.12
-     - 23.02
-     - 23.50
+     - 21.98
+     - 19.15
+     - 23.04
+     - 24.08
    * - kmin (both states)
-     - 16.4
-     - 24.1
-     - 16.1
-     - 11.8
+     - 16.3
+     - 23.9
+     - 16.0
+     - 11.7
    * - s11_band_db (worst, 2.400 to 2.4835 GHz), s22_db
-     - -21.3, -7.0
-     - -22.6, -5.7
-     - -21.3, -6.1
-     - -15.5, -9.6
+     - -21.3, -7.1
+     - -23.0, -5.7
+     - -21.4, -6.2
+     - -16.1, -9.8
    * - op1db_dbm
-     - 13.70
-     - 11.69
-     - 13.62
-     - 14.21
+     - 13.71
+     - 11.72
+     - 13.67
+     - 14.05
    * - op1db_off_dbm
-     - 10.02
-     - 9.02
-     - 10.49
-     - 9.35
+     - 10.17
+     - 9.09
+     - 10.58
+     - 9.47
    * - op1db_extension_db
-     - 3.68
-     - 2.67
-     - 3.12
-     - 4.86
+     - 3.54
+     - 2.63
+     - 3.09
+     - 4.58
    * - psat_dbm
-     - 15.19
-     - 13.75
-     - 15.44
-     - 16.01
+     - 15.21
+     - 13.77
+     - 15.45
+     - 16.05
    * - pae_pct
-     - 29.8
-     - 21.6
-     - 30.2
-     - 32.3
+     - 29.9
+     - 21.8
+     - 30.5
+     - 31.4
    * - ampm_deg
-     - 2.1
-     - 3.7
-     - 5.8
-     - 6.8
+     - 0.7
+     - 3.2
+     - 5.2
+     - 8.8
    * - gain_expansion_db
-     - 1.00
+     - 0.95
      - 0.44
      - 0.54
-     - 1.03
+     - 0.83
    * - thin_oxide_max_v
      - 1.23
      - 1.19
      - 1.23
      - 1.16
    * - h2_dbc, h3_dbc at OP1dB
-     - -43.0, -43.0
-     - -37.0, -45.6
-     - -34.6, -45.1
-     - -31.7, -43.7
+     - -43.0, -42.8
+     - -36.8, -45.6
+     - -34.5, -45.2
+     - -32.0, -43.5
    * - drain_peak_v
-     - 5.43
-     - 4.41
-     - 4.81
+     - 5.45
+     - 4.42
+     - 4.80
      - 6.43
    * - model imd3_dbc
-     - -42.7
-     - -44.8
-     - -35.9
-     - -33.5
+     - -38.0
+     - -39.7
+     - -33.6
+     - -31.8
 
 The quiescent power is 48.1 mW at tt (3.00 mA in the gain stage, 11.33 mA in the power stage,
 0.24 mA in the bias), and 46.1 to 51.5 mW over the ten mismatch samples of the extracted chain.
-The model agrees with the chain's ramp within 0.27 dB at tt.
+The model agrees with the chain's ramp within 0.27 dB at tt. C_block went from 0.9 to 0.45 pF
+after the package work (symmetric products, below), which moved OP1dB by 0.16 dB at most and
+lowered AM-PM at tt from 2.1 to 0.7 degrees.
 
-Against the circuit before the package work, the new output network lifts the gain by 0.9 to
-2.2 dB and PAE at tt from 25.2 to 29.8 %, because its drain load sits nearer the load-pull's
-optimum. OP1dB moves by -0.27 dB (slow_cold) to +0.38 dB (fast_cold). The extension at tt falls from 4.71 to 3.68 dB, and AM-PM at slow_cold and
-fast_cold is 5.8 and 6.8 degrees (3.6 and 9.3 before). The gain's second peak near 4.5 to 5 GHz is
+At commit 5df27a7 (C_block 0.9 pF), against the circuit before the package work, the new output
+network lifted the gain by 0.9 to 2.2 dB and PAE at tt from 25.2 to 29.8 %, because its drain load
+sits nearer the load-pull's optimum. OP1dB moved by -0.27 dB (slow_cold) to +0.38 dB (fast_cold).
+The extension at tt fell from 4.71 to 3.68 dB, and AM-PM at slow_cold and fast_cold was 5.8 and
+6.8 degrees (3.6 and 9.3 before). The gain's second peak near 4.5 to 5 GHz is
 gone (\|S21\| at 4.88 GHz is -12.0 dB at tt and +0.8 dB at fast_cold, against 15.8 and 17.3 dB
-before), and K without the package is now lowest near the band, at 11.8 or more.
+before), and K without the package is lowest near the band, at 11.7 or more (8ec99ed).
 
-The expansion is 1.03 dB at fast_cold, so the plan's +1 dB budget is still missed there by 0.03 dB.
+The expansion is 0.95 dB or less at every corner, inside the plan's +1 dB budget.
 The drain now swings to 6.4 V at fast_cold. The cascode (nfet_g5v0d10v5) takes that, and each MIM
 on the drain side sees 4.4 V or less (the output network, below). No row judges the cascode's
 drain stress.
@@ -244,6 +247,20 @@ Failures and their fixes
      - The window was set for the 2 pF bypass, and the 4 pF bypass halves the cascode gate swing.
      - The window is 0.1 to 0.5. The cell gives 0.19 to 0.25, a missing bypass 1.7 or more, and an
        open strap or a missing transistor 0.05 or less.
+   * - The two IMD3 products split by up to 8.7 dB at 20 MHz spacing (extracted, packaged circuit)
+     - Envelope memory. The linearizer drain's self-bias lags the envelope with C_block at 0.9 pF,
+       and the linearizer gate and the power-stage gate follow it through their 40 kohm and
+       5 kohm feeds.
+     - C_block 0.45 pF, which brings the split to 1.6 to 5.7 dB, and a memory term in the model.
+       The 2 dB target is not met (symmetric products, below).
+   * - A diagnostic two-tone run by hand gave -50.4 dBc at tt where the record has -46.8 dBc
+     - The deck ran without signoff's ngspice settings, and ``ngbehavior=hsa`` changes how the kit's
+       device parameters are read.
+     - Scratch decks carry the ``.spiceinit`` that ``signoff sim`` writes.
+   * - ``make records-model`` stopped with "printed no figures" after the memory term was added
+     - The bench printed 31 figures, and ``signoff sim`` shows 30 on its line and ends it with
+       "and 1 more", which the records' figure check does not read.
+     - The bench prints 30 figures (the 2 MHz worse product was dropped, its two products stay).
 
 Attempts at the extension row
 -----------------------------
@@ -464,6 +481,37 @@ Every row, locked or the project's own, would hold at the crossings. The thinnes
 the extension at slow_hot_low_passives (0.25 dB over 2 dB, a row held at tt only) and the band S11
 at slow_hot_low_passives (3.3 dB under -10 dB). The stretch AM-PM row (5 degrees, tt only) would miss
 at fast_cold_high_passives with 7.7 degrees. The package benches were not run at the crossings.
+
+With C_block at 0.45 pF (symmetric products, below) ``make records-crossings`` ran once more
+(commit 8ec99ed, extracted core, ideal supply):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain, K, band S11
+     - Quiescent
+     - OP1dB, extension
+     - AM-PM, thin oxide, worse harmonic
+   * - fast_hot_low
+     - 18.7 dB, 18.5, -14.3 dB
+     - 42.6 mW
+     - 11.45 dBm, 3.83 dB
+     - 6.6 degrees, 1.11 V, -33.9 dBc
+   * - slow_hot_low_passives
+     - 20.0 dB, 18.5, -13.5 dB
+     - 43.4 mW
+     - 11.56 dBm, 2.02 dB
+     - 4.4 degrees, 1.12 V, -34.6 dBc
+   * - fast_cold_high_passives
+     - 23.0 dB, 14.4, -19.6 dB
+     - 54.6 mW
+     - 14.43 dBm, 5.64 dB
+     - 6.1 degrees, 1.19 V, -33.9 dBc
+
+The extension at slow_hot_low_passives is now 2.02 dB, 0.02 dB over the 2 dB that the row holds
+at tt only, so the smaller C_block spent most of that margin. Every other figure in decibels moved
+by 0.5 dB or less, and AM-PM by 1.3 degrees or less.
 
 Mismatch
 --------
@@ -708,8 +756,9 @@ worse one only at fast_cold. At the other four corners it is 2.5 to 9.3 dB
 optimistic, and they are listed in ``signoff/pending`` with both figures (S3). Before the package
 work the model was within the bound at slow_cold and fast_cold on the schematic and 2.3 dB
 optimistic at fast_cold on the extracted core. With the new output network the split at tt grew
-from 1.1 dB (schematic, before) to 8.7 dB. We have not run a test that separates the network's part
-from the linearizer's own memory (C3), so the cause is open.
+from 1.1 dB (schematic, before) to 8.7 dB. These are the static model's figures at C_block 0.9 pF.
+The memory's nodes, the change to C_block and the model's memory term are in "Symmetric products"
+below.
 
 The first ``make records-model`` at slow_cold failed: the chain's record ended one carrier cycle
 later than the driver deck's, 0.003 dB past the driver section's fitted range, and the bench
@@ -1288,13 +1337,463 @@ product, and ``make records-model`` puts the model 3.4 dB (tt) and 0.8 dB (fast_
 against it, the same as before because the circuit did not change. ``make records-power-up`` in the
 new package gives a thin-oxide stress of 0.86 V at fast_cold.
 
+With C_block at 0.45 pF (symmetric products, below) ``make records-package-substrate`` and
+``make records-package-bonds`` ran again on the extracted core (commit 8ec99ed). K moved by 0.05 at
+most against the figures above, which are those of C_block at 0.9 pF.
+
+Symmetric products
+------------------
+
+On the extracted core of the packaged circuit the two IMD3 products split by 2.2 dB (slow_cold) to
+8.7 dB (tt) at 20 MHz spacing, and much less at 2 MHz. A split that changes with the spacing is
+envelope memory: a node whose level follows the envelope with a lag moves the gain within the beat,
+and the lag turns the lower and upper products in opposite directions. We looked for the node by
+run before changing any size.
+
+Finding the node
+~~~~~~~~~~~~~~~~
+
+``records/envelope_step.sp`` now saves every node whose level can follow the envelope, and its post
+script prints each node's step, its swing (its largest distance from the final level) and the time
+it takes to stay within a tenth of that swing. The step is from -25 dBm to -7.9 dBm of input at
+2.44 GHz. These runs are on the extracted core at commit c857ff2, with C_block at 0.9 pF.
+
+.. list-table:: step, swing and settling after the envelope step, mV and ns
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - slow_hot
+     - fast_cold
+   * - lin_drain (linearizer drain)
+     - 387, 387, 2.8
+     - 259, 259, 2.8
+     - 467, 467, 2.8
+   * - lin_gate (linearizer gate)
+     - -0.1, 22.8, 8.1
+     - -0.2, 23.6, 2.0
+     - -0.1, 15.1, 12.7
+   * - gbias (linearizer gate bias)
+     - 0.0, 12.2, 7.7
+     - -0.1, 10.0, 7.7
+     - 0.0, 11.8, 9.4
+   * - vcas (cascode gate)
+     - -20.4, 20.4, 18.0
+     - -7.7, 7.7, 57.7
+     - -43.4, 43.4, 34.0
+   * - gate (power-stage gate)
+     - 0.1, 10.7, 29.9
+     - -0.1, 7.4, 33.1
+     - 0.0, 13.2, 25.8
+   * - vbias_ps (power-stage bias)
+     - 0.0, 1.7, 31.1
+     - 0.0, 1.1, 34.8
+     - 0.0, 1.9, 27.0
+   * - gs_gate (gain-stage gate)
+     - -0.1, 7.2, 1.6
+     - -0.1, 8.5, 1.2
+     - -0.2, 5.5, 2.0
+   * - vbias_gs (gain-stage bias)
+     - -0.1, 0.7, 4.0
+     - -0.1, 0.5, 1.6
+     - -0.2, 0.9, 20.4
+
+The linearizer drain lifts by 260 to 470 mV and settles in 2.8 ns. The cascode gate falls by 8 to
+43 mV, because its diode reference rectifies the carrier that reaches it, and it settles in 18 to
+58 ns. The gates of the linearizer and of the power stage take no DC step, but they kick by 11 to
+24 mV and come back in 8 to 33 ns, as the charge in their nonlinear gate capacitance follows the
+envelope through their 40 kohm and 5 kohm feeds.
+
+Settling alone does not say which node splits the products, so a diagnostic two-tone changed one
+node at a time. It is a scratch deck outside the project. It takes the extracted core of each
+corner as signoff writes it and drives each tone at the input level of that corner's record
+(tt -18.04 dBm, slow_hot -16.87 dBm, slow_cold -18.80 dBm, fast_cold -19.23 dBm, fast_hot_low
+-16.24 dBm), at 20 MHz spacing. A held node gets an ideal source at its own operating-point voltage
+through 10 ohm and an ideal 200 nH inductor, which is about 10 + j25 ohm at 20 MHz and 3 kohm at
+the carrier, so its source resistance at the envelope rate is low and its RF load is not. The
+linearizer drain is never held (a DC hold there would turn its expansion into compression), so its
+self-bias is made faster instead by a smaller C_block. The table gives the split and, in brackets,
+the worse product, both in dB and dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node held, or change
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot_low
+   * - none (the circuit as drawn)
+     - 8.7 (-38.2)
+     - 6.8 (-35.8)
+     - 2.2 (-32.4)
+     - 6.1 (-31.3)
+     - 7.2 (-34.3)
+   * - linearizer disabled
+     - 0.6 (-26.3)
+     - 1.2 (-28.2)
+     - 1.0 (-27.1)
+     - 0.3 (-24.3)
+     - 0.5 (-26.6)
+   * - cascode gate (vcas)
+     - 10.9 (-38.5)
+     - 7.2 (-36.1)
+     - 2.3 (-32.8)
+     - 6.9 (-31.6)
+     - 7.1 (-34.4)
+   * - power-stage bias (vbias_ps)
+     - 9.3 (-38.2)
+     - 7.3 (-35.8)
+     - 2.3 (-32.5)
+     - 6.2 (-31.4)
+     - 7.2 (-34.3)
+   * - power-stage gate (gate)
+     - 20.4 (-41.4)
+     - 6.4 (-38.3)
+     - 1.8 (-34.4)
+     - 4.8 (-32.4)
+     - 4.5 (-35.1)
+   * - linearizer gate (lin_gate)
+     - 1.4 (-40.9)
+     - 5.9 (-35.4)
+     - 2.1 (-31.7)
+     - 4.4 (-29.9)
+     - 5.2 (-33.4)
+   * - linearizer gate bias (gbias)
+     - 9.5 (-38.3)
+     - 6.8 (-35.8)
+     - 2.2 (-32.3)
+     - 5.9 (-31.2)
+     - 6.8 (-34.2)
+   * - gain-stage bias (vbias_gs)
+     - 8.7 (-38.2)
+     - 6.8 (-35.8)
+     - 2.2 (-32.4)
+     - 6.1 (-31.3)
+     - 7.2 (-34.3)
+   * - gain-stage gate (gs_gate)
+     - 8.7 (-38.2)
+     - 6.8 (-35.8)
+     - 2.2 (-32.4)
+     - 6.2 (-31.3)
+     - 7.0 (-34.3)
+   * - power-stage drain
+     - 8.8 (-38.2)
+     - 7.1 (-35.9)
+     - 2.2 (-32.5)
+     - 6.2 (-31.2)
+     - 7.2 (-34.2)
+   * - interstage node
+     - 3.6 (-38.9)
+     - 5.2 (-35.6)
+     - 1.7 (-31.9)
+     - 5.3 (-30.6)
+     - 5.6 (-33.7)
+   * - cascode source (mid)
+     - 11.3 (-36.6)
+     - 5.9 (-35.0)
+     - 2.5 (-30.9)
+     - 4.8 (-32.1)
+     - 7.4 (-34.8)
+   * - all seven bias and gate nodes
+     - 1.7 (-45.7)
+     - 6.4 (-38.0)
+     - 1.8 (-33.7)
+     - 3.5 (-30.9)
+     - 3.2 (-34.3)
+   * - C_block 0.45 pF
+     - 3.1 (-40.9)
+     - 5.8 (-37.0)
+     - 1.6 (-33.1)
+     - 3.6 (-29.4)
+     - 4.7 (-32.7)
+   * - C_block 0.225 pF
+     - 3.5 (-38.1)
+     - 4.8 (-38.5)
+     - 1.3 (-33.9)
+     - 2.2 (-26.9)
+     - 2.8 (-30.1)
+   * - all seven, C_block 0.45 pF
+     - 21.0 (-43.7)
+     - 4.9 (-39.7)
+     - 1.1 (-34.6)
+     - 2.1 (-29.6)
+     - 2.1 (-33.0)
+   * - all seven, C_block 0.225 pF
+     - 5.5 (-38.0)
+     - 4.1 (-41.8)
+     - 0.8 (-35.5)
+     - 1.3 (-27.7)
+     - 1.3 (-30.9)
+   * - linearizer gate feed 2 + 2 kohm
+     - 7.0 (-40.0)
+     - 8.3 (-36.5)
+     - 2.4 (-33.0)
+     - 6.2 (-32.2)
+     - 7.5 (-35.2)
+   * - power-stage gate feed 1.5 kohm
+     - 14.2 (-39.0)
+     - 8.8 (-36.5)
+     - 2.6 (-33.3)
+     - 6.2 (-32.0)
+     - 6.5 (-34.7)
+
+With the linearizer disabled the products lie within 1.2 dB of each other at every corner. The
+split therefore belongs to the enabled chain, where the linearizer cancels most of the static IM3
+and leaves the memory part in view. No single node carries it at every corner. At tt holding the
+linearizer gate takes the split from 8.7 to 1.4 dB, at fast_cold and fast_hot_low holding the
+power-stage gate takes it from 6.1 to 4.7 dB and from 7.2 to 4.5 dB, and at slow_hot no held node
+brings it under 6.4 dB. A smaller C_block lowers it at every corner. The output tone moves
+by up to 1 dB between rows, because a held node also moves the gain, so small differences in the
+worse product mean little. Even with every bias and gate node held by an ideal source and C_block
+at a quarter, tt keeps 5.4 dB and slow_hot 4.1 dB. No fix with kit parts at these nodes can do
+better than their ideal hold, so the 2 dB target is out of reach at tt and slow_hot in this
+architecture. What is left at slow_hot is in none of the nodes we tried.
+
+The first diagnostic runs left out signoff's ngspice settings (``ngbehavior=hsa`` and the others
+in the ``.spiceinit`` that ``signoff sim`` writes). Without them the same deck gave -50.4 and
+-39.1 dBc at tt where the record has -46.8 and -38.2 dBc, because the setting changes how the kit's
+device parameters are read. Every run in the table was made again with signoff's settings, and the
+base row matches the records to 0.01 dB. A scratch deck run by hand must carry those settings.
+
+Attempts at the split
+~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt is a change of values in the extracted netlist (a drawn resistor's length, a mirror's
+unit count) or of C_block, which sits in the schematic interstage, run through the records' own
+two-tone search at each corner's OP1dB less 9 dB. The power-stage and linearizer resistors are
+drawn, so we tried them this way before any redraw. Each cell gives the split and, in brackets,
+the worse product at 20 MHz spacing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Change
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot_low
+   * - none (C_block 0.9 pF)
+     - 8.7 (-38.2)
+     - 6.8 (-35.8)
+     - 2.2 (-32.4)
+     - 6.1 (-31.3)
+     - 7.2 (-34.3)
+   * - 1: C_block 0.45 pF, a faster drain self-bias (Q2)
+     - 3.9 (-41.5)
+     - 5.7 (-37.0)
+     - 1.6 (-33.1)
+     - 4.1 (-30.2)
+     - 4.4 (-33.3)
+   * - 1 with C_block 0.225 pF
+     - 7.6 (-40.2)
+     - 5.2 (-38.7)
+     - 1.4 (-34.0)
+     - 2.9 (-29.3)
+     - 2.9 (-32.1)
+   * - 2: power-stage gate feed 1.5 kohm, its replica and mirror four times (300 uA), a lower
+       source resistance at ``gate`` (Q3)
+     - 15.3 (-39.2)
+     - 8.8 (-36.7)
+     - 2.6 (-33.5)
+     - 6.0 (-32.0)
+     - 6.3 (-34.8)
+   * - 2 with C_block 0.45 pF
+     - 6.2 (-43.1)
+     - 7.6 (-38.0)
+     - 2.0 (-34.3)
+     - 3.8 (-30.8)
+     - 3.9 (-33.7)
+   * - 3: attempt 2, the linearizer gate feed 2 + 2 kohm (Q3) and C_block 0.45 pF
+     - 0.7 (-45.1)
+     - 8.3 (-38.6)
+     - 2.0 (-34.6)
+     - 3.8 (-31.4)
+     - 4.2 (-34.4)
+   * - 3 without the power-stage change
+     - 0.2 (-42.8)
+     - 6.0 (-37.5)
+     - 1.6 (-33.4)
+     - 4.0 (-30.8)
+     - 4.8 (-33.9)
+
+No attempt meets 2 dB at more than two corners, and slow_hot never falls under 5.2 dB. Attempt 1
+is the only one that lowers the split at every corner, and it needs no redraw, so it is kept:
+C_block is now 0.45 pF (145 ohm at the carrier against the cold FET's 880 ohm). It costs 1.1 dB
+and 1.0 dB of the worse product at fast_cold and fast_hot_low and gains 0.7 to 3.3 dB at the
+others. At the four corners of the locked table OP1dB moves by 0.16 dB at most, the extension by
+0.28 dB and PAE by 0.9 points, and AM-PM at fast_cold rises from 6.8 to 8.8 degrees, still inside
+the plan's 10 degrees.
+A quarter of C_block gives a smaller split at the fast corners, but -29.3 dBc and 10.1 degrees at
+fast_cold. The lower gate-feed resistances (attempts 2 and 3) would redraw the power stage, the
+bias cell and the linearizer, and at 2 + 2 kohm the disable switch no longer pulls the linearizer's
+gate down against vctrl's source (the disabled OP1dB at tt falls from 10.0 to 8.2 dBm), so the
+switch would grow too. They improve the worse product at tt and slow_hot but leave the split at
+slow_hot at 6 to 8 dB, so they were not built.
+
+The products on the kept circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records-two-tone`` and ``make records-two-tone-spacing`` now run at all five corners on the
+extracted core with C_block at 0.45 pF (commit 6fbf690, one clone of the project a corner). Each
+corner sets its tones from its own compression run, so the 2 MHz tones sit at the same power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB, tone out
+     - 20 MHz: lower / upper
+     - split
+     - 2 MHz: lower / upper
+     - split
+   * - tt
+     - 13.71, 4.70 dBm
+     - -45.4 / -41.5 dBc
+     - 3.9 dB
+     - -57.3 / -50.0 dBc
+     - 7.3 dB
+   * - slow_hot
+     - 11.72, 2.63 dBm
+     - -42.7 / -37.0 dBc
+     - 5.7 dB
+     - -42.8 / -40.8 dBc
+     - 2.0 dB
+   * - slow_cold
+     - 13.67, 4.66 dBm
+     - -34.7 / -33.1 dBc
+     - 1.6 dB
+     - -36.2 / -35.6 dBc
+     - 0.6 dB
+   * - fast_cold
+     - 14.05, 5.02 dBm
+     - -30.2 / -34.3 dBc
+     - 4.1 dB
+     - -32.0 / -32.5 dBc
+     - 0.5 dB
+   * - fast_hot_low
+     - 11.45, 2.44 dBm
+     - -33.3 / -37.7 dBc
+     - 4.4 dB
+     - -34.9 / -35.5 dBc
+     - 0.6 dB
+
+The split meets 2 dB at 20 MHz at slow_cold only, and at 2 MHz everywhere but tt, where both
+products are 50 dB or more below the tones and a small memory term swings the deeper one. The worse
+product at 20 MHz is -30.2 dBc at fast_cold, 2.2 dB inside the -28 dBc of the imd3 row. Both
+split targets stay in ``signoff/pending`` with these figures. The worse product at 2 MHz is better
+than at 20 MHz by 1.6 to 8.5 dB, so part of the 20 MHz IMD3 is memory that costs the transistors
+themselves. With C_block at 0.9 pF the same search at 2 MHz (scratch, on the extracted netlist)
+gave splits of 4.2, 2.0, 0.6, 0.7 and 0.9 dB in the order of the table, with worse products of
+-44.3, -39.6, -35.1, -33.8 and -36.6 dBc. At 2 MHz the smaller C_block therefore gains 5.7 dB at tt
+and costs 1.7 to 1.8 dB at the fast corners.
+
+Envelope memory in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The circuit attempts left memory in the chain, so the model now carries a first-order memory term
+beside its two static sections (``model/pa_model.py``, ``EnvelopeMemory``). A state z follows the
+envelope power p = \|x\|^2 at the cascade input through tau dz/dt = p - z, and the output becomes
+y = G(\|x\|) x (1 + c (z - p)) with a complex c. In steady CW z equals p, so OP1dB, AM-PM and the
+agreement with the chain's ramp are those of the static cascade. For two tones the model computes
+z over one beat period as Z = P / (1 + j omega tau) at each envelope harmonic, so the products
+depend on the spacing and can split.
+
+tau and c come from a block bench at every corner, ``bench/model_envelope.sp``, run by the model
+bench through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The chain's carrier steps at 40 ns,
+with a 1 ns edge, from -30 dBm to the two-tone envelope peak of the static model (twice its tone
+EMF). After the step the complex gain follows g(t) = g_final (1 + c dp exp(-t / tau)), where dp is
+the step in envelope power, and the fit starts 8 ns after the step, because the networks' own RF
+transient (about 0.6 ns) and the linearizer drain's self-bias are still moving before that. A fit
+that finds no settling, settles too late or leaves more than 5 % of the deviation fails the bench.
+The imd3 row uses the memory at 20 MHz. ``make records-model`` (commit 6fbf690, extracted core)
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau, c
+     - 20 MHz: lower / upper, own tones
+     - 2 MHz: lower / upper
+     - Static model
+     - Model at the transistor tone
+     - Worse transistor product
+     - Model less worse product
+   * - tt
+     - 11.4 ns, 0.95 at 1.9 deg
+     - -38.0 / -39.8 dBc
+     - -41.6 / -42.7 dBc
+     - -42.6 dBc
+     - -37.2 dBc
+     - -41.5 dBc (upper)
+     - +4.3 dB (listed)
+   * - slow_hot
+     - 13.6 ns, 0.62 at 6.1 deg
+     - -39.7 / -40.3 dBc
+     - -44.0 / -44.7 dBc
+     - -45.0 dBc
+     - -39.8 dBc
+     - -37.0 dBc (upper)
+     - -2.8 dB (listed)
+   * - slow_cold
+     - 12.4 ns, 1.18 at 5.0 deg
+     - -33.6 / -33.8 dBc
+     - -35.7 / -35.9 dBc
+     - -36.0 dBc
+     - -33.1 dBc
+     - -33.1 dBc (upper)
+     - +0.0 dB
+   * - fast_cold
+     - 7.6 ns, 0.88 at 6.4 deg
+     - -31.8 / -32.8 dBc
+     - -32.5 / -32.7 dBc
+     - -32.7 dBc
+     - -30.6 dBc
+     - -30.2 dBc (lower)
+     - -0.4 dB
+   * - fast_hot_low
+     - 8.7 ns, 0.37 at 10.3 deg
+     - -34.8 / -36.4 dBc
+     - -35.7 / -36.0 dBc
+     - -35.9 dBc
+     - -34.4 dBc
+     - -33.3 dBc (lower)
+     - -1.1 dB
+
+c is in 1/V^2 of source EMF. The model now lies within 1.5 dB of the worse transistor product at
+slow_cold, fast_cold and fast_hot_low, so those model_vs_two_tone rows leave ``signoff/pending``.
+It misses at tt, where it is 4.3 dB pessimistic, and at slow_hot, where it is 2.8 dB optimistic
+(against 9.3 dB for the static model at C_block 0.9 pF). The term does not hold the split. The one
+tau is that of the slow bias nodes (7.6 to 13.6 ns), c comes out nearly real, and so the memory
+raises both products and splits them by only 0.2 to 1.8 dB. The model's worse product is the lower
+one at every corner, while the transistors' is the upper one at tt, slow_hot and slow_cold. The
+passes at slow_cold rest on the level of the worse product and not on its side. The imd3 row now
+reads -31.8 dBc at fast_cold, against -33.5 dBc for the static model.
+
+We tried one term for each node that the diagnostics found (lin_drain, lin_gate, gate, vcas), each
+with its tau and deviation fitted from that node's own level in the step record and its gain
+sensitivity from short CW runs with a few microamps injected into the node. It did no better. The
+lin_drain term came to dominate, because its whole self-bias lift (370 to 740 mV) counted as memory
+while its sensitivity was measured over a few millivolts, and at tt the gap grew to +6.2 dB with
+the lower product still the worse one. It brought slow_hot to -0.5 dB, but at slow_cold the vcas
+settling is not one exponential from 8 ns (11 % residual), so the bench failed there. It was not
+kept. A memory term that holds the split would need the fast drain term with a sensitivity taken
+over its real swing, which the chain's step cannot give, because that term settles inside the
+networks' RF transient.
+
 Recorded runs
 -------------
 
 These runs are make targets (``records/records.mk``), each writing what it printed to
-``records/results``. The first seven ran once on the closed circuit before the package work
-(schematic), at tt unless a corner is named, and were not run again on the packaged circuit. The
-two-tone, spacing, crossing and mismatch runs are in the sections above.
+``records/results``. The phase network and the envelope step ran again on the extracted core with
+C_block at 0.45 pF (commit 6fbf690). The vctrl sweep, the open lin_disable, the linearizer loss
+and the ramp rate ran once on the closed circuit before the package work (schematic), at tt unless
+a corner is named, and were not run again. The two-tone, spacing, crossing and mismatch runs are
+in the sections above.
 
 .. list-table::
    :header-rows: 1
@@ -1304,13 +1803,15 @@ two-tone, spacing, crossing and mismatch runs are in the sections above.
      - Result
      - Covers
    * - ``make records-phase-network``
-     - Input impedance 652 - j732 ohm at 2.44 GHz, which is 1.47 kohm in parallel with 0.05 pF.
-       The output is -0.09 dB and 177.9 degrees from the input.
+     - Input impedance 627 - j733 ohm at 2.44 GHz, which is 1.48 kohm in parallel with 0.05 pF.
+       The output is -0.08 dB and 177.8 degrees from the input.
      - R1
    * - ``make records-envelope-step``
-     - For a step from -25 dBm to -7.9 dBm, the linearizer drain moves by 413 mV and settles
-       within 10 % in 3.2 ns, and the output settles within 0.1 dB in 12.2 ns.
-     - R3, T1
+     - For a step from -25 dBm to -7.9 dBm, the linearizer drain moves by 375 mV and settles
+       within a tenth in 2.4 ns, and the output settles within 0.1 dB in 7.7 ns. The cascode gate
+       falls by 21 mV and settles in 17.6 ns, and the power-stage gate kicks by 11 mV and settles
+       in 29.5 ns (every node in "Symmetric products").
+     - R3, T1, Q2
    * - ``make records-vctrl-sweep``
      - At vctrl = 1.2 V the linearizer costs 3.3 dB of small-signal gain at tt (21.7 dB against
        25.0 dB disabled), and 16.3 to 24.3 dB is left over the five corners. Each 0.1 V of vctrl
@@ -1354,15 +1855,15 @@ two-tone meets the -28 dBc of the imd3 row at every corner. The row itself is ju
 Not run yet
 -----------
 
-The mismatch compression run, the 2 MHz two-tone and the recorded runs of the linearizer (phase
-network, envelope step, vctrl sweep, open lin_disable, linearizer loss, ramp rate) were not run
-again on the packaged circuit. The mismatch run was made on the schematic before the package work.
-The crossings were run again, without the package. The package S-parameters ran at the five
-record corners and ``package_compression`` at the four corners of the locked table, and neither at
-the crossings. The substrate between vss and vss_ps is a bound from the floorplan and an assumed
-bulk resistivity, not an extraction, and the gain stage and the supply bypass are not drawn yet.
+The vctrl sweep, the open lin_disable, the linearizer loss, the ramp rate and the load-pull were not
+run again on the present circuit (C_block 0.45 pF). The package S-parameters ran at the five record
+corners and ``package_compression`` at the four corners of the locked table, and neither at the
+crossings. The substrate between vss and vss_ps is a bound from the floorplan and an assumed bulk
+resistivity, not an extraction, and the gain stage and the supply bypass are not drawn yet.
 Coupling between the supply and ground bonds, and between the two ground pins' bonds, is not in the
-package model. Source degeneration of the gain stage (review case B3) was not built or run,
-because the isolation met the target alone. The source of the envelope memory that splits the IMD3 products (C3) is not
-found, and the model's error at the two-tone peak (M1) is still over its budget. No row judges the
-cascode's drain stress (6.4 V peak at fast_cold).
+package model. Source degeneration of the gain stage (review case B3) was not built or run, because
+the isolation met the target alone. The envelope memory is traced to its nodes but not removed, so
+the product split and the model's gap at tt and slow_hot stay listed, and no memory term that
+holds the split was found. The lower gate-feed resistances of attempts 2 and 3 ran on the extracted
+netlist only and were not drawn. The model's error at the two-tone peak (M1) is still over its
+budget. No row judges the cascode's drain stress (6.4 V peak at fast_cold).

@@ -23,7 +23,7 @@ vss_ps: power stage, vcas bypass, output network
 
 ## Results
 
-Every row is judged with the power stage, the linearizer and the bias drawn and extracted by Magic (capacitance only), and with the gain stage, the supply bypass and the passive networks as schematics (transistors with junction areas and estimated wire loads, kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from the last full `signoff run signoff/pa_driver.toml`, at commit 5df27a7, which ended in SIGNOFF PASS. The circuit has not changed since. The table names the worst corner. The sign-off table says "met on the schematic" for these rows because the gain stage and the supply bypass are not drawn.
+Every row is judged with the power stage, the linearizer and the bias drawn and extracted by Magic (capacitance only), and with the gain stage, the supply bypass and the passive networks as schematics (transistors with junction areas and estimated wire loads, kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from the last full `signoff run signoff/pa_driver.toml`, at commit 8ec99ed (C_block 0.45 pF, the model with its envelope memory), which ended in SIGNOFF PASS. The table names the worst corner. The sign-off table says "met on the schematic" for these rows because the gain stage and the supply bypass are not drawn.
 
 The first twelve rows are the specification's (`signoff/pa_driver.limits.toml`, locked). The rest are the project's own (`signoff/pa_driver.toml`), for the harmonics, the input match and the IP in a package.
 
@@ -32,41 +32,42 @@ The first twelve rows are the specification's (`signoff/pa_driver.limits.toml`, 
 | function_tt: OP1dB, linearizer on | at least 10 dBm | 13.7 dBm | tt | extracted core |
 | op1db: OP1dB, linearizer on | at least 10 dBm | 11.7 dBm | slow_hot | extracted core |
 | gain: small-signal gain | at least 12 dB | 19.1 dB | slow_hot | extracted core |
-| op1db_extension: OP1dB on less disabled | at least 2 dB | 3.7 dB | tt | extracted core |
-| pae: PAE at OP1dB | at least 15% | 29.8% | tt | extracted core |
+| op1db_extension: OP1dB on less disabled | at least 2 dB | 3.5 dB | tt | extracted core |
+| pae: PAE at OP1dB | at least 15% | 29.9% | tt | extracted core |
 | quiescent_power | at most 60 mW | 48.1 mW | tt | extracted core |
 | quiescent_power_mismatch (10 samples) | at most 60 mW | 51.5 mW | tt, sample 6 | extracted core |
-| stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 11.8 | fast_cold | extracted core |
+| stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 11.7 | fast_cold | extracted core |
 | thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.23 V | tt | extracted core |
-| ampm (stretch): AM-PM to OP1dB | at most 5 deg | 2.1 deg | tt | extracted core |
-| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -33.5 dBc | fast_cold | model, fitted on the extracted core |
+| ampm (stretch): AM-PM to OP1dB | at most 5 deg | 0.7 deg | tt | extracted core |
+| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -31.8 dBc | fast_cold | model with envelope memory, fitted on the extracted core |
 | model_agreement: model against the chain's ramp | at most 0.5 dB | 0.27 dB | tt | model against the extracted core |
-| harmonics: worse of H2 and H3 at OP1dB | at most -30 dBc | -31.7 dBc | fast_cold | extracted core |
-| input_match: worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -15.5 dB | fast_cold | extracted core |
-| package_stability: lowest K in the package, three linearizer states | at least 1 | 2.52 | slow_cold | extracted core in the package |
-| package_stability_delta: largest \|Delta\| in the package | under 1 | 0.876 | fast_cold | extracted core in the package |
-| supply_impedance: peak at vdd, 0.1 to 3 GHz | at most 6.65 ohm | 6.41 ohm | tt | extracted core in the package |
+| harmonics: worse of H2 and H3 at OP1dB | at most -30 dBc | -32.0 dBc | fast_cold | extracted core |
+| input_match: worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -16.1 dB | fast_cold | extracted core |
+| package_stability: lowest K in the package, three linearizer states | at least 1 | 2.50 | slow_cold | extracted core in the package |
+| package_stability_delta: largest \|Delta\| in the package | under 1 | 0.875 | fast_cold | extracted core in the package |
+| supply_impedance: peak at vdd, 0.1 to 3 GHz | at most 6.65 ohm | 6.44 ohm | tt | extracted core in the package |
 | supply_impedance_ps: peak at vdd_ps, 0.1 to 3 GHz | at most 6.65 ohm | 5.85 ohm | tt | extracted core in the package |
 | package_op1db: OP1dB in the package | at least 10 dBm | 11.6 dBm | slow_hot | extracted core in the package |
 
-The package rows come from the package model below, at commit f59798b: K, Delta and the supply impedance from `make records-package-substrate` at 27 ohm between the grounds, and OP1dB from `signoff sim signoff/pa_driver.toml package_compression` at each corner. The package model changed there, and the circuit did not.
+The package rows run the package model below, at 27 ohm between the grounds, in the same `signoff run`.
 
 ### Known issues
 
 Read these before bonding the IP.
 
 - The package rows assume the package of the next section: two downbonds on each ground pin (25 um gold, 460 um long, 125 um pitch, k = 0.38 between neighbours), vss and vss_ps on edges at right angles, and 27 ohm or more between the grounds. The 27 ohm is a lower bound that holds for the core floorplan of the datasheet (vss taps within 100 um of one centre, the power stage's within 80 um of another, 800 um apart), a bulk of 1 ohm cm or more and a non-conductive die attach. A heavily doped bulk or a conductive attach breaks it. With 1 ohm between the grounds K falls to 0.18 at slow_cold, and with one bond a ground pin to 0.70 at slow_cold even at 27 ohm (`make records-package-substrate`, `make records-package-bonds`, extracted core).
-- K is thinnest at slow_cold, 2.52 at 2.46 GHz, with the linearizer enabled and vctrl still at 0 V (`records/results/package.txt`).
-- The second harmonic at fast_cold is -31.7 dBc against the -30 dBc row, 1.7 dB of margin, because the trap's MIM moves with the capacitor corner (last `signoff run`, commit 5df27a7). In the package it is -32.3 dBc (`signoff sim`, f59798b).
-- The supply impedance at vdd_ps is 2.00 ohm at the carrier at fast_cold, at the plan's 2 ohm budget, and the vdd peak at fast_cold is 7.27 ohm, over the 6.65 ohm that the row holds at tt (`make records-package-substrate`).
-- The model that judges the imd3 row is optimistic against the transistor two-tone by 3.4 dB at tt and up to 9.3 dB at slow_hot, because envelope memory splits the two products by up to 8.7 dB (`make records-two-tone`, `make records-model`, extracted core). The transistor products still meet -28 dBc at every corner (-31.3 dBc at fast_cold).
-- Not run: a release run on the present circuit, the package benches at the crossings, a conductive die attach, coupling between the supply and ground bonds, and the linearizer's own recorded runs (vctrl sweep, envelope step, phase network, linearizer loss) on the packaged circuit.
+- K is thinnest at slow_cold, 2.50 at 2.46 GHz, with the linearizer enabled and vctrl still at 0 V (`signoff run`, 8ec99ed).
+- The second harmonic at fast_cold is -32.0 dBc against the -30 dBc row, 2.0 dB of margin, because the trap's MIM moves with the capacitor corner (last `signoff run`, commit 8ec99ed).
+- The supply impedance at vdd_ps is 2.00 ohm at the carrier at fast_cold, at the plan's 2 ohm budget, and the vdd peak at fast_cold is 7.31 ohm, over the 6.65 ohm that the row holds at tt (`signoff run`, 8ec99ed).
+- The two IMD3 products of the transistors are not symmetric. At 20 MHz spacing they split by 1.6 to 5.7 dB, and at 2 MHz by 0.5 to 2.0 dB except at tt (7.3 dB, with both products under -50 dBc), because bias nodes and the linearizer drain's self-bias follow the envelope (`make records-two-tone`, `make records-two-tone-spacing`, extracted core, commit 6fbf690). The worse product meets -28 dBc at every corner, -30.2 dBc at fast_cold.
+- The model that judges the imd3 row carries a first-order envelope memory. It is within 1.5 dB of the worse transistor product at slow_cold, fast_cold and fast_hot_low, 4.3 dB pessimistic at tt and 2.8 dB optimistic at slow_hot, and it does not reproduce the split (`make records-model`).
+- Not run: a release run on the present circuit, the package benches at the crossings, a conductive die attach, coupling between the supply and ground bonds, and the vctrl sweep, the open lin_disable, the linearizer loss and the ramp rate on the present circuit.
 
-A release run (`signoff run signoff/pa_driver.toml --release`) was made once, at commit 2855e83, on the circuit before the package work, and ended in SIGNOFF PASS. The present circuit has not had a release run. The open items of `signoff/pending` are the project's own model comparisons and the two cells that are not drawn yet, not rows of the specification.
+A release run (`signoff run signoff/pa_driver.toml --release`) was made once, at commit 2855e83, on the circuit before the package work, and ended in SIGNOFF PASS. The present circuit has not had a release run. The open items of `signoff/pending` are the project's own model comparisons, the product split and the two cells that are not drawn yet, not rows of the specification.
 
 Each drawn cell also has its own configuration (`signoff/power_stage.toml`, `signoff/linearizer.toml`, `signoff/bias.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell.
 
-The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate, and prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone`, outside CI) sets each corner's tone level from that corner's own compression run. On the extracted core its worse product is -38.2 dBc at tt and -31.3 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model is optimistic at every corner and lies within 1.5 dB of the worse product at fast_cold only, because envelope memory splits the products by up to 8.7 dB. These corners, and the model's error at the two-tone peak, are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
+The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate and from the chain's gain after a step in drive, which gives a first-order envelope memory. It prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB, and the products at 2 MHz spacing. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone` and `make records-two-tone-spacing`, outside CI) sets each corner's tone level from that corner's own compression run. On the extracted core its worse product at 20 MHz is -41.5 dBc at tt and -30.2 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model lies within 1.5 dB of the worse product at three corners and misses at tt (+4.3 dB) and slow_hot (-2.8 dB). Those two corners, the product split and the model's error at the two-tone peak are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
 
 ### In the package
 
@@ -139,8 +140,8 @@ The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`)
 | schematics (`spice/`) | every block as transistors and kit passives, split supplies and grounds, supply bypass on each supply, output network with trap and ladder, lossy input match |
 | benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package and package_compression at every corner, with coupled bond wires on the supply and ground pins, and one short bench for each drawn cell |
 | layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain. The gain stage and the supply bypass are not drawn. |
-| behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections at every corner, imd3 and model_agreement met. Optimistic against the transistor two-tone at every corner and off its budget at the two-tone peak (listed). |
-| records (`records/`) | run on the extracted core. The two-tone, model, crossing, power-up and package (substrate and bond-count) entries are on the present circuit, the load-pull is on the schematic with an ideal output network, and the others are from the schematic of the circuit before the package work. |
+| behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections and a first-order envelope memory at every corner, imd3 and model_agreement met. Within 1.5 dB of the transistor two-tone at three of five corners, and off its budget at the two-tone peak (listed). |
+| records (`records/`) | run on the extracted core. The two-tone at both spacings, model, envelope step, phase network, crossing, mismatch, power-up and package (substrate and bond-count) entries are on the present circuit, the load-pull is on the schematic with an ideal output network, and the others are from the schematic of the circuit before the package work. |
 | datasheet | `doc/datasheet.rst`, with the plots of `make plots` |
 | planted faults | four: the phase network drawn with one low-pass section, the phase network fed from `gate` and the supply bypass's damping capacitor wired straight to ground (circuit), and a via left out of the linearizer's vctrl feed (layout) |
 
