@@ -522,6 +522,9 @@ from 24.2 to 24.9 %, so the mirrors' mismatch moves the class-AB currents too li
 here. The extracted chain's quiescent power spreads from 45.3 to 52.2 mW over the ten samples of
 the ``quiescent_power_mismatch`` row.
 
+With C_block at 0.45 pF the same run on the extracted core (commit 8ec99ed) gives OP1dB from 13.64
+to 13.79 dBm (sigma 0.05 dB), the extension from 3.48 to 3.64 dB and PAE from 29.5 to 30.2 %.
+
 The drawn core
 --------------
 
@@ -1837,8 +1840,9 @@ in the sections above.
        ideal load network (schematic, before the records got the drawn cells).
      - P2
    * - ``make records-power-up``
-     - Thin-oxide stress 0.86 V at fast_cold in the package (extracted), in the first package model
-       and again with two coupled bonds a ground pin and 27 ohm between the grounds.
+     - Thin-oxide stress 0.86 V at fast_cold in the package (extracted), in the first package model,
+       again with two coupled bonds a ground pin and 27 ohm between the grounds, and again with
+       C_block at 0.45 pF.
      - P4
    * - ``make records-package-substrate``
      - Lowest K with two coupled bonds a ground pin from 1 to 27 ohm between the grounds, at five
