@@ -732,13 +732,10 @@ stage. tt and slow_hot outside 1.5 dB and the error at the peak are listed in ``
 Linearizer
 ----------
 
-The runs of this section were recorded on the schematic, before the package work changed the
-input match and the output network. The linearizer and the phase network have not changed since,
-but the input match and the power stage's load have, so the figures are those of the earlier
-circuit.
+The runs of this section are on the extracted core with C_block at 0.45 pF (commit 088bad7).
 
-``make records-linearizer-loss`` (schematic, tt) measures what the linearizer takes away against
-the available input power. The loss is the gain from the source to ``gate`` with lin_disable high
+``make records-linearizer-loss`` (tt) measures what the linearizer takes away against the
+available input power. The loss is the gain from the source to ``gate`` with lin_disable high
 less the same gain with lin_disable low, from one 1.6 us ramp in each state. The bench also holds a
 copy of the chain whose cold FET has its gate at AC ground (100 pF to vss, no phase network), which
 is the conventional cold FET. The copy has no phase network loading the interstage node, so its own
@@ -751,31 +748,31 @@ gain is higher, and each copy is compared with its own disabled state.
      - Driven gate (product)
      - Gate at AC ground
    * - Loss at small signal
-     - 3.20 dB
-     - 3.86 dB
+     - 2.85 dB
+     - 3.66 dB
    * - Loss at -20 dBm
-     - 2.41 dB
-     - 3.47 dB
-   * - Loss at -7.48 dBm (the product's input 1-dB point)
-     - 0.48 dB
-     - 1.15 dB
+     - 2.23 dB
+     - 3.35 dB
+   * - Loss at the product's input 1-dB point (-7.34 dBm)
+     - 0.64 dB
+     - 1.18 dB
    * - OP1dB, linearizer on
-     - 13.33 dBm
-     - 13.11 dBm
+     - 13.71 dBm
+     - 13.64 dBm
    * - OP1dB extension
-     - 4.12 dB
-     - 2.60 dB
+     - 3.53 dB
+     - 1.82 dB
 
-At -16 dBm the driven gate has already shed half its loss (1.63 of 3.20 dB), while the gate at AC
-ground still takes 3.05 dB. The driven gate buys 1.5 dB more extension.
+At -16 dBm the driven gate's loss has already fallen from 2.85 to 1.64 dB, while the gate at AC
+ground still takes 3.03 dB. The driven gate buys 1.7 dB more extension.
 
-The small-signal gain moves with vctrl, from ``make records-vctrl-sweep`` (schematic, \|S21\| at
-2.44 GHz, earlier circuit).
+The small-signal gain moves with vctrl, from ``make records-vctrl-sweep`` (\|S21\| at
+2.44 GHz).
 
 .. list-table::
    :header-rows: 1
 
-   * - vctrl
+   * - Corner
      - 1.0 V
      - 1.2 V
      - 1.4 V
@@ -783,18 +780,45 @@ The small-signal gain moves with vctrl, from ``make records-vctrl-sweep`` (schem
      - 1.8 V
      - lin_disable high
    * - tt
-     - 23.28 dB
-     - 21.68 dB
-     - 20.48 dB
-     - 19.56 dB
-     - 18.83 dB
-     - 25.00 dB
+     - 23.32 dB
+     - 21.98 dB
+     - 20.98 dB
+     - 20.23 dB
+     - 19.66 dB
+     - 24.92 dB
+   * - slow_hot
+     - 20.00 dB
+     - 19.15 dB
+     - 18.42 dB
+     - 17.82 dB
+     - 17.31 dB
+     - 21.32 dB
+   * - slow_cold
+     - 24.56 dB
+     - 23.04 dB
+     - 21.79 dB
+     - 20.87 dB
+     - 20.20 dB
+     - 25.49 dB
+   * - fast_cold
+     - 25.65 dB
+     - 24.08 dB
+     - 23.11 dB
+     - 22.48 dB
+     - 22.05 dB
+     - 26.89 dB
+   * - fast_hot_low
+     - 19.50 dB
+     - 18.69 dB
+     - 18.07 dB
+     - 17.59 dB
+     - 17.22 dB
+     - 20.80 dB
 
-After an envelope step from -25 dBm to -7.9 dBm at tt (``make records-envelope-step``,
-schematic, earlier circuit) the linearizer drain settles within 10 % in 3.2 ns, and the output
-within 0.1 dB in 12.2 ns. With lin_disable left open the pin sits at 0 V and the gain equals that
-of a driven-low pin within 0.001 dB (``make records-lin-disable-open``, schematic, earlier
-circuit).
+After an envelope step from -25 dBm to -7.9 dBm at tt (``make records-envelope-step``) the
+linearizer drain settles within a tenth of its swing in 2.4 ns, and the output within 0.1 dB in
+7.7 ns. With lin_disable left open the pin sits at 0 V and the gain equals that of a driven-low pin
+within 0.001 dB (``make records-lin-disable-open``).
 
 Load-pull
 ---------
@@ -923,13 +947,9 @@ following were not run:
 - the gain stage, the supply bypass and the passive networks as layout, and the inductors beyond
   their Q = 10 models
 - the power-up at corners other than fast_cold, and supply ramps faster than 100 ns
-- the linearizer loss, the vctrl sweep, the open lin_disable pin and the ramp rate on the present
-  circuit (their entries are from the schematic of the earlier circuit); the envelope step, the
-  phase network, the 2 MHz two-tone, the crossings, the compression mismatch and the package sweeps
-  were run again on the present circuit's extracted core
 - the model's agreement with the chain at any corner but tt in CI (the other corners are recorded
   on the extracted core)
 - temperature or supply beyond the four corners, fast_hot_low and the two recorded crossings
   (slow_hot_low_passives and fast_cold_high_passives)
-- mismatch beyond the quiescent power (extracted) and the compression ramp (schematic, earlier
-  circuit), each at tt over ten samples
+- mismatch beyond the quiescent power and the compression ramp (both extracted), each at tt over
+  ten samples

@@ -1792,11 +1792,9 @@ Recorded runs
 -------------
 
 These runs are make targets (``records/records.mk``), each writing what it printed to
-``records/results``. The phase network and the envelope step ran again on the extracted core with
-C_block at 0.45 pF (commit 6fbf690). The vctrl sweep, the open lin_disable, the linearizer loss
-and the ramp rate ran once on the closed circuit before the package work (schematic), at tt unless
-a corner is named, and were not run again. The two-tone, spacing, crossing and mismatch runs are
-in the sections above.
+``records/results``. Every run of the table ran on the extracted core with C_block at 0.45 pF
+(commits 6fbf690 to 088bad7), at tt unless a corner is named, except the load-pull, which is on the
+schematic. The two-tone, spacing, crossing and mismatch runs are in the sections above.
 
 .. list-table::
    :header-rows: 1
@@ -1816,24 +1814,24 @@ in the sections above.
        in 29.5 ns (every node in "Symmetric products").
      - R3, T1, Q2
    * - ``make records-vctrl-sweep``
-     - At vctrl = 1.2 V the linearizer costs 3.3 dB of small-signal gain at tt (21.7 dB against
-       25.0 dB disabled), and 16.3 to 24.3 dB is left over the five corners. Each 0.1 V of vctrl
-       moves the gain by 0.3 to 0.9 dB.
+     - At vctrl = 1.2 V the linearizer costs 2.9 dB of small-signal gain at tt (22.0 dB against
+       24.9 dB disabled), and 18.7 to 24.1 dB is left over the five corners. Each 0.1 V of vctrl
+       moves the gain by 0.2 to 0.9 dB.
      - R9
    * - ``make records-lin-disable-open``
      - The open pin sits at 0 V and the gain equals the driven-low copy's within 0.001 dB.
      - R8
    * - ``make records-linearizer-loss``
-     - The linearizer's loss at ``gate`` (disabled less enabled) is 3.20 dB at small signal and
-       0.48 dB at the input 1-dB point with the gate driven, against 3.86 and 1.15 dB with the
-       gate at AC ground. OP1dB extension 4.12 dB against 2.60 dB.
+     - The linearizer's loss at ``gate`` (disabled less enabled) is 2.85 dB at small signal and
+       0.64 dB at the input 1-dB point with the gate driven, against 3.66 and 1.18 dB with the
+       gate at AC ground. OP1dB extension 3.53 dB against 1.82 dB.
      - what the driven gate buys
    * - ``make records-model``
      - The model beside the transistor two-tone and the chain at five corners (the model, above).
      - S3, M1
    * - ``make records-ramp-rate``
-     - At a 3.2 us ramp OP1dB is 13.34 dBm (13.32 dBm at 1.6 us) and the disabled OP1dB is
-       9.21 dBm (9.20 dBm).
+     - At a 3.2 us ramp OP1dB is 13.72 dBm (13.71 dBm at 1.6 us) and the disabled OP1dB is
+       10.18 dBm (10.17 dBm).
      - ramp rate
    * - ``make records-load-pull``
      - Best OP1dB 15.18 dBm at tt (75 + j30 ohm) and 13.67 dBm at slow_hot (100 + j30 ohm), on an
@@ -1859,8 +1857,8 @@ two-tone meets the -28 dBc of the imd3 row at every corner. The row itself is ju
 Not run yet
 -----------
 
-The vctrl sweep, the open lin_disable, the linearizer loss, the ramp rate and the load-pull were not
-run again on the present circuit (C_block 0.45 pF). The package S-parameters ran at the five record
+The load-pull was not run again on the present circuit (C_block 0.45 pF), and it uses an ideal
+output network. The package S-parameters ran at the five record
 corners and ``package_compression`` at the four corners of the locked table, and neither at the
 crossings. The substrate between vss and vss_ps is a bound from the floorplan and an assumed bulk
 resistivity, not an extraction, and the gain stage and the supply bypass are not drawn yet.

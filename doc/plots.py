@@ -356,7 +356,7 @@ def linearizer_loss_plot(path=LINEARIZER_LOSS, out=OUT):
     axis.set_ylabel("loss at gate, disabled less enabled (dB)")
     axis.grid(True)
     axis.legend(fontsize=8)
-    axis.set_title("Linearizer loss at tt, schematic (make records-linearizer-loss, make plots)", fontsize=9)
+    axis.set_title("Linearizer loss at tt, extracted core (make records-linearizer-loss, make plots)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "linearizer_loss_tt.png"), dpi=DPI)
     plt.close(figure)

@@ -61,7 +61,7 @@ Read these before bonding the IP.
 - The supply impedance at vdd_ps is 2.00 ohm at the carrier at fast_cold, at the plan's 2 ohm budget, and the vdd peak at fast_cold is 7.31 ohm, over the 6.65 ohm that the row holds at tt (`signoff run`, 8ec99ed).
 - The two IMD3 products of the transistors are not symmetric. At 20 MHz spacing they split by 1.6 to 5.7 dB, and at 2 MHz by 0.5 to 2.0 dB except at tt (7.3 dB, with both products under -50 dBc), because bias nodes and the linearizer drain's self-bias follow the envelope (`make records-two-tone`, `make records-two-tone-spacing`, extracted core, commit 6fbf690). The worse product meets -28 dBc at every corner, -30.2 dBc at fast_cold.
 - The model that judges the imd3 row carries a first-order envelope memory. It is within 1.5 dB of the worse transistor product at slow_cold, fast_cold and fast_hot_low, 4.3 dB pessimistic at tt and 2.8 dB optimistic at slow_hot, and it does not reproduce the split (`make records-model`).
-- Not run: a release run on the present circuit, the package benches at the crossings, a conductive die attach, coupling between the supply and ground bonds, and the vctrl sweep, the open lin_disable, the linearizer loss and the ramp rate on the present circuit.
+- Not run: a release run on the present circuit, the package benches at the crossings, a conductive die attach, coupling between the supply and ground bonds, and the load-pull with the real output network.
 
 A release run (`signoff run signoff/pa_driver.toml --release`) was made once, at commit 2855e83, on the circuit before the package work, and ended in SIGNOFF PASS. The present circuit has not had a release run. The open items of `signoff/pending` are the project's own model comparisons, the product split and the two cells that are not drawn yet, not rows of the specification.
 
@@ -141,7 +141,7 @@ The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`)
 | benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package and package_compression at every corner, with coupled bond wires on the supply and ground pins, and one short bench for each drawn cell |
 | layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain. The gain stage and the supply bypass are not drawn. |
 | behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections and a first-order envelope memory at every corner, imd3 and model_agreement met. Within 1.5 dB of the transistor two-tone at three of five corners, and off its budget at the two-tone peak (listed). |
-| records (`records/`) | run on the extracted core. The two-tone at both spacings, model, envelope step, phase network, crossing, mismatch, power-up and package (substrate and bond-count) entries are on the present circuit, the load-pull is on the schematic with an ideal output network, and the others are from the schematic of the circuit before the package work. |
+| records (`records/`) | run on the extracted core of the present circuit, except the load-pull, which is on the schematic with an ideal output network. |
 | datasheet | `doc/datasheet.rst`, with the plots of `make plots` |
 | planted faults | four: the phase network drawn with one low-pass section, the phase network fed from `gate` and the supply bypass's damping capacitor wired straight to ground (circuit), and a via left out of the linearizer's vctrl feed (layout) |
 
