@@ -2,9 +2,9 @@
 """Settling of every envelope-following node and of the output after an envelope step, from envelope_step.dat.
 
 Each node is read as its mean over a carrier cycle. Its step is the final level less the level
-before the step, and its settling is the time from the step until it stays within a tenth of its
-largest distance from the final level. A node that kicks and comes back has a step near zero
-and still a settling time.
+before the step, its swing is its largest distance from the final level (the level before the step
+included), and its settling is the time from the step until it stays within a tenth of its swing.
+A node that kicks and comes back has a step near zero and still a swing and a settling time.
 """
 
 import os
@@ -103,7 +103,7 @@ def settling_ns(time, values, t_step, final_level, band, final, name):
 
 
 def node_figures(time, values, t_step, name):
-    """Step, largest distance from the final level after the step, and settling of one node's cycle mean."""
+    """Step, swing and settling of one node's cycle mean."""
     before, final_level, final = levels(time, values, t_step)
     after = time > t_step
     excursion = max(abs(before - final_level), np.max(np.abs(values[after] - final_level)))

@@ -7,7 +7,7 @@ These benches look at the linearizer and the chain around it in more detail than
 | Target | Bench | Corners | Deck |
 |---|---|---|---|
 | `records-two-tone` | two_tone | all five | whole chain, two tones 20 MHz apart, linearizer on |
-| `records-two-tone-spacing` | two_tone_2mhz | fast_cold, slow_hot | the same, 2 MHz apart |
+| `records-two-tone-spacing` | two_tone_2mhz | all five | the same, 2 MHz apart |
 | `records-phase-network` | phase_network | tt | phase network with the linearizer as its load, AC |
 | `records-envelope-step` | envelope_step | tt | whole chain, carrier with a stepped envelope |
 | `records-vctrl-sweep` | vctrl_sweep | all five | whole chain, small-signal gain against vctrl |
@@ -50,12 +50,13 @@ The network is driven from an ideal AC source in place of the interstage node. T
 
 ## Envelope step
 
-The available power of a 2.44 GHz carrier steps from -25 dBm to -7.9 dBm, near the tt input 1-dB point, with a 1 ns edge at 60 ns. The post script averages the linearizer drain over each carrier cycle and takes the output amplitude of each cycle. Times are measured from the midpoint of the source edge to the centre of the first cycle from which every later cycle stays in the band, so they resolve one carrier cycle (0.41 ns).
+The available power of a 2.44 GHz carrier steps from -25 dBm to -7.9 dBm, near the tt input 1-dB point, with a 1 ns edge at 60 ns. The post script averages each node that can follow the envelope over each carrier cycle and takes the output amplitude of each cycle. The nodes are the linearizer drain (`lin_drain`), its gate (`lin_gate`) and gate bias (`lin_gbias`), the cascode gate (`vcas`), the power-stage gate (`gate`) and its bias (`vbias_ps`), and the gain-stage gate (`gs_gate`) and its bias (`vbias_gs`). Times are measured from the midpoint of the source edge to the centre of the first cycle from which every later cycle stays in the band, so they resolve one carrier cycle (0.41 ns).
 
 | Figure | Meaning |
 |---|---|
-| `lin_drain_step_mv` | drain level over the last 20 ns less the level in the 10 ns before the step |
-| `lin_drain_settle_ns` | drain level within 10% of the step from its final value |
+| `NODE_step_mv` | node level over the last 20 ns less the level in the 10 ns before the step |
+| `NODE_swing_mv` | largest distance of the node from its final level, before the step or after it |
+| `NODE_settle_ns` | node level within a tenth of its swing from its final value |
 | `out_settle_ns` | output amplitude within 0.1 dB of its final value |
 | `lin_drain_final_mv`, `out_final_dbm`, `in_final_dbm` | levels over the last 20 ns |
 | `step_ns` | midpoint of the source edge |
