@@ -1549,10 +1549,13 @@ linearizer gate takes the split from 8.7 to 1.4 dB, at fast_cold and fast_hot_lo
 power-stage gate takes it from 6.1 to 4.7 dB and from 7.2 to 4.5 dB, and at slow_hot no held node
 brings it under 6.4 dB. A smaller C_block lowers it at every corner. The output tone moves
 by up to 1 dB between rows, because a held node also moves the gain, so small differences in the
-worse product mean little. Even with every bias and gate node held by an ideal source and C_block
-at a quarter, tt keeps 5.4 dB and slow_hot 4.1 dB. No fix with kit parts at these nodes can do
-better than their ideal hold, so the 2 dB target is out of reach at tt and slow_hot in this
-architecture. What is left at slow_hot is in none of the nodes we tried.
+worse product mean little. At slow_hot the smallest split of any row is 4.1 dB, with every bias
+and gate node held by an ideal source and C_block at a quarter. No fix with kit parts at these
+nodes can do better than their ideal hold, so the 2 dB target is out of reach at slow_hot in this
+architecture, and what is left there is in none of the nodes we tried. At tt the split swings
+widely from row to row (1.4 dB with the linearizer gate held, 1.6 dB with every node held, 21 dB
+with every node held and C_block halved), because the lower product sits in a deep null, so a
+single tt figure says little about a fix.
 
 The first diagnostic runs left out signoff's ngspice settings (``ngbehavior=hsa`` and the others
 in the ``.spiceinit`` that ``signoff sim`` writes). Without them the same deck gave -50.4 and

@@ -339,8 +339,8 @@ before the memory was traced by run.
        record cannot see it.
      - serious
      - No bypass was enlarged. The diagnostic holds each node with a low source resistance at the
-       envelope rate, and even with every node held and C_block at a quarter, tt keeps a 5.4 dB
-       split and slow_hot 4.1 dB. Lower feed resistances at ``gate`` (1.5 kohm, four times the
+       envelope rate, and at slow_hot even every node held with C_block at a quarter leaves a
+       4.1 dB split. Lower feed resistances at ``gate`` (1.5 kohm, four times the
        replica current) and at the linearizer gate (2 + 2 kohm) were tried on the extracted
        netlist and left slow_hot at 6.0 to 8.8 dB, so they were not built. Every change was judged
        at 20 MHz, and the kept one at 2 MHz too. *Open*: the 2 dB split is listed.
