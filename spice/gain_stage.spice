@@ -4,8 +4,4 @@
 XM1 drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 * gate feed from the bypassed bias node, 1 kohm, also de-Qs the input
 XR1 bias gate vss sky130_fd_pr__res_high_po w=0.69 l=1.0
-
-* estimated wire loads
-C1 gate vss 15f
-C2 drain vss 25f
 .ends gain_stage
