@@ -13,15 +13,17 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: results
 
-# typical corner, drawn core extracted, one bench at a time
+# typical corner, drawn core extracted, every bench in one signoff sim
+JOBS ?= 5
+RESULTS_OUT := build/signoff/results.tt
 results: tools venv layout build/extracted/power_stage.merged.spice
 	@mkdir -p build
+	@signoff sim signoff/pa_driver.toml $(TT_BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(RESULTS_OUT) \
+		> build/results.tt.log 2>&1 || { cat build/results.tt.log; exit 1; }
 	@for bench in $(TT_BENCHES); do \
-		signoff sim signoff/pa_driver.toml $$bench --corner tt --samples 0 > build/$$bench.tt.log 2>&1 || { cat build/$$bench.tt.log; exit 1; }; \
-		grep -E "^$$bench tt:" build/$$bench.tt.log || { cat build/$$bench.tt.log; exit 1; }; \
+		grep -E "^$$bench tt:" build/results.tt.log || { cat build/results.tt.log; exit 1; }; \
 	done
-	@head -n 2 build/signoff/pa_driver.sim.sparams/spec/table.md
-	@for bench in $(TT_BENCHES); do tail -n +3 build/signoff/pa_driver.sim.$$bench/spec/table.md; done
+	@cat $(RESULTS_OUT)/spec/table.md
 
 check: tools venv test layout signoff
 
@@ -54,7 +56,7 @@ signoff: tools venv layout build/extracted/power_stage.merged.spice
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/floorplan/floorplan_runs.spice
 
 # Magic exits with 0 after a script error, so we also check for the GDS
 build/layout/%.gds: layout/%.tcl
@@ -63,6 +65,14 @@ build/layout/%.gds: layout/%.tcl
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@" >&2; exit 1; }
 	@echo "layout: $@"
+
+# The floorplan reads every other cell's GDS. Its script also extracts the runs between the
+# cells, and the chain's netlist takes them from spice/floorplan_runs.spice, which signoff holds
+# equal to the one written here.
+build/layout/floorplan.gds: $(filter-out build/layout/floorplan.gds,$(LAYOUT_CELLS:%=build/layout/%.gds))
+
+build/floorplan/floorplan_runs.spice: build/layout/floorplan.gds layout/floorplan_runs.py | $(VENV_READY)
+	@$(PYTHON) layout/floorplan_runs.py
 
 # The chain simulates the power stage's extraction with its 220 fingers merged into two devices,
 # because as separate devices its compression transient runs 19 times slower.

@@ -1,5 +1,6 @@
 * PA driver model: the whole chain's own ramp, linearizer on, for the agreement figures
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

@@ -1,5 +1,6 @@
 * PA driver model: driver section, rf_in to gate, power stage on a fixed drain termination
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice
@@ -11,11 +12,13 @@ Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*
 Rsrc src rf_in 50
 Xin rf_in gs_gate 0 input_match
 Xgs interstage gs_gate vbias_gs 0 gain_stage
-Xis vdd interstage gate lin_drain 0 interstage
+Xis vdd interstage gate lin_drain 0 0 interstage
 Xph interstage lin_gate 0 phase_network
 Xlin lin_drain lin_gate vctrl lin_disable 0 linearizer
 Xps drain gate vbias_ps vcas 0 power_stage
-Xb vdd ibias vbias_gs vbias_ps vcas 0 bias
+Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref 0 bias
+Xrun_bias vbias_ps_ref vbias_ps 0 0 run_vbias_ps
+Xrun_vcas vcas_ref vcas 0 0 run_vcas
 
 * the output match's impedance at the carrier, fed through a choke
 Lchoke vdd drain 1u

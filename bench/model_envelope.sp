@@ -1,5 +1,6 @@
 * PA driver model: the whole chain's gain after a step in carrier amplitude, for the envelope memory fit
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

@@ -1,5 +1,6 @@
 * PA driver model: power section, gate to rf_out, driven through the interstage's own impedance
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/output_match.spice
 .include bench/pins.spice
 * ramp and source impedance, written by bench/model.py
@@ -10,7 +11,9 @@ Xsource src gate source_impedance
 Xps drain gate vbias_ps vcas 0 power_stage
 Xom vdd drain rf_out 0 output_match
 Rload rf_out 0 50
-Xb vdd ibias vbias_gs vbias_ps vcas 0 bias
+Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref 0 bias
+Xrun_bias vbias_ps_ref vbias_ps 0 0 run_vbias_ps
+Xrun_vcas vcas_ref vcas 0 0 run_vcas
 * reads the ramp length into .control
 Vramp ramp_length 0 {ramp}
 Rramp ramp_length 0 1meg

@@ -1,5 +1,6 @@
 * PA driver in the package: S-parameters in three linearizer states, ground return and supply impedance
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

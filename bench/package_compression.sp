@@ -1,5 +1,6 @@
 * PA driver compression in the package, one slow power ramp with the linearizer on, one with it disabled
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

@@ -1,5 +1,6 @@
 * PA driver quiescent power, no RF input, linearizer on
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

@@ -1,5 +1,6 @@
 * PA driver S-parameters, linearizer on and disabled, 0.1 to 10 GHz
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

@@ -15,9 +15,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 import skrf
 
-RUNS = "build/signoff/pa_driver.sim.{bench}/spec/{bench}/tt"
-MODEL_IMD3 = "build/signoff/pa_driver.sim.model/spec/model/tt/model_imd3_sweep.csv"
-MODEL_IMD3_2MHZ = "build/signoff/pa_driver.sim.model/spec/model/tt/model_imd3_sweep_2mhz.csv"
+RUNS = "build/signoff/results.tt/spec/{bench}/tt"
+MODEL_IMD3 = "build/signoff/results.tt/spec/model/tt/model_imd3_sweep.csv"
+MODEL_IMD3_2MHZ = "build/signoff/results.tt/spec/model/tt/model_imd3_sweep_2mhz.csv"
 TWO_TONE = "records/results/two_tone.txt"
 TWO_TONE_2MHZ = "records/results/two_tone_2mhz.txt"
 LINEARIZER_LOSS = "records/results/linearizer_loss.txt"

@@ -1,5 +1,6 @@
 * PA driver envelope step, 2.44 GHz carrier from -25 dBm to the input 1-dB point, linearizer on
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

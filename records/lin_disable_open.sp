@@ -1,5 +1,6 @@
 * PA driver with lin_disable left open, against a copy with lin_disable driven low
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

@@ -1,5 +1,6 @@
 * Linearizer loss against input power, driven gate (the product) and a cold FET with its gate at AC ground
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice
@@ -13,12 +14,14 @@
 .subckt pa_driver_cold_gate rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable
 Xin rf_in gs_gate vss input_match
 Xgs interstage gs_gate vbias_gs vss gain_stage
-Xis vdd interstage gate lin_drain vss interstage
+Xis vdd interstage gate lin_drain vss vss_ps interstage
 Cbypass lin_gate vss 100p
 Xlin lin_drain lin_gate vctrl lin_disable vss linearizer
 Xps drain gate vbias_ps vcas vss_ps power_stage
 Xom vdd_ps drain rf_out vss_ps output_match
-Xb vdd ibias vbias_gs vbias_ps vcas vss bias
+Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref vss bias
+Xrun_bias vbias_ps_ref vbias_ps vss vss_ps run_vbias_ps
+Xrun_vcas vcas_ref vcas vss vss_ps run_vcas
 .ends pa_driver_cold_gate
 
 * the compression ramp: available power -30 to +3 dBm over 1.6 us

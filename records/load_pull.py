@@ -26,7 +26,7 @@ TRAP_OHM = 100.0  # characteristic impedance of the harmonic traps
 COLUMNS = ("time", "src", "out", "isup", "vsup")
 
 # Every pa_driver passive network but the output match, which the load network below replaces
-PASSIVES = ("inductor", "input_match", "interstage", "phase_network", "pa_driver")
+PASSIVES = ("inductor", "floorplan_runs", "input_match", "interstage", "phase_network", "pa_driver")
 
 # Ideal load network in place of the output match, a bench part only. The drain sees the chosen
 # load at the carrier and shorts at the second and third harmonics. A series tank at the carrier

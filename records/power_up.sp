@@ -1,5 +1,6 @@
 * PA driver power-up in the package: board supply ramped from zero, thin-oxide stress of the power stage
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

@@ -8,7 +8,7 @@ CROSSING_CORNERS := fast_hot_low slow_hot_low_passives fast_cold_high_passives
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
 	records-mismatch records-crossings records-linearizer-loss records-model records-power-up \
-	records-load-pull records-package-substrate records-package-bonds
+	records-load-pull records-package-substrate records-package-bonds records-floorplan-drc
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -106,3 +106,22 @@ records-package-substrate:
 # one, two and three coupled bonds a ground pin, at 1 ohm and at the lower bound
 records-package-bonds:
 	$(call record_bench,package,$@,$(RECORDS_CORNERS),--samples 0 --at ground_bonds=1$(comma)2$(comma)3 --at r_substrate=1$(comma)27)
+
+# The floorplan is no cell of a signoff configuration, so its DRC is a recorded run: the kit's
+# KLayout deck on one thread over the whole floorplan, every cell in place.
+FLOORPLAN_DRC := build/floorplan/drc
+records-floorplan-drc: layout
+	@mkdir -p $(RECORDS_RESULTS) $(FLOORPLAN_DRC)
+	@rm -f $(FLOORPLAN_DRC)/floorplan.lyrdb
+	@test -f $(RECORDS_RESULTS)/floorplan_drc.txt || \
+		echo "Written by make $@: the kit's KLayout deck (feol, beol, offgrid) on build/layout/floorplan.gds, one thread." > $(RECORDS_RESULTS)/floorplan_drc.txt
+	@klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+		-rd input=$(CURDIR)/build/layout/floorplan.gds -rd report=$(CURDIR)/$(FLOORPLAN_DRC)/floorplan.lyrdb \
+		-rd top_cell=floorplan -rd topcell=floorplan -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 \
+		> $(FLOORPLAN_DRC)/klayout.log 2>&1 || { tail -n 20 $(FLOORPLAN_DRC)/klayout.log; exit 1; }
+	@grep -q "</report-database>" $(FLOORPLAN_DRC)/floorplan.lyrdb || { echo "records: no DRC report" >&2; exit 1; }
+	@items=$$(grep -c "<item>" $(FLOORPLAN_DRC)/floorplan.lyrdb); \
+		line="floorplan drc at $$(git rev-parse --short HEAD): items=$$items"; \
+		echo "$$line"; echo "$$line" >> $(RECORDS_RESULTS)/floorplan_drc.txt; \
+		sed -n '/<items>/,/<\/items>/p' $(FLOORPLAN_DRC)/floorplan.lyrdb | grep -o "<category>[^<]*</category>" | \
+		sort | uniq -c | tee -a $(RECORDS_RESULTS)/floorplan_drc.txt

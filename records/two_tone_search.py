@@ -25,7 +25,7 @@ SETTLE_NS = 100.0
 STEP_PS = 12.5
 MAX_STEP_PS = 3.125
 
-PASSIVES = ("inductor", "input_match", "interstage", "phase_network", "output_match", "pa_driver")
+PASSIVES = ("inductor", "floorplan_runs", "input_match", "interstage", "phase_network", "output_match", "pa_driver")
 
 # The step ceiling and reltol hold the IM3 figures to under 0.05 dB against half the step.
 TWO_TONE_DECK = """* PA driver two-tone intermodulation, linearizer on

@@ -1,5 +1,6 @@
 * PA driver small-signal gain at 2.44 GHz against vctrl, 1.0 to 1.8 V, and with the linearizer disabled
 .include spice/inductor.spice
+.include spice/floorplan_runs.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice
