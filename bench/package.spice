@@ -9,12 +9,26 @@
 .param r_ground_bond=0.05
 .param l_supply_bond=1n r_supply_bond=0.1
 
+* package variants, each off by default
+* Side by side, a pin's nearest bond runs parallel to the other pin's at one bond pitch.
+* die_attach is the bulk resistivity in ohm cm under a conductive attach (1 or 10), 0 for none.
+.param supply_side_by_side=0 ground_side_by_side=0 die_attach=0
+
 * straight round wire at high frequency, and two parallel wires a distance d apart
 .func wire_l(len, rad) {2e-7*len*(ln(2*len/rad) - 1)}
 .func wire_m(len, d) {2e-7*len*(ln(len/d + sqrt(1 + (len/d)**2)) - sqrt(1 + (d/len)**2) + d/len)}
 .param l_ground_bond={wire_l(bond_length, bond_radius)}
-.param k_next={wire_m(bond_length, bond_pitch)/l_ground_bond}
-.param k_apart={wire_m(bond_length, 2*bond_pitch)/l_ground_bond}
+* signoff sim --at finds a parameter only at the start of a braced expression, so the pitch
+* enters through d_next.
+.param d_next={bond_pitch}
+.param k_next={wire_m(bond_length, d_next)/l_ground_bond}
+.param k_apart={wire_m(bond_length, 2*d_next)/l_ground_bond}
+
+* The 1 nH supply bond is a 25 um gold wire of 1.18 mm, because wire_l(1.18 mm, 12.5 um) is
+* 2e-7 * 1.18e-3 * (ln(189) - 1) = 1.00 nH.
+.param supply_bond_length=1.179m
+.param k_supply={supply_side_by_side*wire_m(supply_bond_length, d_next)/wire_l(supply_bond_length, bond_radius)}
+.param k_grounds={ground_side_by_side*k_next}
 
 * Three bond sites a ground pin; a site past ground_bonds is left open, and its coupling then
 * carries no current.
@@ -60,6 +74,20 @@ Kbond_vss_ps23 Lbond_vss_ps2 Lbond_vss_ps3 {k_next}
 Kbond_vss_ps13 Lbond_vss_ps1 Lbond_vss_ps3 {k_apart}
 
 Rsubstrate vss vss_ps {r_substrate}
+
+* conductive die attach
+* Spreading resistance from each tap group to the back of a 250 um die, the substrate bound of the
+* design notes taken to the die's thickness. An open attach is left at 1 Tohm.
+.param r_attach_vss_1=9.3 r_attach_vss_ps_1=13.0
+.param r_attach_vss_10=72.7 r_attach_vss_ps_10=99.0
+.param r_attach_vss={die_attach == 1 ? r_attach_vss_1 : die_attach == 10 ? r_attach_vss_10 : 1e12}
+.param r_attach_vss_ps={die_attach == 1 ? r_attach_vss_ps_1 : die_attach == 10 ? r_attach_vss_ps_10 : 1e12}
+Rattach_vss vss 0 {r_attach_vss}
+Rattach_vss_ps vss_ps 0 {r_attach_vss_ps}
+
+* pins side by side
+Ksupply Lbond_vdd Lbond_vdd_ps {k_supply}
+Kgrounds Lbond_vss1 Lbond_vss_ps1 {k_grounds}
 
 * bench bias current with 1 Mohm beside it
 Ib ibias 0 50u

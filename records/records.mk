@@ -8,7 +8,8 @@ CROSSING_CORNERS := fast_hot_low slow_hot_low_passives fast_cold_high_passives
 RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step \
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
 	records-mismatch records-crossings records-linearizer-loss records-model records-power-up \
-	records-load-pull records-package-substrate records-package-bonds
+	records-load-pull records-package-substrate records-package-bonds records-package-variants \
+	records-ground-paths
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -106,3 +107,40 @@ records-package-substrate:
 # one, two and three coupled bonds a ground pin, at 1 ohm and at the lower bound
 records-package-bonds:
 	$(call record_bench,package,$@,$(RECORDS_CORNERS),--samples 0 --at ground_bonds=1$(comma)2$(comma)3 --at r_substrate=1$(comma)27)
+
+# package variations, each alone and in pairs, after the package as it is; one point a run, so
+# that every run is checked for its figures line
+# make records-package-variants RECORDS_CORNERS=slow_cold runs one corner.
+supply_side_by_side := --at supply_side_by_side=1
+ground_side_by_side := --at ground_side_by_side=1
+pitch_100 := --at bond_pitch=1e-4
+die_attach_1 := --at die_attach=1
+die_attach_10 := --at die_attach=10
+substrate_15 := --at r_substrate=15
+
+records-package-variants:
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0)
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(supply_side_by_side))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(ground_side_by_side))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(pitch_100))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(die_attach_1))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(die_attach_10))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(substrate_15))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(supply_side_by_side) $(ground_side_by_side))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(supply_side_by_side) $(pitch_100))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(supply_side_by_side) $(die_attach_1))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(supply_side_by_side) $(die_attach_10))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(supply_side_by_side) $(substrate_15))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(ground_side_by_side) $(pitch_100))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(ground_side_by_side) $(die_attach_1))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(ground_side_by_side) $(die_attach_10))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(ground_side_by_side) $(substrate_15))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(pitch_100) $(die_attach_1))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(pitch_100) $(die_attach_10))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(pitch_100) $(substrate_15))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(die_attach_1) $(substrate_15))
+	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(die_attach_10) $(substrate_15))
+
+# the chain in the package with the grounds 1 Mohm apart, each ground lead at the carrier
+records-ground-paths:
+	$(call record_bench,ground_paths,$@,tt slow_cold fast_cold)

@@ -21,6 +21,8 @@ These benches look at the linearizer and the chain around it in more detail than
 | `records-package-substrate` | package | all five | the package bench with two coupled bonds a ground pin, at 1, 3, 5, 7, 10 and 27 ohm between the grounds |
 | `records-package-bonds` | package | all five | the package bench with one, two and three coupled bonds a ground pin, at 1 and 27 ohm |
 | `records-load-pull` | load_pull | tt, slow_hot | whole chain with an ideal load network at the drain, one ramp for each load |
+| `records-package-variants` | package_variants | all five | the package bench with each package variation alone and in pairs |
+| `records-ground-paths` | ground_paths | tt, slow_cold, fast_cold | whole chain in the package, grounds 1 Mohm apart, current in every ground lead at 2.44 GHz |
 
 "All five" are the four corners of the specification and fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
@@ -111,3 +113,39 @@ The ideal network feeds the drain through 200 nH and shorts the second and third
 | `best_pae_pct`, `best_pae_r_ohm`, `best_pae_x_ohm` | the highest PAE and its load |
 
 The network in `spice/output_match.spice` was sized to the flat top of the tt and slow_hot entries.
+
+## Package variants
+
+The package bench (`bench/package.sp` with `bench/package.spice`) runs again under the bench name `package_variants`, so that its entries go to a file of their own. Each variation is a parameter of `bench/package.spice`, and its default is the package that the rows are signed off in.
+
+| Parameter | Default | Variation | What changes |
+|---|---|---|---|
+| `supply_side_by_side` | 0 | 1 | the vdd and vdd_ps bonds run side by side at one bond pitch (k 0.48 at 125 um) |
+| `ground_side_by_side` | 0 | 1 | the nearest vss and vss_ps bonds run side by side at one bond pitch (k 0.38 at 125 um) |
+| `bond_pitch` | 125u | 1e-4 | every coupling at 100 um pitch (0.43 and 0.28 between ground bonds, 0.53 between supply bonds if they are side by side) |
+| `die_attach` | 0 (open) | 1, 10 | a conductive attach under a bulk of 1 or 10 ohm cm, each ground group to the paddle through its spreading resistance |
+| `r_substrate` | 27 | 15 | the resistance between vss and vss_ps |
+
+The target runs the package as it is, then each variation alone (the attach at both resistivities), then every pair, one point a run, at the corners in `RECORDS_CORNERS`. A figures line names its variation by the `--at` values that signoff prints after the corner, and a line without them is the package as it is. `make records-package-variants RECORDS_CORNERS=slow_cold` runs one corner. The figures are those of the `package` bench (`kmin`, `kmin_freq_ghz`, `delta_max` and the rest).
+
+The spreading resistances of the attach are in `bench/package.spice` as `r_attach_vss_1`, `r_attach_vss_ps_1`, `r_attach_vss_10` and `r_attach_vss_ps_10`. They are the substrate bound of the design notes taken from each tap group to the back of a 250 um die.
+
+## Ground paths
+
+`records/ground_paths.sp` holds a copy of the top level (`pa_driver_ground_paths`) with a 0 V source in the ground lead of every block and in the three runs from the vss group into the power stage (`gate`, `vbias_ps` and `vcas`). It is a diagnostic copy and the product netlist is not changed. The chain sits in the package of `bench/package.spice` with the grounds 1 Mohm apart, a 50 ohm source at rf_in and a 50 ohm load, linearizer on, and one AC point at 2.44 GHz is taken.
+
+Every current is divided by the load current. At the pins the currents are taken from the board into the chip, so the ratios of all pins add up to one. A ground lead is taken from the ground net into the block. `_share` is the magnitude of the ratio, and `_inphase` its part in phase with the load current, which is the part that adds up.
+
+| Figure | Meaning |
+|---|---|
+| `vss_bonds_share`, `vss_ps_bonds_share` | the three bonds of each ground pin together |
+| `vdd_bond_share`, `vdd_ps_bond_share` | each supply bond |
+| `rf_in_return_share` | the rf_in current, which returns to the board through the source |
+| `bias_pins_share` | vctrl, lin_disable and ibias together |
+| `unaccounted` | the worst of what the pin ratios leave over from one and what the leads on each ground leave over from its bonds |
+| `input_match_vss_share` to `bypass_vss_share` | ground lead of each block on vss (the interstage cell does not use its vss pin) |
+| `power_stage_vss_ps_inphase` to `bypass_ps_vss_ps_inphase` | ground lead of each block on vss_ps |
+| `gate_run_share`, `bias_runs_share` | current from the vss group into the power stage's gate, and into its bias and cascode gate |
+
+signoff prints at most 30 figures on a line, so the small paths are lumped and the vss_ps leads are given by their in-phase part alone.
+
