@@ -16,7 +16,9 @@ all: results
 # typical corner, drawn core extracted, every bench in one signoff sim
 JOBS ?= 5
 RESULTS_OUT := build/signoff/results.tt
-results: tools venv layout build/extracted/power_stage.merged.spice
+EXTRACTED := build/extracted/power_stage.merged.spice build/extracted/supply_bypass.tied.spice
+
+results: tools venv layout $(EXTRACTED)
 	@mkdir -p build
 	@signoff sim signoff/pa_driver.toml $(TT_BENCHES) --corner tt --samples 0 -j $(JOBS) --out $(RESULTS_OUT) \
 		> build/results.tt.log 2>&1 || { cat build/results.tt.log; exit 1; }
@@ -46,7 +48,7 @@ layout-plots: layout
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools venv layout build/extracted/power_stage.merged.spice
+signoff: tools venv layout $(EXTRACTED)
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -79,6 +81,13 @@ build/floorplan/floorplan_runs.spice: build/layout/floorplan.gds layout/floorpla
 build/extracted/power_stage.merged.spice: build/layout/power_stage.gds layout/merge_fingers.py spice/power_stage.spice | $(VENV_READY)
 	@signoff extract signoff/power_stage.toml power_stage
 	@$(PYTHON) layout/merge_fingers.py build/extracted/power_stage.spice $@
+
+# The supply bypass has no substrate tap, and its extraction leaves the resistor bodies and the
+# plates' capacitance on a floating substrate, which signoff would tie to node 0: in the package
+# bench that is the board ground behind the bonds. The chain ties it to the cell's own ground.
+build/extracted/supply_bypass.tied.spice: build/layout/supply_bypass.gds layout/tie_substrate.py spice/supply_bypass.spice | $(VENV_READY)
+	@signoff extract signoff/supply_bypass.toml supply_bypass
+	@$(PYTHON) layout/tie_substrate.py build/extracted/supply_bypass.spice $@
 
 # nothing is compiled; the tools and the kit must be on this machine
 tools:

@@ -79,9 +79,13 @@ Rsubstrate vss vss_ps {r_substrate}
 * Spreading resistance from each tap group to the back of a 250 um die, the substrate bound of the
 * design notes taken to the die's thickness, with the tap radii of the drawn floorplan.
 .param tap_radius_vss=86.2u tap_radius_vss_ps=78.3u die_thickness=250u well_sheet=2.2k
-.func r_spread(radius, rho) {ln(die_thickness*(radius/rho + 1/well_sheet)/(radius*(die_thickness/rho + 1/well_sheet)))*well_sheet/(2*3.141592653589793)}
-.param r_attach_vss={die_attach > 0 ? r_spread(tap_radius_vss, 0.01*die_attach) : 1e12}
-.param r_attach_vss_ps={die_attach > 0 ? r_spread(tap_radius_vss_ps, 0.01*die_attach) : 1e12}
+.func spreading(radius, rho, thick, sheet) {ln(thick*(radius/rho + 1/sheet)/(radius*(thick/rho + 1/sheet)))*sheet/(2*3.141592653589793)}
+* ngspice refuses a function call inside a conditional, so the spreading resistance comes first
+.param rho_attach={max(0.01*die_attach, 1e-9)}
+.param r_spread_vss={spreading(tap_radius_vss, rho_attach, die_thickness, well_sheet)}
+.param r_spread_vss_ps={spreading(tap_radius_vss_ps, rho_attach, die_thickness, well_sheet)}
+.param r_attach_vss={die_attach > 0 ? r_spread_vss : 1e12}
+.param r_attach_vss_ps={die_attach > 0 ? r_spread_vss_ps : 1e12}
 Rattach_vss vss 0 {r_attach_vss}
 Rattach_vss_ps vss_ps 0 {r_attach_vss_ps}
 

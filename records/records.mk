@@ -18,7 +18,7 @@ RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step 
 
 records: $(RECORDS_TARGETS)
 
-$(RECORDS_TARGETS): | venv layout build/extracted/power_stage.merged.spice
+$(RECORDS_TARGETS): | venv layout $(EXTRACTED)
 
 # make's call splits its arguments at commas, so a list of values in them is written with $(comma)
 comma := ,
