@@ -168,7 +168,8 @@ keep:
 - every substrate tap on vss_ps (the power stage's guard ring) within 80 um of another centre
 - the two centres 800 um apart or more, with the inductors between them
 - no substrate tap in the supply bypasses or the passive networks
-- a non-conductive die attach
+
+The drawn floorplan keeps it with 86.2 um and 78.3 um, which bounds the substrate at 29.8 ohm.
 
 27 ohm is a lower bound that takes 1 ohm cm for the bulk and 2.2 kohm/sq for the p-well, which is
 half of the kit's 4.4 kohm/sq (the derivation is in ``doc/design_notes.rst``). It does not hold for
@@ -180,12 +181,10 @@ Specification
 -------------
 
 Every row below comes from the last full run of ``signoff run signoff/pa_driver.toml``, at commit
-8ec99ed (C_block 0.45 pF, the model with its envelope memory), which ended in SIGNOFF PASS
-(``build/signoff/pa_driver/spec/values.csv``). That run simulates the chain with the power stage, the linearizer and the
-bias drawn and extracted by Magic (capacitance only), and with the gain stage, the supply bypass
-and the passive networks as schematics. We call this the extracted core. Inductors are Q = 10
-models. The sign-off table labels these rows "met on the schematic" because the gain stage and the
-supply bypass are not drawn.
+757e13b, which ended in SIGNOFF PASS (``build/signoff/pa_driver/spec/values.csv``). That run
+simulates the chain with all five leaf cells drawn and extracted by Magic (capacitance only), the
+floorplan's runs between them, and the passive networks as schematics. We call this the extracted
+chain. Inductors are Q = 10 models. No row of that run is on a schematic netlist.
 
 Minimum and maximum are taken over the four corners. A row held at fewer corners has its value
 under those corners alone. For rows where a lower figure is better (imd3, harmonics, input_match)
@@ -210,46 +209,46 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
      - OP1dB into 50 ohms, linearizer on, tt only
      - >= 10
      -
-     - 13.71
+     - 13.53
      -
      - dBm
-     - extracted core
+     - extracted
      - ``signoff run``
    * - op1db
      - OP1dB into 50 ohms, linearizer on
      - >= 10
-     - 11.72 (slow_hot)
-     - 13.71
-     - 14.05 (fast_cold)
+     - 11.59 (slow_hot)
+     - 13.53
+     - 13.92 (fast_cold)
      - dBm
-     - extracted core
+     - extracted
      - ``signoff run``
    * - gain
      - \|S21\| at 2.44 GHz, linearizer on
      - >= 12
-     - 19.15 (slow_hot)
-     - 21.98
-     - 24.08 (fast_cold)
+     - 18.56 (slow_hot)
+     - 21.36
+     - 23.55 (fast_cold)
      - dB
-     - extracted core
+     - extracted
      - ``signoff run``
    * - op1db_extension
      - OP1dB with the linearizer on less OP1dB with lin_disable high, tt only
      - >= 2
      -
-     - 3.54
+     - 3.40
      -
      - dB
-     - extracted core
+     - extracted
      - ``signoff run``
    * - pae
      - power-added efficiency at OP1dB, linearizer on, tt only
      - >= 15
      -
-     - 29.9
+     - 28.4
      -
      - %
-     - extracted core
+     - extracted
      - ``signoff run``
    * - quiescent_power
      - DC power with no RF input, ibias included, tt only
@@ -258,63 +257,63 @@ The rows of the specification (``signoff/pa_driver.limits.toml``, locked):
      - 48.1
      -
      - mW
-     - extracted core
+     - extracted
      - ``signoff run``
    * - quiescent_power_mismatch
      - the same over ten fixed-seed mismatch samples at tt (minimum and maximum over the samples)
      - <= 60
-     - 46.1 (sample 3)
+     - 46.8 (sample 6)
      -
-     - 51.5 (sample 6)
+     - 52.0 (sample 10)
      - mW
-     - extracted core
+     - extracted
      - ``signoff run``
    * - stability
      - lowest Rollett K from 0.1 to 10 GHz, linearizer on and disabled
      - >= 1
-     - 11.7 (fast_cold)
-     - 16.3
-     - 23.9 (slow_hot)
+     - 12.6 (fast_cold)
+     - 17.4
+     - 25.2 (slow_hot)
      -
-     - extracted core
+     - extracted
      - ``signoff run``
    * - thin_oxide
      - largest terminal voltage of any nfet_01v8 over the compression ramp, up to 3 dB past the
        input 1-dB point
      - <= 1.8
      - 1.16 (fast_cold)
-     - 1.23
-     - 1.23 (tt)
+     - 1.19
+     - 1.20 (slow_cold)
      - V
-     - extracted core
+     - extracted
      - ``signoff run``
    * - imd3
      - tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB, worse product
      - <= -28
-     - -39.7 (slow_hot)
-     - -38.0
-     - -31.8 (fast_cold)
+     - -39.5 (slow_hot)
+     - -37.1
+     - -32.8 (fast_cold)
      - dBc
-     - model, fitted on the extracted core
+     - model, fitted on the extracted chain
      - ``signoff run``
    * - model_agreement
      - largest model-to-transistor output power difference up to 2 dB past the input 1-dB point,
        tt only
      - <= 0.5
      -
-     - 0.27
+     - 0.11
      -
      - dB
-     - model against the extracted core
+     - model against the extracted chain
      - ``signoff run``
    * - ampm (stretch)
      - AM-PM from small signal to OP1dB, linearizer on, tt only
      - <= 5
      -
-     - 0.72
+     - 0.48
      -
      - deg
-     - extracted core
+     - extracted
      - ``signoff run``
 
 The rows of the project's own (``signoff/pa_driver.toml``, not locked), which hold the IP in a
@@ -336,67 +335,67 @@ package and keep its harmonics and input match:
    * - harmonics
      - worse of H2 and H3 at rf_out at OP1dB, linearizer on
      - <= -30
-     - -42.8 (tt)
-     - -42.8
-     - -32.0 (fast_cold)
+     - -43.2 (tt)
+     - -43.2
+     - -32.5 (fast_cold)
      - dBc
-     - extracted core
+     - extracted
      - ``signoff run``
    * - input_match
      - worst \|S11\| from 2.400 to 2.4835 GHz, linearizer on and disabled
      - <= -10
-     - -23.0 (slow_hot)
-     - -21.3
-     - -16.1 (fast_cold)
+     - -23.1 (slow_hot)
+     - -20.7
+     - -16.7 (fast_cold)
      - dB
-     - extracted core
+     - extracted
      - ``signoff run``
    * - package_stability
      - lowest Rollett K from 0.1 to 10 GHz, linearizer on, disabled and at vctrl 0 V, in the
        package
      - >= 1
-     - 2.50 (slow_cold)
-     - 3.68
-     - 4.15 (slow_hot)
+     - 2.52 (slow_cold)
+     - 3.77
+     - 4.23 (slow_hot)
      -
-     - extracted core in the package
+     - extracted, in the package
      - ``signoff run``
    * - package_stability_delta
      - largest \|S11 S22 - S12 S21\| from 0.1 to 10 GHz, in the same three states, in the
        package
      - < 1
-     - 0.839 (slow_cold)
-     - 0.847
-     - 0.875 (fast_cold)
+     - 0.893 (fast_cold)
+     - 0.902
+     - 0.910 (slow_cold)
      -
-     - extracted core in the package
+     - extracted, in the package
      - ``signoff run``
    * - supply_impedance
      - peak chip-side impedance from vdd to vss, 0.1 to 3 GHz, in the package, tt only
      - <= 6.65
      -
-     - 6.44
+     - 6.32
      -
      - ohm
-     - extracted core in the package
+     - extracted, in the package
      - ``signoff run``
    * - supply_impedance_ps
      - peak chip-side impedance from vdd_ps to vss_ps, 0.1 to 3 GHz, in the package, tt only
      - <= 6.65
      -
-     - 5.85
+     - 5.77
      -
      - ohm
-     - extracted core in the package
+     - extracted, in the package
      - ``signoff run``
    * - package_op1db
      - OP1dB into 50 ohms, linearizer on, in the package
      - >= 10
-     - 11.64 (slow_hot)
-     - 13.66
-     - 13.92 (fast_cold)
+     - 11.50 (slow_hot)
+     - 13.49
+     - 13.71 (fast_cold)
      - dBm
-     - extracted core in the package
+     - extracted, in the package
      - ``signoff run``
 
 The package rows run the package model at 27 ohm between the grounds.
@@ -410,7 +409,7 @@ Figures at each corner
 ----------------------
 
 The compression and S-parameter benches print more than the specification judges. The table
-below is from the same sign-off run (extracted core, ideal supply). The compression figures come
+below is from the same sign-off run (extracted chain, ideal supply). The compression figures come
 from one 1.6 us power ramp in each linearizer state, and the S-parameters are at 2.44 GHz unless a
 band is named.
 
@@ -423,104 +422,104 @@ band is named.
      - slow_cold
      - fast_cold
    * - OP1dB, linearizer on (dBm)
-     - 13.71
-     - 11.72
-     - 13.67
-     - 14.05
+     - 13.53
+     - 11.59
+     - 13.46
+     - 13.92
    * - OP1dB, lin_disable high (dBm)
-     - 10.17
-     - 9.09
-     - 10.58
-     - 9.47
+     - 10.12
+     - 9.22
+     - 10.68
+     - 9.36
    * - OP1dB extension (dB)
-     - 3.54
-     - 2.63
-     - 3.09
-     - 4.58
+     - 3.40
+     - 2.36
+     - 2.77
+     - 4.56
    * - Input 1-dB point (dBm, available)
-     - -7.35
-     - -6.42
-     - -8.48
-     - -9.18
+     - -6.89
+     - -5.96
+     - -8.09
+     - -8.76
    * - Psat, highest output over the ramp (dBm)
-     - 15.21
-     - 13.77
-     - 15.45
-     - 16.05
+     - 15.15
+     - 13.70
+     - 15.39
+     - 16.01
    * - PAE at OP1dB (%)
-     - 29.9
-     - 21.8
-     - 30.5
-     - 31.4
+     - 28.4
+     - 21.1
+     - 29.1
+     - 30.7
    * - DC power at OP1dB (mW)
-     - 78.0
-     - 67.1
-     - 75.8
-     - 80.6
+     - 78.6
+     - 67.2
+     - 75.6
+     - 79.8
    * - AM-PM to OP1dB (deg)
-     - 0.72
-     - 3.16
-     - 5.19
-     - 8.78
+     - 0.48
+     - 2.10
+     - 3.41
+     - 6.00
    * - Gain expansion before compression (dB)
-     - 0.95
-     - 0.44
-     - 0.54
-     - 0.83
+     - 0.75
+     - 0.34
+     - 0.45
+     - 0.77
    * - H2 at rf_out at OP1dB (dBc)
-     - -43.0
-     - -36.8
-     - -34.5
-     - -32.0
+     - -43.2
+     - -37.1
+     - -34.9
+     - -32.5
    * - H3 at rf_out at OP1dB (dBc)
-     - -42.8
-     - -45.6
-     - -45.2
-     - -43.5
+     - -43.2
+     - -45.9
+     - -45.7
+     - -44.7
    * - Drain peak over the ramp (V)
      - 5.45
-     - 4.42
-     - 4.80
-     - 6.43
+     - 4.47
+     - 4.73
+     - 6.35
    * - \|S21\|, linearizer on (dB)
-     - 21.98
-     - 19.15
-     - 23.04
-     - 24.08
+     - 21.36
+     - 18.56
+     - 22.47
+     - 23.55
    * - \|S21\|, lin_disable high (dB)
-     - 24.92
-     - 21.32
-     - 25.49
-     - 26.89
+     - 24.05
+     - 20.55
+     - 24.72
+     - 26.21
    * - \|S11\| (dB)
-     - -32.8
+     - -32.1
      - -27.3
-     - -26.0
-     - -19.5
+     - -25.2
+     - -20.3
    * - Worst \|S11\| from 2.400 to 2.4835 GHz (dB), and where (GHz)
-     - -21.3 at 2.483
-     - -23.0 at 2.483
-     - -21.4 at 2.483
-     - -16.1 at 2.4
+     - -20.7 at 2.483
+     - -23.1 at 2.483
+     - -20.9 at 2.483
+     - -16.7 at 2.4
    * - \|S22\| (dB)
-     - -7.14
+     - -7.18
      - -5.74
      - -6.17
-     - -9.77
+     - -9.96
    * - Lowest K, and where (GHz)
-     - 16.3 at 2.44
-     - 23.9 at 2.32
-     - 16.0 at 2.32
-     - 11.7 at 2.54
+     - 17.4 at 2.44
+     - 25.2 at 2.34
+     - 16.8 at 2.32
+     - 12.6 at 2.54
 
 At tt the quiescent 48.1 mW splits into 3.00 mA in the gain stage, 11.33 mA in the power stage
-and 0.24 mA in the bias. The output return loss is only 5.7 to 9.6 dB, because the network gives
+and 0.24 mA in the bias. The output return loss is only 5.7 to 10.0 dB, because the network gives
 the drain the load for power (about 68 + j37 ohm) and not a conjugate match. The gain expands by up
-to 0.95 dB (tt) before it compresses, which shows in the power sweep below.
+to 0.77 dB (fast_cold) before it compresses, which shows in the power sweep below.
 
-H2 has the thinnest harmonic margin at fast_cold (1.7 dB), because the trap's MIM moves with the
+H2 has the thinnest harmonic margin at fast_cold (2.5 dB), because the trap's MIM moves with the
 capacitor corner and the trap lands near 5.27 GHz at cap low (4.57 GHz at cap high). The drain
-peaks at 6.43 V at fast_cold, above the MIM's rated 5.0 V across its plates. The trap capacitor
+peaks at 6.35 V at fast_cold, above the MIM's rated 5.0 V across its plates. The trap capacitor
 is therefore two 0.30 pF units in series with a resistive DC divider, and each sees 4.4 V at
 fast_cold. The DC block and the ladder's shunt capacitor see 3.5 V.
 
@@ -528,7 +527,7 @@ In the package
 --------------
 
 These figures come from the package model above, with two coupled bonds on each ground pin and
-27 ohm between the grounds, on the extracted core, from the same ``signoff run`` as the rows
+27 ohm between the grounds, on the extracted chain, from the same ``signoff run`` as the rows
 (``package`` and ``package_compression``). K and \|Delta\| are taken over 0.1
 to 10 GHz in three states (linearizer on, lin_disable high, and enabled with vctrl at 0 V), and
 the supply impedance over 0.1 to 3 GHz with the RF ports terminated in 50 ohms.
@@ -542,65 +541,65 @@ the supply impedance over 0.1 to 3 GHz with the RF ports terminated in 50 ohms.
      - slow_cold
      - fast_cold
    * - Lowest K, and where (GHz)
-     - 3.68 at 2.56
-     - 4.15 at 2.44
-     - 2.50 at 2.46
-     - 3.35 at 2.72
+     - 3.77 at 2.56
+     - 4.23 at 2.44
+     - 2.52 at 2.46
+     - 3.36 at 6.78
    * - Lowest K, linearizer on
-     - 4.32
-     - 5.18
-     - 3.26
-     - 3.42
+     - 4.46
+     - 5.62
+     - 3.44
+     - 3.38
    * - Largest \|Delta\|
-     - 0.847
-     - 0.855
-     - 0.839
-     - 0.875
+     - 0.902
+     - 0.909
+     - 0.910
+     - 0.893
    * - \|S21\|, linearizer on (dB)
-     - 22.33
-     - 20.03
-     - 24.15
-     - 23.35
+     - 21.82
+     - 19.50
+     - 23.66
+     - 22.95
    * - Load current returning through vss at the carrier
-     - 14 %
-     - 18 %
-     - 16 %
+     - 15 %
+     - 20 %
+     - 17 %
      - 11 %
    * - vdd at the carrier, peak (ohm)
-     - 1.91, 6.44 at 0.49 GHz
-     - 1.84, 6.05 at 0.52 GHz
-     - 1.83, 6.03 at 0.51 GHz
-     - 1.93, 7.31 at 0.48 GHz
+     - 1.80, 6.32 at 0.49 GHz
+     - 1.73, 6.02 at 0.52 GHz
+     - 1.73, 5.99 at 0.51 GHz
+     - 1.83, 7.09 at 0.48 GHz
    * - vdd_ps at the carrier, peak (ohm)
-     - 1.94, 5.85
-     - 1.82, 5.55
-     - 1.82, 5.48
-     - 2.00, 6.51
+     - 1.83, 5.77
+     - 1.72, 5.54
+     - 1.71, 5.46
+     - 1.89, 6.35
    * - OP1dB, linearizer on (dBm)
-     - 13.66
-     - 11.64
-     - 13.62
-     - 13.92
+     - 13.49
+     - 11.50
+     - 13.42
+     - 13.71
    * - OP1dB extension (dB)
-     - 3.97
-     - 3.17
-     - 3.82
-     - 4.16
+     - 3.66
+     - 2.70
+     - 3.35
+     - 4.12
    * - PAE at OP1dB (%)
-     - 29.1
-     - 21.2
-     - 29.6
-     - 30.7
+     - 27.9
+     - 20.6
+     - 28.6
+     - 29.3
    * - H2, H3 at rf_out at OP1dB (dBc)
-     - -44.6, -43.2
-     - -36.7, -45.8
-     - -34.7, -45.5
-     - -32.4, -45.4
+     - -43.7, -43.9
+     - -36.7, -46.7
+     - -34.8, -46.5
+     - -33.8, -45.8
 
-The lowest K is in or near the band at every corner (2.44 to 2.72 GHz), with vctrl at 0 V, and
-the disabled state is within 0.04 of it.
+The lowest K is in the band at tt, slow_hot and slow_cold (2.44 to 2.56 GHz), with vctrl at 0 V,
+and the disabled state is within 0.04 of it. At fast_cold it sits at 6.78 GHz.
 The supply impedance rows are held at tt. At fast_cold, with the MIM corner low, the vdd peak is
-7.31 ohm, and vdd_ps shows 2.00 ohm at the carrier. The ramp's thin-oxide figure in the package
+7.09 ohm, and vdd_ps shows 1.89 ohm at the carrier. The ramp's thin-oxide figure in the package
 is read against the board ground, so it carries the ground bounce and is not judged there.
 
 ``make records-power-up`` (extracted core) ramps the board supply from 0 to 3.6 V in 100 ns at
@@ -913,9 +912,9 @@ which use the extracted core, and from ``records/results``.
 Layout
 ------
 
-The power stage, the linearizer and the bias are drawn in Magic (``layout/``) and pass DRC and
-LVS. The gain stage, the supply bypass and the passive networks are not drawn. Each supply bypass
-will take 66 MIM units of 30 um, about 59,400 um2. The views are written by ``make layout-plots``.
+Every leaf cell is drawn in Magic (``layout/``) and passes DRC and LVS in its own configuration.
+The passive networks are not drawn, and their inductors are Q = 10 models. The views are written
+by ``make layout-plots``.
 
 .. list-table::
    :header-rows: 1
@@ -926,6 +925,24 @@ will take 66 MIM units of 30 um, about 59,400 um2. The views are written by ``ma
    * - .. image:: layout_power_stage.png
      - .. image:: layout_linearizer.png
      - .. image:: layout_bias.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain_stage (224 um2)
+     - supply_bypass (75,364 um2, one on each supply)
+   * - .. image:: layout_gain_stage.png
+     - .. image:: layout_supply_bypass.png
+
+The floorplan (``layout/floorplan.tcl``) places the cells in their two ground groups and draws the
+runs between them. The gain stage, the linearizer and the bias lie within 86.2 um of the vss
+centre, the power stage within 78.3 um of the vss_ps centre 800 um away, and each bypass beside its
+group. The interstage run (metal5, 6 by 626 um, 0.71 nH, 74 fF) takes the gain-stage drain to C_dc
+beside the power stage, and the netlist of every row carries it and the other five runs
+(``spice/floorplan_runs.spice``). The whole floorplan is DRC clean in the kit's KLayout deck
+(``make records-floorplan-drc``).
+
+.. image:: layout_floorplan.png
 
 What was not simulated
 ----------------------

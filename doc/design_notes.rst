@@ -3,13 +3,15 @@ Design notes
 
 These notes keep what the simulations taught us: each failure with its cause and fix, each attempt
 at a missed limit, and the recorded runs that sit outside CI. A figure says where it comes from.
-"Extracted" means the chain with the drawn core (power stage, linearizer and bias) extracted by
-Magic with capacitance only, and the gain stage, the supply bypass and the passive networks as
-schematics, from ``signoff run signoff/pa_driver.toml`` or ``signoff sim signoff/pa_driver.toml``.
-Since the package work the recorded runs of ``records/records.toml`` simulate the same netlist.
+"Extracted" means the chain with every leaf cell (gain stage, linearizer, power stage, bias and
+supply bypass) drawn and extracted by Magic with capacitance only, the floorplan's runs between
+the cells, and the passive networks as schematics, from ``signoff run signoff/pa_driver.toml`` or
+``signoff sim signoff/pa_driver.toml``. Before commit 757e13b "extracted" meant only the power
+stage, the linearizer and the bias, with the gain stage, the supply bypass and no runs as
+schematics. The recorded runs of ``records/records.toml`` simulate the same netlist as sign-off.
 "Schematic" means every block as its hand-written netlist, from ``signoff sim ... --schematic`` or
 the recorded runs made before the records got the drawn cells. Each figure comes from the commit
-that adds it to these notes.
+that adds it to these notes, or the commit it names.
 
 The circuit as it stands
 ------------------------
@@ -24,10 +26,11 @@ The circuit as it stands
      - 0.72 pF series, 5.5 nH shunt leg with 12.9 ohm (res_high_po) to a 7.3 pF return bypass
      - gain-stage gate at its bias
    * - gain_stage
-     - nfet_g5v0d10v5 100/0.5 um, 1 kohm gate feed
+     - nfet_g5v0d10v5 100/0.5 um in 20 fingers, 1 kohm gate feed
      - 3.0 mA, gate 1.17 V
    * - interstage
-     - L_load 7.8 nH, C_dc 0.6 pF, C_block 0.9 pF
+     - L_load 6.9 nH, C_dc 0.55 pF, C_block 0.45 pF, and the floorplan's interstage and gate runs
+       (0.71 nH, 3.0 ohm, 74 fF, and a 20 um run on ``gate``)
      - ``interstage`` at vdd
    * - phase_network
      - two high-pass tees, Z0 = 275 ohm (17.9 nH, 0.237 pF, 0.118 pF in the middle)
@@ -50,19 +53,24 @@ The circuit as it stands
    * - supply_bypass, one on vdd and one on vdd_ps
      - 31 pF undamped, 89 pF in series with 4.0 ohm (res_high_po) as the damping leg
      - no DC current
+   * - floorplan runs (``spice/floorplan_runs.spice``)
+     - interstage, ``gate``, drain, trap return, vbias_ps and vcas, each L and R from its drawn size
+       and C from Magic
+     - no DC current but the bias lines' microamps
 
 The quiescent power is 48.1 mW at tt (``quiescent`` bench).
 
 Figures at the four corners
 ---------------------------
 
-Every figure below comes from ``signoff run signoff/pa_driver.toml`` at commit 8ec99ed (extracted,
-ideal supply, SIGNOFF PASS), with C_block at 0.45 pF and the model with its envelope memory. The package figures are in the sections on the package. The linearizer is on unless
-the name says ``off``. The compression figures come from one 1.6 us ramp for each linearizer state.
-The circuit before the package work (high-pass output match, first-cut input match, one supply and
-one ground) gave the figures of commit 75913e3, quoted where they are compared.
+Every figure below comes from ``signoff run signoff/pa_driver.toml`` at commit 757e13b (every cell
+extracted, the floorplan's runs in the netlist, ideal supply, SIGNOFF PASS), with C_block at
+0.45 pF and the model with its envelope memory. The package figures are in the sections on the
+package. The linearizer is on unless the name says ``off``. The compression figures come from one
+1.6 us ramp for each linearizer state. The circuit with only the power stage, the linearizer and
+the bias drawn, and no runs, gave the figures of commit 8ec99ed, quoted where they are compared.
 
-.. list-table:: extracted
+.. list-table:: extracted, commit 757e13b
    :header-rows: 1
 
    * - Figure
@@ -71,81 +79,83 @@ one ground) gave the figures of commit 75913e3, quoted where they are compared.
      - slow_cold
      - fast_cold
    * - s21_db
-     - 21.98
-     - 19.15
-     - 23.04
-     - 24.08
+     - 21.36
+     - 18.56
+     - 22.47
+     - 23.55
    * - kmin (both states)
-     - 16.3
-     - 23.9
-     - 16.0
-     - 11.7
+     - 17.4
+     - 25.2
+     - 16.8
+     - 12.6
    * - s11_band_db (worst, 2.400 to 2.4835 GHz), s22_db
-     - -21.3, -7.1
-     - -23.0, -5.7
-     - -21.4, -6.2
-     - -16.1, -9.8
+     - -20.7, -7.2
+     - -23.1, -5.7
+     - -20.9, -6.2
+     - -16.7, -10.0
    * - op1db_dbm
-     - 13.71
-     - 11.72
-     - 13.67
-     - 14.05
+     - 13.53
+     - 11.59
+     - 13.46
+     - 13.92
    * - op1db_off_dbm
-     - 10.17
-     - 9.09
-     - 10.58
-     - 9.47
+     - 10.12
+     - 9.22
+     - 10.68
+     - 9.36
    * - op1db_extension_db
-     - 3.54
-     - 2.63
-     - 3.09
-     - 4.58
+     - 3.40
+     - 2.36
+     - 2.77
+     - 4.56
    * - psat_dbm
-     - 15.21
-     - 13.77
-     - 15.45
-     - 16.05
+     - 15.15
+     - 13.70
+     - 15.39
+     - 16.01
    * - pae_pct
-     - 29.9
-     - 21.8
-     - 30.5
-     - 31.4
+     - 28.4
+     - 21.1
+     - 29.1
+     - 30.7
    * - ampm_deg
-     - 0.7
-     - 3.2
-     - 5.2
-     - 8.8
+     - 0.5
+     - 2.1
+     - 3.4
+     - 6.0
    * - gain_expansion_db
-     - 0.95
-     - 0.44
-     - 0.54
-     - 0.83
+     - 0.75
+     - 0.34
+     - 0.45
+     - 0.77
    * - thin_oxide_max_v
-     - 1.23
      - 1.19
-     - 1.23
+     - 1.17
+     - 1.20
      - 1.16
    * - h2_dbc, h3_dbc at OP1dB
-     - -43.0, -42.8
-     - -36.8, -45.6
-     - -34.5, -45.2
-     - -32.0, -43.5
+     - -43.2, -43.2
+     - -37.1, -45.9
+     - -34.9, -45.7
+     - -32.5, -44.7
    * - drain_peak_v
      - 5.45
-     - 4.42
-     - 4.80
-     - 6.43
+     - 4.47
+     - 4.73
+     - 6.35
    * - model imd3_dbc
-     - -38.0
-     - -39.7
-     - -33.6
-     - -31.8
+     - -37.1
+     - -39.5
+     - -33.7
+     - -32.8
 
 The quiescent power is 48.1 mW at tt (3.00 mA in the gain stage, 11.33 mA in the power stage,
-0.24 mA in the bias), and 46.1 to 51.5 mW over the ten mismatch samples of the extracted chain.
-The model agrees with the chain's ramp within 0.27 dB at tt. C_block went from 0.9 to 0.45 pF
-after the package work (symmetric products, below), which moved OP1dB by 0.16 dB at most and
-lowered AM-PM at tt from 2.1 to 0.7 degrees.
+0.24 mA in the bias), and 46.8 to 52.0 mW over the ten mismatch samples. The model agrees with the
+chain's ramp within 0.11 dB at tt. Against commit 8ec99ed, drawing the last two cells and adding the
+runs (with L_load and C_dc retuned, in "Every cell drawn and the floorplan") lowered the gain by 0.5
+to 0.6 dB at every corner, OP1dB by 0.13 to 0.21 dB and PAE at tt from 29.9 to 28.4 %, and the
+extension at tt from 3.54 to 3.40 dB. The lost gain is the interstage run's 3 ohm in series with
+C_dc. K without the package is lowest near the band, at 12.6 or more.
 
 At commit 5df27a7 (C_block 0.9 pF), against the circuit before the package work, the new output
 network lifted the gain by 0.9 to 2.2 dB and PAE at tt from 25.2 to 29.8 %, because its drain load
@@ -153,10 +163,10 @@ sits nearer the load-pull's optimum. OP1dB moved by -0.27 dB (slow_cold) to +0.3
 The extension at tt fell from 4.71 to 3.68 dB, and AM-PM at slow_cold and fast_cold was 5.8 and
 6.8 degrees (3.6 and 9.3 before). The gain's second peak near 4.5 to 5 GHz is
 gone (\|S21\| at 4.88 GHz is -12.0 dB at tt and +0.8 dB at fast_cold, against 15.8 and 17.3 dB
-before), and K without the package is lowest near the band, at 11.7 or more (8ec99ed).
+before).
 
-The expansion is 0.95 dB or less at every corner, inside the plan's +1 dB budget.
-The drain now swings to 6.4 V at fast_cold. The cascode (nfet_g5v0d10v5) takes that, and each MIM
+The expansion is 0.77 dB or less at every corner, inside the plan's +1 dB budget.
+The drain swings to 6.4 V at fast_cold. The cascode (nfet_g5v0d10v5) takes that, and each MIM
 on the drain side sees 4.4 V or less (the output network, below). No row judges the cascode's
 drain stress.
 
@@ -261,6 +271,50 @@ Failures and their fixes
      - The bench printed 31 figures, and ``signoff sim`` shows 30 on its line and ends it with
        "and 1 more", which the records' figure check does not read.
      - The bench prints 30 figures (the 2 MHz worse product was dropped, its two products stay).
+   * - The first extraction of the drawn gain stage found 20 devices on 20 gate nets
+     - With gate contacts on one side only, the generator gives each finger a gate pad of its own.
+     - ``layout/gain_stage.tcl`` draws a metal1 bar across every pad, fed from the 1 kohm feed at
+       its left end.
+   * - res_high_po units of 0.5 um failed Magic's P+ poly.1a check in the supply bypass (26 errors)
+     - At 0.5 um the generator draws a resistor body 0.34 um long, under the 0.35 um of the rule.
+     - The units are 0.51 um long in layout and schematic alike, which raises the damping
+       resistance by about 0.5 %.
+   * - With the drawn supply bypass the package bench's lowest K at tt fell from 3.68 at 2.56 GHz
+       to 2.26 at 10 GHz
+     - The cell has no substrate tap, so Magic leaves the resistor bodies and 1.0 pF of plate
+       capacitance on a floating substrate, which signoff ties to node 0. In the package bench
+       node 0 is the board ground behind the bonds.
+     - ``layout/tie_substrate.py`` ties that net to the cell's own ground, and the chain simulates
+       the result (``extracted =`` in ``signoff/pa_driver.toml``). K is 3.77 at tt again.
+   * - The undamped-bypass fault could no longer fail once the bypass was drawn
+     - The patch changed the schematic only, and the chain simulates the extraction.
+     - The patch draws the two legs' bottom plates as one sheet and writes the schematic to match,
+       and the fault rebuilds the extraction before its run.
+   * - A supply bypass drawn with the 1p41 resistor width, 13 units or units twice as long failed
+       ``signoff extract`` with a size message
+     - LVS compares resistor widths and lengths after merging parallel units. We had taken it to
+       compare no resistor body, and only the third terminal is left out.
+     - Nothing to mend. The cell's own row caught all three copies too (real part 3.02, 2.93 and
+       2.37 ohm at tt, the last only at slow_hot with 2.46 ohm), so it stays as a second check.
+   * - Magic put 0.64 pF between the vbias_ps and interstage runs, where they cross over 0.6 by
+       6 um, and about 1 pF between the vcas and drain runs
+     - The same crossing drawn alone gives 0.39 fF, so Magic's coupling between long runs on
+       different metals is wrong here. We did not trace it further.
+     - The runs are extracted without coupling, so each run's capacitance goes to the substrate.
+       The crossings would add well under 1 fF each.
+   * - The interstage run took the extension at tt from 3.54 to 2.66 dB and AM-PM from 0.7 to
+       2.8 degrees
+     - The run's 0.71 nH is in series with C_dc, so ``gate`` saw more of the interstage swing, and
+       its 37 fF at the gain stage pulled the tank down.
+     - C_dc 0.55 pF and L_load 6.9 nH ("Every cell drawn and the floorplan", below).
+   * - ``signoff sim --at bond_pitch=...`` stopped with "the deck of bench package never uses
+       {bond_pitch}"
+     - signoff finds a parameter only at the start of a braced expression, and the pitch was used
+       only inside ``wire_m``.
+     - The pitch enters through ``.param d_next={bond_pitch}``, which gives the same figures.
+   * - The package bench stopped with "Undefined parameter [r_spread]"
+     - ngspice refuses a function call inside the conditional of a ``.param``.
+     - The spreading resistance is a parameter of its own, and the conditional picks it.
 
 Attempts at the extension row
 -----------------------------
@@ -1218,9 +1272,10 @@ The kit gives the p-well as 4.4 kohm/sq (Magic's extraction table) and no figure
 take half the well figure, 2.2 kohm/sq, and 1 ohm cm for the bulk, a tenth of the 10 ohm cm
 or more that is usual for a lightly doped p-type bulk. With R1 = R2 = 400 um the vss group gives 11.6 ohm and the power stage 15.4 ohm, so
 the substrate is 27 ohm or more. The nwells and junctions on the way only add resistance at DC.
-The bound does not hold for a wafer with a heavily doped bulk under an epitaxial layer, or with a
-conductive die attach that ties the back of the die to the exposed pad. The datasheet asks for a
-non-conductive attach, and ``records/results/package.txt`` keeps 1 ohm beside every figure.
+The bound does not hold for a wafer with a heavily doped bulk under an epitaxial layer. A
+conductive die attach leaves it in place and adds a path from each ground group to the paddle,
+which the package variants below run. ``records/results/package.txt`` keeps 1 ohm beside every
+figure. The drawn floorplan (below) keeps the rule with 86.2 and 78.3 um, which gives 29.8 ohm.
 
 ``bench/package.spice`` runs every package row at 27 ohm. Deep n-well under the vss cells was not
 needed, so the linearizer and bias layouts are unchanged.
@@ -1790,6 +1845,266 @@ settling is not one exponential from 8 ns (11 % residual), so the bench failed t
 kept. A memory term that holds the split would need the fast drain term with a sensitivity taken
 over its real swing, which the chain's step cannot give, because that term settles inside the
 networks' RF transient.
+
+Every cell drawn and the floorplan
+----------------------------------
+
+With the gain stage and the supply bypass drawn, every leaf cell of ``signoff/pa_driver.toml`` is
+extracted, and ``spec/values.csv`` of the sign-off run has no row on a schematic netlist. The
+floorplan places the five cells in their two ground groups and draws the runs between them, and
+those runs enter the chain's netlist for every row.
+
+The gain stage
+~~~~~~~~~~~~~~
+
+``layout/gain_stage.tcl`` draws the 100 um nfet_g5v0d10v5 as one 20-finger generator instance
+with its gate contacts on top. The 11 source strips run down on metal1 to a vss bar over the bottom
+of the thick-oxide tap ring, and the 10 drain strips go up to one 1.2 um metal2 strap across the
+middle of the fingers, which leaves the cell on its right edge. The strap is sized for 3 mA
+average at 2.8 mA/um and about 3.7 mA rms at 6.1 mA/um (metal2 at 90 C in the tech LEF). The
+3.7 mA rms is a hand figure. The 1 kohm feed (res_high_po 0.69 by 1.0 um) sits at the left end
+of the gate bar, and its lower head is the ``bias`` port. The cell is 23.6 by 9.5 um.
+
+``signoff/gain_stage.toml`` holds the drain capacitance at 2.44 GHz (Im(Y)/omega with the gate on
+an AC ground, biased from a 2.5 um replica at 50 uA, ``bench/gain_stage_drain.sp``) between 50
+and 64 fF. The upper limit is the schematic with its 25 fF wire-load estimate, and the lower one
+sits under every correct drawing and over a copy with four fingers missing.
+
+.. list-table:: gain stage drain, fF (``signoff sim``, the schematic with its estimated wire loads and the drawn cell)
+   :header-rows: 1
+
+   * - Corner
+     - Drain, schematic
+     - Drain, extracted
+     - Gate to drain, schematic
+     - Gate to drain, extracted
+   * - tt
+     - 62.85
+     - 54.18
+     - 28.67
+     - 33.26
+   * - slow_hot
+     - 63.49
+     - 54.80
+     - 27.58
+     - 32.18
+   * - slow_cold
+     - 63.32
+     - 54.55
+     - 27.59
+     - 32.19
+   * - fast_cold
+     - 62.27
+     - 53.63
+     - 29.88
+     - 34.46
+
+Magic finds 12.0 fF of wiring from the drain to vss and 4.6 fF from the drain to the gate, most of
+it where the strap crosses the gates. Two scratch copies, not kept, checked the window: a 4.8 um
+strap reaching 30 um past the ring gave 64.3 to 65.5 fF and failed at every corner, and 16 fingers
+gave 43.4 fF at tt (LVS fails that one too). Metal over field adds only about 0.034 fF/um2, so a
+long narrow strap of 40 um would still pass by about 4 fF (a hand estimate).
+
+The supply bypass
+~~~~~~~~~~~~~~~~~
+
+``layout/supply_bypass.tcl`` draws seven columns of 30 um MIM units, 17 on the ground sheet at the
+bottom and 49 on the damping sheet above, with the 25 res_high_po units (5.73 by 0.51 um) in one
+row in the channel between them. Each leg's bottom plates are one metal3 sheet, split along the
+middle of the resistor row, and each column's top plates join one metal4 stripe that runs down to
+the supply strap. The ground strap (metal3) and the supply strap (metal4) run the width of the
+cell along its bottom edge, 4 um wide. The drain choke carries about 25 mA peak at OP1dB, 17.7 mA
+rms, which needs 1.2 um at 14.9 mA/um. The cell is 229 by 329 um and has no substrate tap.
+
+``signoff/supply_bypass.toml`` holds the real part of the cell's impedance at 0.55 GHz between
+1.63 and 2.43 ohm at every corner, 20 % either side of the schematic's 2.03 ohm at tt
+(``bench/supply_bypass_impedance.sp``). Every corner of the schematic and of the drawing lies
+inside, and units twice as long leave the band only at slow_hot, so the row holds at every corner.
+
+.. list-table:: supply bypass, ohm (``signoff sim``, schematic and drawn cell)
+   :header-rows: 1
+
+   * - Corner
+     - Real part at 0.55 GHz, schematic
+     - Real part at 0.55 GHz, extracted
+     - \|Z\| at 2.44 GHz, schematic
+     - \|Z\| at 2.44 GHz, extracted
+   * - tt
+     - 2.030
+     - 1.978
+     - 1.757
+     - 1.658
+   * - slow_hot
+     - 2.189
+     - 2.121
+     - 1.667
+     - 1.572
+   * - slow_cold
+     - 2.148
+     - 2.084
+     - 1.658
+     - 1.565
+   * - fast_cold
+     - 1.812
+     - 1.774
+     - 1.802
+     - 1.707
+
+Magic puts 4.22 pF between damp and supply on top of the MIM devices, about 79 fF a unit, which
+looks like the plate overlap counted once more as metal3 to metal4 wiring. We did not check that
+further. It adds about 5 % to the damping leg, which the cell's row and the supply impedance rows
+see, and both are met with it.
+
+The floorplan and its runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/floorplan.tcl`` reads the GDS of the five cells and places them in two groups whose
+centres are 800 um apart. The gain stage, the linearizer and the bias sit within 86.2 um of the
+vss centre (their outlines, which hold their tap rings), the power stage within 78.3 um of the
+vss_ps centre, and the two supply bypasses, which have no tap, beside their groups. The script
+labels the IP pins on the cells' own ports, draws the runs in a cell of their own, and writes
+``build/layout/floorplan_groups.txt`` with each group's radius. C_dc sits beside the power stage,
+so the long run is on ``interstage`` and only 20 um of run is left on ``gate``.
+
+.. list-table:: runs of the floorplan (``spice/floorplan_runs.spice``, written by ``make layout``)
+   :header-rows: 1
+
+   * - Run
+     - From, to
+     - Metal, width, length
+     - L, R
+     - C (Magic)
+   * - interstage
+     - gain-stage drain, C_dc beside the power stage
+     - metal5, 6 um, 626 um
+     - 0.71 nH, 3.0 ohm
+     - 74.3 fF
+   * - gate
+     - C_dc, the power stage's gate comb
+     - metal4, 2 um, 20 um
+     - 13 pH, 0.47 ohm
+     - 2.3 fF
+   * - drain
+     - drain strap, output network
+     - metal5, 10 um, 59 um
+     - 33 pH, 0.17 ohm
+     - 11.9 fF
+   * - trap_return
+     - trap capacitor, the power stage's guard ring
+     - metal4, 2 um, 50 um
+     - 41 pH, 1.2 ohm
+     - 5.1 fF
+   * - vbias_ps
+     - bias cell, the power stage's gate feed
+     - metal3, 0.6 um, 744 um
+     - 1.11 nH, 58 ohm
+     - 67.2 fF
+   * - vcas
+     - bias cell, the cascode bypass
+     - metal3, 0.6 um, 842 um
+     - 1.27 nH, 66 ohm
+     - 77.7 fF
+
+Each run is a subcircuit of L in series with R and half its C at each end, to the ground of that
+end. L comes from the straight-conductor formula of ``bench/package.spice`` with the strip's
+geometric mean radius, 0.2235 (w + t), R from the sheet resistance of Magic's extraction table,
+and C from Magic's extraction of the runs cell alone, so that no cell's own wiring is counted
+twice. ``layout/floorplan_runs.py`` writes the file into ``build/floorplan``, the committed copy
+in ``spice/`` is what the benches include, and the ``rebuilt`` check of ``signoff run`` holds the
+two equal. The runs enter ``interstage``, ``output_match`` and ``pa_driver`` (the bias lines), so
+every bench and record that instances those gets them, the model's block benches included.
+
+``make records-floorplan-drc`` runs the kit's KLayout deck (feol, beol and offgrid, one thread)
+over the whole floorplan with every cell in place (``records/results/floorplan_drc.txt``). Magic
+writes its low-tap-density marker (81/14) over a top cell larger than 500 um, 250 um in from the
+edge. Here it covers only the empty field between the groups, where there is no diffusion, so no
+latch-up rule is relaxed on a device.
+
+Retuning for the runs
+~~~~~~~~~~~~~~~~~~~~~
+
+The runs first went in with the tank as it was. At tt (extracted core, the supply bypass still a
+schematic) the extension fell from 3.54 to 2.66 dB, AM-PM rose from 0.7 to 2.8 degrees and the
+gain fell by 1.4 dB. The interstage run's inductance sits in series with C_dc, so ``gate`` takes a
+larger share of the interstage swing and the power stage compresses earlier against the linearizer
+(review case D5). Its 37 fF at the gain-stage end is about 7 % of the tank. We kept the branch's
+reactance first, with C_dc 0.55 pF (16.45 um) in place of 0.6 pF, so that 0.55 pF and 0.72 nH
+together have the reactance of 0.6 pF alone at 2.44 GHz, then moved L_load. Each row below is one
+``signoff sim signoff/pa_driver.toml sparams compression`` run in a scratch copy.
+
+.. list-table:: retuning at tt (extracted core, supply bypass as schematic)
+   :header-rows: 1
+
+   * - C_dc, L_load
+     - Gain (dB)
+     - OP1dB (dBm)
+     - Extension (dB)
+     - PAE (%)
+     - AM-PM (deg)
+   * - 0.6 pF, 7.8 nH (no retune)
+     - 20.55
+     - 13.38
+     - 2.66
+     - 27.5
+     - 2.81
+   * - 0.55 pF, 7.8 nH
+     - 20.56
+     - 13.45
+     - 3.13
+     - 27.9
+     - 2.46
+   * - 0.55 pF, 7.5 nH
+     - 20.85
+     - 13.49
+     - 3.25
+     - 28.1
+     - 1.90
+   * - 0.55 pF, 7.3 nH
+     - 21.03
+     - 13.51
+     - 3.33
+     - 28.3
+     - 1.48
+   * - 0.55 pF, 7.1 nH
+     - 21.21
+     - 13.52
+     - 3.38
+     - 28.3
+     - 1.00
+   * - 0.6 pF, 7.1 nH
+     - 21.29
+     - 13.50
+     - 2.94
+     - 28.1
+     - 1.64
+   * - 0.55 pF, 6.9 nH (kept)
+     - 21.36
+     - 13.53
+     - 3.40
+     - 28.4
+     - 0.48
+   * - 0.55 pF, 6.7 nH
+     - 21.49
+     - 13.51
+     - 3.40
+     - 28.4
+     - 0.80
+
+6.9 nH puts the AM-PM minimum at tt, as 7.8 nH did before the runs. The same copy gave OP1dB of
+11.59, 13.46 and 13.92 dBm at slow_hot, slow_cold and fast_cold, and the sign-off run on the kept
+circuit with the bypass drawn is the table at the top of these notes. The 0.6 dB of gain that is
+not won back is the run's 3 ohm, which a wider run would lower at the cost of more capacitance on
+the tank.
+
+The substrate bound from the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bound of "Substrate between the grounds" now takes its radii from the floorplan: 86.2 um for
+the vss group and 78.3 um for the power stage, 800 um apart, so R1 = R2 = 400 um. With 1 ohm cm and
+2.2 kohm/sq the vss group gives 14.0 ohm and the power stage 15.8 ohm, so the drawn floorplan puts
+29.8 ohm or more between the grounds. The datasheet's rule (within 100 um and 80 um) gives 27 ohm,
+and the package bench keeps 27 ohm, the rule's bound and the lower of the two, so a floorplan that
+only just keeps the rule is still covered.
 
 Recorded runs
 -------------

@@ -13,7 +13,8 @@ specification and the measured figures of the built circuit, by hand calculation
 Runs on the packaged circuit showed that it needed three ground bonds a pin, and the plan's
 paragraph on package stability was read once more, by hand and with the measured K figures
 (B1 to B5). The plan's paragraphs on symmetric products were read by a reviewer by hand (Q2, Q3),
-before the memory was traced by run.
+before the memory was traced by run. The same reading covered the rows of the last two drawn cells
+(Q1), and the plan's floorplan was read by hand before it was drawn (D5).
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +323,38 @@ before the memory was traced by run.
        slow_hot and slow_cold, 0.04 or less under the disabled one.
      - ``package_stability`` and ``package_stability_delta``; tests/test_package.py picks the
        worst of the three states in each order.
+   * - Q1
+     - The drawn-cell rows as first planned could not pass in one case and could not fail in two.
+       The bypass is 2.0 - j3.0 ohm at 0.55 GHz, so a real part of 4.0 ohm within 20 % fails a
+       correct cell, and its impedance at the carrier or the gain stage's drain current cannot
+       move with a capacitance-only extraction.
+     - serious
+     - The bypass row holds the real part at 0.55 GHz within 20 % of the schematic's 2.03 ohm at
+       tt (1.63 to 2.43 ohm, every corner). A 1p41 resistor, 13 units or units twice as long give
+       3.02, 2.93 and 2.46 ohm (the last at slow_hot) and fail. LVS also refuses all three on their
+       resistor sizes. The gain stage's row holds its drain capacitance at 2.44 GHz to 50 to
+       64 fF, set from the schematic with its wire loads (62.3 to 63.5 fF). The drawn cell gives
+       53.6 to 54.8 fF, a strap drawn 4.8 um wide and 30 um long 64.3 to 65.5 fF, and four
+       fingers fewer 43.4 fF.
+     - ``signoff run signoff/supply_bypass.toml`` and ``signoff/gain_stage.toml`` (SIGNOFF PASS at
+       commit 757e13b); ``supply_impedance`` with the drawn bypass; the scratch copies in
+       ``doc/design_notes.rst`` (every cell drawn).
+   * - D5
+     - The floorplan keeps the vss taps and the power stage 800 um apart, so the gain-stage drain
+       must reach the power-stage gate across about 600 um (0.5 to 0.65 nH, 70 to 80 fF), and no
+       netlist carries it. On ``gate`` it resonates with the input near 6 GHz and lifts the gate
+       swing, on ``interstage`` its capacitance is 15 % of the tank, and a 0.3 nH trap return adds
+       9 ohm at 4.88 GHz.
+     - serious
+     - ``layout/floorplan.tcl`` draws the runs, and every run enters the netlist of every row from
+       its drawn length and width (L, R) and Magic's extraction (C). C_dc sits beside the power
+       stage, so the 626 um run (0.71 nH, 3.0 ohm, 74 fF) is on ``interstage`` and 20 um are left
+       on ``gate``. In series with C_dc the run still lifted the gate swing (extension 3.54 to
+       2.66 dB at tt), so C_dc is 0.55 pF and L_load 6.9 nH, and the extension is 3.40 dB at tt.
+       The trap return is 50 um (41 pH, 1.3 ohm at 4.88 GHz), and H2 at fast_cold is -32.5 dBc.
+     - Every row of ``signoff run signoff/pa_driver.toml`` (SIGNOFF PASS at commit 757e13b, the
+       ``rebuilt`` check on ``spice/floorplan_runs.spice``); ``make records-floorplan-drc``; the
+       retuning table in ``doc/design_notes.rst``.
    * - Q2
      - The lin_drain ripple is 88 to 126 mV against a few mV at ``gate`` and vcas, so a diagnostic
        points there. Holding lin_drain at DC (a bypass, a low return or a choke) turns the

@@ -23,31 +23,31 @@ vss_ps: power stage, vcas bypass, output network
 
 ## Results
 
-Every row is judged with the power stage, the linearizer and the bias drawn and extracted by Magic (capacitance only), and with the gain stage, the supply bypass and the passive networks as schematics (transistors with junction areas and estimated wire loads, kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from the last full `signoff run signoff/pa_driver.toml`, at commit 8ec99ed (C_block 0.45 pF, the model with its envelope memory), which ended in SIGNOFF PASS. The table names the worst corner. The sign-off table says "met on the schematic" for these rows because the gain stage and the supply bypass are not drawn.
+Every row is judged with all five leaf cells (gain stage, linearizer, power stage, bias and supply bypass) drawn and extracted by Magic (capacitance only), the floorplan's runs between the cells in the netlist, and the passive networks as schematics (kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from the last full `signoff run signoff/pa_driver.toml`, at commit 757e13b, which ended in SIGNOFF PASS with no row on a schematic netlist. The table names the worst corner.
 
 The first twelve rows are the specification's (`signoff/pa_driver.limits.toml`, locked). The rest are the project's own (`signoff/pa_driver.toml`), for the harmonics, the input match and the IP in a package.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| function_tt: OP1dB, linearizer on | at least 10 dBm | 13.7 dBm | tt | extracted core |
-| op1db: OP1dB, linearizer on | at least 10 dBm | 11.7 dBm | slow_hot | extracted core |
-| gain: small-signal gain | at least 12 dB | 19.1 dB | slow_hot | extracted core |
-| op1db_extension: OP1dB on less disabled | at least 2 dB | 3.5 dB | tt | extracted core |
-| pae: PAE at OP1dB | at least 15% | 29.9% | tt | extracted core |
-| quiescent_power | at most 60 mW | 48.1 mW | tt | extracted core |
-| quiescent_power_mismatch (10 samples) | at most 60 mW | 51.5 mW | tt, sample 6 | extracted core |
-| stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 11.7 | fast_cold | extracted core |
-| thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.23 V | tt | extracted core |
-| ampm (stretch): AM-PM to OP1dB | at most 5 deg | 0.7 deg | tt | extracted core |
-| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -31.8 dBc | fast_cold | model with envelope memory, fitted on the extracted core |
-| model_agreement: model against the chain's ramp | at most 0.5 dB | 0.27 dB | tt | model against the extracted core |
-| harmonics: worse of H2 and H3 at OP1dB | at most -30 dBc | -32.0 dBc | fast_cold | extracted core |
-| input_match: worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -16.1 dB | fast_cold | extracted core |
-| package_stability: lowest K in the package, three linearizer states | at least 1 | 2.50 | slow_cold | extracted core in the package |
-| package_stability_delta: largest \|Delta\| in the package | under 1 | 0.875 | fast_cold | extracted core in the package |
-| supply_impedance: peak at vdd, 0.1 to 3 GHz | at most 6.65 ohm | 6.44 ohm | tt | extracted core in the package |
-| supply_impedance_ps: peak at vdd_ps, 0.1 to 3 GHz | at most 6.65 ohm | 5.85 ohm | tt | extracted core in the package |
-| package_op1db: OP1dB in the package | at least 10 dBm | 11.6 dBm | slow_hot | extracted core in the package |
+| function_tt: OP1dB, linearizer on | at least 10 dBm | 13.5 dBm | tt | extracted |
+| op1db: OP1dB, linearizer on | at least 10 dBm | 11.6 dBm | slow_hot | extracted |
+| gain: small-signal gain | at least 12 dB | 18.6 dB | slow_hot | extracted |
+| op1db_extension: OP1dB on less disabled | at least 2 dB | 3.4 dB | tt | extracted |
+| pae: PAE at OP1dB | at least 15% | 28.4% | tt | extracted |
+| quiescent_power | at most 60 mW | 48.1 mW | tt | extracted |
+| quiescent_power_mismatch (10 samples) | at most 60 mW | 52.0 mW | tt, sample 10 | extracted |
+| stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 12.6 | fast_cold | extracted |
+| thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.20 V | slow_cold | extracted |
+| ampm (stretch): AM-PM to OP1dB | at most 5 deg | 0.5 deg | tt | extracted |
+| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -32.8 dBc | fast_cold | model with envelope memory, fitted on the extracted chain |
+| model_agreement: model against the chain's ramp | at most 0.5 dB | 0.11 dB | tt | model against the extracted chain |
+| harmonics: worse of H2 and H3 at OP1dB | at most -30 dBc | -32.5 dBc | fast_cold | extracted |
+| input_match: worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -16.7 dB | fast_cold | extracted |
+| package_stability: lowest K in the package, three linearizer states | at least 1 | 2.52 | slow_cold | extracted, in the package |
+| package_stability_delta: largest \|Delta\| in the package | under 1 | 0.910 | slow_cold | extracted, in the package |
+| supply_impedance: peak at vdd, 0.1 to 3 GHz | at most 6.65 ohm | 6.32 ohm | tt | extracted, in the package |
+| supply_impedance_ps: peak at vdd_ps, 0.1 to 3 GHz | at most 6.65 ohm | 5.77 ohm | tt | extracted, in the package |
+| package_op1db: OP1dB in the package | at least 10 dBm | 11.5 dBm | slow_hot | extracted, in the package |
 
 The package rows run the package model below, at 27 ohm between the grounds, in the same `signoff run`.
 
@@ -65,7 +65,7 @@ Read these before bonding the IP.
 
 A release run (`signoff run signoff/pa_driver.toml --release`) was made once, at commit 2855e83, on the circuit before the package work, and ended in SIGNOFF PASS. The present circuit has not had a release run. The open items of `signoff/pending` are the project's own model comparisons, the product split and the two cells that are not drawn yet, not rows of the specification.
 
-Each drawn cell also has its own configuration (`signoff/power_stage.toml`, `signoff/linearizer.toml`, `signoff/bias.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell.
+Each drawn cell also has its own configuration (`signoff/gain_stage.toml`, `signoff/linearizer.toml`, `signoff/power_stage.toml`, `signoff/bias.toml`, `signoff/supply_bypass.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell: the gain stage's drain capacitance at 2.44 GHz, the linearizer's on-resistance, the cascode gate swing, the mirror gain and the bypass's real part at 0.55 GHz.
 
 The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate and from the chain's gain after a step in drive, which gives a first-order envelope memory. It prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB, and the products at 2 MHz spacing. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone` and `make records-two-tone-spacing`, outside CI) sets each corner's tone level from that corner's own compression run. On the extracted core its worse product at 20 MHz is -41.5 dBc at tt and -30.2 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model lies within 1.5 dB of the worse product at three corners and misses at tt (+4.3 dB) and slow_hot (-2.8 dB). Those two corners, the product split and the model's error at the two-tone peak are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
 
@@ -98,6 +98,14 @@ These plots are written by `make plots` (`doc/plots.py`) from the tt runs of `ma
 |---|---|---|
 | ![power_stage](doc/layout_power_stage.png) | ![linearizer](doc/layout_linearizer.png) | ![bias](doc/layout_bias.png) |
 
+| gain_stage | supply_bypass |
+|---|---|
+| ![gain_stage](doc/layout_gain_stage.png) | ![supply_bypass](doc/layout_supply_bypass.png) |
+
+The floorplan places the cells in their two ground groups, 800 um apart, and draws the runs between them (the interstage run from the gain-stage drain to C_dc beside the power stage, the short run on `gate`, the drain run, the trap's return and the two bias lines). Each run enters the chain's netlist from its drawn length and width and from Magic's capacitance (`spice/floorplan_runs.spice`, written by `make layout`).
+
+![floorplan](doc/layout_floorplan.png)
+
 ## Pins
 
 The top-level subcircuit is `pa_driver` in `spice/pa_driver.spice`, with its ports in this order.
@@ -120,12 +128,12 @@ With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the tt benches (the package bench included) on the chain with the drawn core extracted and prints the results table |
-| `make layout` | builds the GDS of each drawn cell in `build/layout` from its Magic script in `layout/` |
+| `make` | runs the tt benches (the package bench included) in one `signoff sim` on five cores (`JOBS=N` sets another count) on the extracted chain and prints the results table |
+| `make layout` | builds the GDS of each drawn cell and of the floorplan in `build/layout` from its Magic script in `layout/`, and the runs' netlist in `build/floorplan` |
 | `make check` | runs the pytest tests, builds the layouts, then `signoff run` on every configuration in `signoff/` |
 | `make records` | the recorded runs outside CI (`records/README.md`) |
 | `make plots` | runs `make results`, then draws the PNG plots of the README and the datasheet |
-| `make layout-plots` | the three layout PNGs above |
+| `make layout-plots` | the layout PNGs above |
 
 `make` and `make check` build a venv in `build/venv` from `requirements.txt` first and put it first on `PATH`, so signoff's post scripts use the same packages. CI runs `.ci/run`, which installs make, patch and python3-venv where they are missing, prints `signoff/pending` and runs `make check`.
 
@@ -139,10 +147,10 @@ The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`)
 |---|---|
 | schematics (`spice/`) | every block as transistors and kit passives, split supplies and grounds, supply bypass on each supply, output network with trap and ladder, lossy input match |
 | benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package and package_compression at every corner, with coupled bond wires on the supply and ground pins, and one short bench for each drawn cell |
-| layout (`layout/`) | power stage, linearizer and bias drawn in Magic Tcl, DRC clean, LVS matched, extracted into the chain. The gain stage and the supply bypass are not drawn. |
+| layout (`layout/`) | every leaf cell drawn in Magic Tcl, DRC clean, LVS matched and extracted into the chain; the floorplan drawn with its runs, DRC clean as a whole (`make records-floorplan-drc`), the runs in every netlist |
 | behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections and a first-order envelope memory at every corner, imd3 and model_agreement met. Within 1.5 dB of the transistor two-tone at three of five corners, and off its budget at the two-tone peak (listed). |
 | records (`records/`) | run on the extracted core of the present circuit, except the load-pull, which is on the schematic with an ideal output network. |
 | datasheet | `doc/datasheet.rst`, with the plots of `make plots` |
-| planted faults | four: the phase network drawn with one low-pass section, the phase network fed from `gate` and the supply bypass's damping capacitor wired straight to ground (circuit), and a via left out of the linearizer's vctrl feed (layout) |
+| planted faults | four: the phase network drawn with one low-pass section, the phase network fed from `gate`, and the supply bypass's damping capacitor on the ground sheet in drawing and schematic alike (circuit), and a via left out of the linearizer's vctrl feed (layout) |
 
 Open items are listed in `signoff/pending`, which CI prints.

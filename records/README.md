@@ -2,7 +2,7 @@
 
 These benches look at the linearizer and the chain around it in more detail than the specification table does. They are too slow or too specific for CI, so we run them by hand and commit what they print. `make records` runs them all, one simulation at a time, and each target below runs one bench at its corners with `signoff sim records/records.toml BENCH --corner C`. Every run appends its output to `records/results/BENCH.txt`, and a run that prints no figures stops make.
 
-`records/records.toml` names the same drawn cells as `signoff/pa_driver.toml`, so the records simulate the extracted core that is signed off: the power stage, the linearizer and the bias from their layouts, and the gain stage, the supply bypass and the passive networks as schematics. The targets build the layouts and the merged power-stage extraction first. The line that signoff prints under each entry names the cells that ran as schematics. Entries made before the records got the drawn cells name every cell there, and they are schematic figures.
+`records/records.toml` names the same drawn cells as `signoff/pa_driver.toml`, so the records simulate the extracted chain that is signed off: every leaf cell from its layout, the floorplan's runs between them, and the passive networks as schematics. The targets build the layouts, the merged power-stage extraction and the tied supply-bypass extraction first. The line that signoff prints under each entry names the cells that ran as schematics. Entries made before commit 757e13b name the gain stage and the supply bypass there, and carry no floorplan runs, and entries made before the records got the drawn cells name every cell.
 
 | Target | Bench | Corners | Deck |
 |---|---|---|---|
@@ -23,6 +23,7 @@ These benches look at the linearizer and the chain around it in more detail than
 | `records-load-pull` | load_pull | tt, slow_hot | whole chain with an ideal load network at the drain, one ramp for each load |
 | `records-package-variants` | package_variants | all five | the package bench with each package variation alone and in pairs |
 | `records-ground-paths` | ground_paths | tt, slow_cold, fast_cold | whole chain in the package, grounds 1 Mohm apart, current in every ground lead at 2.44 GHz |
+| `records-floorplan-drc` | KLayout, no bench | none | the kit's DRC deck over the whole floorplan |
 
 "All five" are the four corners of the specification and fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
@@ -128,11 +129,11 @@ The package bench (`bench/package.sp` with `bench/package.spice`) runs again und
 
 The target runs the package as it is, then each variation alone (the attach at both resistivities), then every pair, one point a run, at the corners in `RECORDS_CORNERS`. A figures line names its variation by the `--at` values that signoff prints after the corner, and a line without them is the package as it is. `make records-package-variants RECORDS_CORNERS=slow_cold` runs one corner. The figures are those of the `package` bench (`kmin`, `kmin_freq_ghz`, `delta_max` and the rest).
 
-The spreading resistances of the attach are in `bench/package.spice` as `r_attach_vss_1`, `r_attach_vss_ps_1`, `r_attach_vss_10` and `r_attach_vss_ps_10`. They are the substrate bound of the design notes taken from each tap group to the back of a 250 um die.
+The spreading resistances of the attach (`r_attach_vss` and `r_attach_vss_ps` in `bench/package.spice`) are the substrate bound of the design notes taken from each tap group to the back of a 250 um die, with the tap radii of the drawn floorplan: 11.7 and 13.4 ohm at 1 ohm cm, 89.8 and 101.8 ohm at 10 ohm cm. Entries before commit 757e13b used fixed values for tap radii of 100 and 80 um (9.3 and 13.0 ohm, 72.7 and 99.0 ohm).
 
 ## Ground paths
 
-`records/ground_paths.sp` holds a copy of the top level (`pa_driver_ground_paths`) with a 0 V source in the ground lead of every block and in the three runs from the vss group into the power stage (`gate`, `vbias_ps` and `vcas`). It is a diagnostic copy and the product netlist is not changed. The chain sits in the package of `bench/package.spice` with the grounds 1 Mohm apart, a 50 ohm source at rf_in and a 50 ohm load, linearizer on, and one AC point at 2.44 GHz is taken.
+`records/ground_paths.sp` holds a copy of the top level (`pa_driver_ground_paths`) with a 0 V source in the ground lead of every block, of the floorplan's runs at each end, and in the three runs from the vss group into the power stage (`gate`, `vbias_ps` and `vcas`). It is a diagnostic copy and the product netlist is not changed. The chain sits in the package of `bench/package.spice` with the grounds 1 Mohm apart, a 50 ohm source at rf_in and a 50 ohm load, linearizer on, and one AC point at 2.44 GHz is taken.
 
 Every current is divided by the load current. At the pins the currents are taken from the board into the chip, so the ratios of all pins add up to one. A ground lead is taken from the ground net into the block. `_share` is the magnitude of the ratio, and `_inphase` its part in phase with the load current, which is the part that adds up.
 
@@ -143,9 +144,13 @@ Every current is divided by the load current. At the pins the currents are taken
 | `rf_in_return_share` | the rf_in current, which returns to the board through the source |
 | `bias_pins_share` | vctrl, lin_disable and ibias together |
 | `unaccounted` | the worst of what the pin ratios leave over from one and what the leads on each ground leave over from its bonds |
-| `input_match_vss_share` to `bypass_vss_share` | ground lead of each block on vss (the interstage cell does not use its vss pin) |
+| `input_match_vss_share` to `bypass_vss_share` | ground lead of each block on vss (the floorplan runs' leads enter `unaccounted` only) |
 | `power_stage_vss_ps_inphase` to `bypass_ps_vss_ps_inphase` | ground lead of each block on vss_ps |
 | `gate_run_share`, `bias_runs_share` | current from the vss group into the power stage's gate, and into its bias and cascode gate |
 
 signoff prints at most 30 figures on a line, so the small paths are lumped and the vss_ps leads are given by their in-phase part alone.
 
+
+## Floorplan DRC
+
+`make records-floorplan-drc` runs the kit's KLayout deck (`sky130A_mr.drc` with feol, beol and offgrid, one thread) on `build/layout/floorplan.gds`, every cell in place, and appends the commit, the number of items and the count of each rule that has any to `records/results/floorplan_drc.txt`. A missing or cut-off report stops make. The floorplan is no cell of a signoff configuration, so this run is its DRC.
