@@ -1240,7 +1240,8 @@ state is the disabled state's gain with the enabled state's gate network, so the
 coincide. At 1 ohm 33 to 39 % of the load current returns through the vss bonds at the carrier
 (``vss_return_on``), and at 27 ohm 10 to 18 %. With the grounds 1 Mohm apart (a run while
 designing, slow_cold, tt and fast_cold) it is still 7 to 12 %, so that part does not pass through
-the substrate. Its path was not traced. With the grounds 27 ohm apart the lowest K at tt, slow_hot
+the substrate. It is the power stage's gate current, traced by run in "Where the vss share of the
+load current flows" below. With the grounds 27 ohm apart the lowest K at tt, slow_hot
 and slow_cold stays in the band (2.44 to 2.58 GHz), and at fast_cold and fast_hot_low it moves out
 of band, to 6.3 to 6.8 GHz. So the loop is the
 one the review described: the power stage's return current builds a voltage on the vss bonds, in
@@ -2105,6 +2106,323 @@ the vss group and 78.3 um for the power stage, 800 um apart, so R1 = R2 = 400 um
 29.8 ohm or more between the grounds. The datasheet's rule (within 100 um and 80 um) gives 27 ohm,
 and the package bench keeps 27 ohm, the rule's bound and the lower of the two, so a floorplan that
 only just keeps the rule is still covered.
+
+The package on the drawn chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records-package-substrate`` and ``make records-package-bonds`` ran again on the drawn chain
+(commit 757e13b, one clone of the project for each corner, ``records/results/package.txt``).
+
+.. list-table:: lowest K in the package (extracted, commit 757e13b)
+   :header-rows: 1
+
+   * - Bonds a ground pin, substrate
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot_low
+   * - two, 1 ohm
+     - 0.66
+     - 0.80
+     - 0.28
+     - 0.58
+     - 1.43
+   * - two, 3 ohm
+     - 0.65
+     - 0.74
+     - 0.23
+     - 0.60
+     - 1.52
+   * - two, 5 ohm
+     - 0.80
+     - 0.89
+     - 0.33
+     - 0.76
+     - 1.81
+   * - two, 7 ohm
+     - 1.05
+     - 1.14
+     - 0.50
+     - 0.98
+     - 2.20
+   * - two, 10 ohm
+     - 1.48
+     - 1.62
+     - 0.82
+     - 1.39
+     - 2.89
+   * - two, 27 ohm
+     - 3.77
+     - 4.23
+     - 2.52
+     - 3.36
+     - 6.32
+   * - one, 1 ohm
+     - 0.27
+     - 0.37
+     - -0.03
+     - 0.21
+     - 0.85
+   * - one, 27 ohm
+     - 1.37
+     - 1.40
+     - 0.66
+     - 1.37
+     - 2.99
+   * - three, 1 ohm
+     - 0.98
+     - 1.16
+     - 0.52
+     - 0.87
+     - 1.90
+   * - three, 27 ohm
+     - 5.05
+     - 6.33
+     - 3.93
+     - 3.88
+     - 7.25
+
+Against the chain with only the core drawn, K at 27 ohm moved by 0.2 at most, and at 1 ohm it
+rose by 0.1 to 0.2, with a little less gain in the band (21.8 against 22.3 dB at tt in the
+package).
+One bond a ground pin still fails at slow_cold (0.66), so the datasheet keeps two or more.
+``make records-power-up`` on the same netlist gives a thin-oxide stress of 0.85 V at fast_cold.
+
+Package variants
+~~~~~~~~~~~~~~~~
+
+A user can meet package variations that the sign-off package does not have, and two of them
+together had broken K before any was recorded. ``bench/package.spice`` therefore carries one
+parameter for each, and each default is the package of the rows, so the rows' figures did not move
+when they went in (the tt line of ``package`` was the same to the last digit).
+
+- Supply pins side by side. The 1 nH supply bond is a 25 um gold wire of 1.18 mm, because
+  2e-7 x 1.18e-3 x (ln 189 - 1) is 1.00 nH. Two such bonds at 125 um couple with k = 0.48, and at
+  100 um with 0.53.
+- Ground pins side by side. The nearest vss and vss_ps bonds couple with the ground bonds' own
+  k_next, 0.38 at 125 um and 0.43 at 100 um.
+- A bond pitch of 100 um, which moves every k.
+- A conductive die attach. The back of the die is then the paddle, where the downbonds land. We
+  bound the spreading resistance from each tap group to it the same way as the resistance between
+  the grounds. The radial field from the group's half-ball of radius r out to a half-sphere of the
+  die thickness t, with the paddle's potential beyond it, is an admissible trial field, because
+  every point of the back of the die lies at t or more from the centre, so
+  R >= 1 / (2 pi g) ln[ t (sigma r + g) / (r (sigma t + g)) ]. With t = 250 um, g = 1/(2.2 kohm)
+  and the drawn radii (86.2 and 78.3 um) that is 11.7 and 13.4 ohm at 1 ohm cm and 89.8 and
+  101.8 ohm at 10 ohm cm. A thinner die gives less. The bench computes it from the resistivity.
+- 15 ohm between the grounds, for a floorplan that keeps its taps less far apart.
+
+``make records-package-variants`` ran each variation alone and every pair at five corners
+(extracted, commit 757e13b, ``records/results/package_variants.txt``). The lowest K is at slow_cold
+in every case, in or near the band with vctrl at 0 V, and the largest \|Delta\| stays between 0.907
+and 0.916.
+
+.. list-table:: lowest K in the package, each variation alone and in pairs (extracted, commit 757e13b)
+   :header-rows: 1
+
+   * - Variation
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot_low
+   * - as signed off
+     - 3.77
+     - 4.23
+     - 2.52
+     - 3.36
+     - 6.32
+   * - supply pins side by side
+     - 2.34
+     - 2.48
+     - 1.20
+     - 2.33
+     - 4.81
+   * - ground pins side by side
+     - 3.77
+     - 4.05
+     - 2.19
+     - 3.05
+     - 5.85
+   * - 100 um pitch
+     - 3.45
+     - 3.84
+     - 2.27
+     - 3.15
+     - 5.98
+   * - attach, 1 ohm cm
+     - 4.45
+     - 4.99
+     - 2.77
+     - 4.02
+     - 7.90
+   * - attach, 10 ohm cm
+     - 3.81
+     - 4.29
+     - 2.52
+     - 3.46
+     - 6.55
+   * - 15 ohm
+     - 2.24
+     - 2.46
+     - 1.38
+     - 2.07
+     - 4.08
+   * - supply and ground pins side by side
+     - 1.38
+     - 1.51
+     - 0.61
+     - 1.35
+     - 3.01
+   * - supply pins, 100 um pitch
+     - 1.79
+     - 1.90
+     - 0.83
+     - 1.79
+     - 3.87
+   * - supply pins, attach 1 / 10 ohm cm
+     - 2.43 / 2.33
+     - 2.57 / 2.47
+     - 1.15 / 1.19
+     - 2.49 / 2.33
+     - 5.28 / 4.84
+   * - supply pins, 15 ohm
+     - 1.55
+     - 1.69
+     - 0.74
+     - 1.50
+     - 3.30
+   * - ground pins, 100 um pitch
+     - 3.10
+     - 3.34
+     - 1.73
+     - 2.94
+     - 5.67
+   * - ground pins, attach 1 / 10 ohm cm
+     - 4.28 / 3.81
+     - 4.48 / 4.10
+     - 2.30 / 2.18
+     - 4.38 / 3.21
+     - 8.72 / 6.20
+   * - ground pins, 15 ohm
+     - 2.25
+     - 2.50
+     - 1.26
+     - 2.10
+     - 4.37
+   * - 100 um pitch, attach 1 / 10 ohm cm
+     - 4.10 / 3.48
+     - 4.56 / 3.90
+     - 2.48 / 2.27
+     - 3.74 / 3.19
+     - 7.46 / 6.10
+   * - 100 um pitch, 15 ohm
+     - 2.02
+     - 2.21
+     - 1.21
+     - 1.89
+     - 3.77
+   * - attach 1 / 10 ohm cm, 15 ohm
+     - 2.63 / 2.26
+     - 2.86 / 2.49
+     - 1.47 / 1.37
+     - 2.45 / 2.09
+     - 5.05 / 4.16
+
+The supply pins side by side are the one variation that matters. Alone they leave 1.20 at
+slow_cold, and with the ground pins side by side, a 100 um pitch or 15 ohm between the grounds K
+falls to 0.61, 0.83 and 0.74. The mutual inductance couples the two supply loops, and the vdd_ps
+bond carries about a fifth of the load current (below).
+Every other variation and pair keeps 1.21 or more. A conductive attach raises K, because it lowers
+each ground's impedance to the board without joining the grounds on the die. The datasheet
+therefore asks for the supply pins apart and allows the rest, each rule with this run. The supply
+impedance rows hold in every case at tt (the peak at vdd falls to 4.3 to 4.5 ohm with the supply
+pins side by side).
+
+The first run of this target, on the chain with only the core drawn (commit f2a341f, fixed attach
+resistances for tap radii of 100 and 80 um), gave 0.99 at slow_cold for the supply pins alone and
+0.47 with the ground pins side by side, against K 0.68 quoted for that pair from a run while
+designing whose k we did not keep. The drawn chain holds more, as it does at 1 ohm.
+
+Where the vss share of the load current flows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the grounds 1 Mohm apart, 7 to 12 % of the load current still returned through the vss bonds,
+and its path was not traced. ``records/ground_paths.sp`` holds a diagnostic copy of the top level
+with a 0 V source in every block's ground lead, in each run's ground leads and in the runs from the
+vss group into the power stage. ``make records-ground-paths`` runs one AC point at 2.44 GHz in the
+package with the grounds 1 Mohm apart (extracted, commit 757e13b). Each current is a share of the
+load current, and the leads balance their bonds to 2e-12.
+
+.. list-table:: share of the load current at 2.44 GHz, grounds 1 Mohm apart (extracted)
+   :header-rows: 1
+
+   * - Path
+     - tt
+     - slow_cold
+     - fast_cold
+   * - vss bonds
+     - 0.124
+     - 0.139
+     - 0.088
+   * - vss_ps bonds
+     - 0.617
+     - 0.646
+     - 0.627
+   * - vdd_ps bond
+     - 0.210
+     - 0.203
+     - 0.222
+   * - vdd bond
+     - 0.023
+     - 0.022
+     - 0.018
+   * - rf_in source return
+     - 0.084
+     - 0.068
+     - 0.074
+   * - ``gate`` run into the power stage
+     - 0.167
+     - 0.156
+     - 0.138
+   * - vdd bypass, vss lead
+     - 0.257
+     - 0.214
+     - 0.238
+   * - input match, vss lead
+     - 0.113
+     - 0.087
+     - 0.103
+   * - gain stage, vss lead
+     - 0.090
+     - 0.079
+     - 0.101
+   * - linearizer, vss lead
+     - 0.043
+     - 0.034
+     - 0.049
+   * - phase network, vss lead
+     - 0.037
+     - 0.052
+     - 0.021
+   * - bias, vss lead
+     - 0.008
+     - 0.006
+     - 0.009
+
+The current in the vss bonds is the power stage's gate current, not its output current. The
+``gate`` run carries 14 to 17 % of the load current from the vss group into the power stage,
+through C_dc. The power stage returns it to vss_ps, and with the grounds apart its only way back to
+the vss group is through the board: out of the vss_ps bonds and in through the vss bonds, the rf_in
+source and the vdd bond (in phase 0.124, 0.048 and 0.009 at tt, against 0.161 in the ``gate`` run
+and 0.008 in the bias lines). The rest crosses through leads that the deck balances but does not
+print, such as the interstage run's capacitance to vss_ps at the C_dc end. On the die it flows
+from the vss bonds into the vdd bypass (26 % at tt), through vdd and L_load to ``interstage``, and
+back through C_dc to ``gate``. The output current itself returns through the vss_ps bonds (62 to
+65 %) and the vdd_ps bond (20 to 22 %). So a larger substrate resistance cannot take this part out
+of the vss bonds. Only a gate drive that returns on the die could, which the differential version
+gives.
 
 Recorded runs
 -------------
