@@ -173,9 +173,42 @@ The drawn floorplan keeps it with 86.2 um and 78.3 um, which bounds the substrat
 
 27 ohm is a lower bound that takes 1 ohm cm for the bulk and 2.2 kohm/sq for the p-well, which is
 half of the kit's 4.4 kohm/sq (the derivation is in ``doc/design_notes.rst``). It does not hold for
-a wafer with a heavily doped bulk, or for a conductive die attach. With 1 ohm between the grounds
-the lowest K is 0.18 at slow_cold, and with one bond on each ground pin it is 0.70 at slow_cold
-even at 27 ohm (``records/results/package.txt``).
+a wafer with a heavily doped bulk. With 1 ohm between the grounds the lowest K is 0.28 at
+slow_cold, and with one bond on each ground pin it is 0.66 at slow_cold even at 27 ohm
+(``make records-package-substrate`` and ``make records-package-bonds``, extracted, commit 757e13b).
+
+A package must also keep the rules below. Each comes from ``make records-package-variants``, which
+ran every variation alone and every pair at five corners on the extracted chain (commit 757e13b,
+``records/results/package_variants.txt``). The lowest K is at slow_cold in every case, and the
+largest \|Delta\| stays at 0.916 or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Package choice
+     - Rule
+     - Lowest K at slow_cold
+   * - vdd and vdd_ps bonds side by side
+     - not allowed
+     - 1.20 alone, but 0.61 with the ground pins side by side, 0.83 at 100 um pitch and 0.74
+       at 15 ohm between the grounds
+   * - vss and vss_ps bonds side by side
+     - allowed, with the supply pins apart
+     - 2.19 alone, 1.73 at 100 um pitch, 1.26 at 15 ohm
+   * - bond pitch
+     - 100 um or more
+     - 2.27 at 100 um, 1.21 with 15 ohm
+   * - die attach
+     - non-conductive, or conductive on a bulk of 1 ohm cm or more
+     - 2.77 at 1 ohm cm and 2.52 at 10 ohm cm (each ground to the paddle through its spreading
+       resistance, 11.7 and 13.4 ohm at 1 ohm cm)
+   * - resistance between the grounds
+     - 15 ohm or more, the other rules kept
+     - 1.38 at 15 ohm, 2.52 at the 27 ohm bound
+   * - downbonds a ground pin
+     - two or more
+     - 0.66 with one, 2.52 with two, 3.93 with three
 
 Specification
 -------------
@@ -956,13 +989,14 @@ following were not run:
   and H3, or the two tones and their third-order products
 - any large-signal run into a load other than 50 ohms with the real output network (the load-pull
   uses an ideal network, and the stability rows cover passive terminations at small signal only)
-- packages other than the one modelled, the RF bond wires, coupling between the two ground pins'
-  bonds or between supply and ground bonds, a conductive die attach, and a substrate resistance
-  between vss and vss_ps other than 1, 3, 5, 7, 10 and 27 ohm
+- packages other than the one modelled and the variations of the package rules above, the RF bond
+  wires, coupling between a supply bond and a ground bond, a die thinner or thicker than 250 um
+  under a conductive attach, and a substrate resistance between vss and vss_ps other than 1, 3, 5,
+  7, 10, 15 and 27 ohm
 - the package benches at the crossings, and the compression ramp in the package at fast_hot_low
 - ESD, because the netlists have no ESD devices
-- the gain stage, the supply bypass and the passive networks as layout, and the inductors beyond
-  their Q = 10 models
+- the passive networks as layout, the inductors beyond their Q = 10 models, and any coupling
+  between the floorplan's runs and the inductors or between the runs themselves
 - the power-up at corners other than fast_cold, and supply ramps faster than 100 ns
 - the model's agreement with the chain at any corner but tt in CI (the other corners are recorded
   on the extracted core)

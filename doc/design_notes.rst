@@ -2428,9 +2428,10 @@ Recorded runs
 -------------
 
 These runs are make targets (``records/records.mk``), each writing what it printed to
-``records/results``. Every run of the table ran on the extracted core with C_block at 0.45 pF
+``records/results``. The runs of the table ran on the extracted core with C_block at 0.45 pF
 (commits 6fbf690 to 088bad7), at tt unless a corner is named, except the load-pull, which is on the
-schematic. The two-tone, spacing, crossing and mismatch runs are in the sections above.
+schematic, and the runs marked 757e13b, which are on the drawn chain with the floorplan's runs. The
+two-tone, spacing, crossing and mismatch runs are in the sections above.
 
 .. list-table::
    :header-rows: 1
@@ -2476,15 +2477,27 @@ schematic. The two-tone, spacing, crossing and mismatch runs are in the sections
    * - ``make records-power-up``
      - Thin-oxide stress 0.86 V at fast_cold in the package (extracted), in the first package model,
        again with two coupled bonds a ground pin and 27 ohm between the grounds, and again with
-       C_block at 0.45 pF.
+       C_block at 0.45 pF. 0.85 V on the drawn chain (757e13b).
      - P4
    * - ``make records-package-substrate``
      - Lowest K with two coupled bonds a ground pin from 1 to 27 ohm between the grounds, at five
        corners (extracted, in "Stable in a real package").
      - B1, B4
    * - ``make records-package-bonds``
-     - Lowest K with one, two and three coupled bonds a ground pin, at 1 and 27 ohm (extracted).
+     - Lowest K with one, two and three coupled bonds a ground pin, at 1 and 27 ohm (extracted,
+       again at 757e13b in "The package on the drawn chain").
      - B1
+   * - ``make records-package-variants``
+     - Each package variation alone and in pairs at five corners (757e13b, "Package variants").
+       The supply pins must sit apart.
+     - D5, the datasheet's package rules
+   * - ``make records-ground-paths``
+     - The current in every ground lead with the grounds apart, at tt, slow_cold and fast_cold
+       (757e13b). The vss bonds carry the power stage's gate current.
+     - B4
+   * - ``make records-floorplan-drc``
+     - The kit's KLayout deck over the whole floorplan, no item (757e13b).
+     - D5
 
 The small-signal linearizer loss is now inside the plan's 2.5 to 3.5 dB. The transistor
 two-tone meets the -28 dBc of the imd3 row at every corner. The row itself is judged on the model
@@ -2493,15 +2506,17 @@ two-tone meets the -28 dBc of the imd3 row at every corner. The row itself is ju
 Not run yet
 -----------
 
-The load-pull was not run again on the present circuit (C_block 0.45 pF), and it uses an ideal
-output network. The package S-parameters ran at the five record
-corners and ``package_compression`` at the four corners of the locked table, and neither at the
-crossings. The substrate between vss and vss_ps is a bound from the floorplan and an assumed bulk
-resistivity, not an extraction, and the gain stage and the supply bypass are not drawn yet.
-Coupling between the supply and ground bonds, and between the two ground pins' bonds, is not in the
-package model. Source degeneration of the gain stage (review case B3) was not built or run, because
-the isolation met the target alone. The envelope memory is traced to its nodes but not removed, so
-the product split and the model's gap at tt and slow_hot stay listed, and no memory term that
-holds the split was found. The lower gate-feed resistances of attempts 2 and 3 ran on the extracted
-netlist only and were not drawn. The model's error at the two-tone peak (M1) is still over its
-budget. No row judges the cascode's drain stress (6.4 V peak at fast_cold).
+The load-pull was not run again on the present circuit, and it uses an ideal output network. The
+package S-parameters ran at the five record corners and ``package_compression`` at the four corners
+of the locked table, and neither at the crossings. The crossings were not run again on the drawn
+chain. The substrate between vss and vss_ps is a bound from the drawn floorplan and an assumed bulk
+resistivity, not an extraction. Coupling between a supply bond and a ground bond is not in the
+package model, and no run couples the floorplan's runs to the inductors or to each other. Source
+degeneration of the gain stage (review case B3) was not built or run, because the isolation met
+the target alone. The envelope memory is traced to its nodes but not removed, so the product split
+and the model's gap at tt and slow_hot stay listed, and no memory term that holds the split was
+found. The lower gate-feed resistances of attempts 2 and 3 ran on the extracted netlist only and
+were not drawn. The model's error at the two-tone peak (M1) is still over its budget. No row judges
+the cascode's drain stress (6.4 V peak at fast_cold). The envelope step, the phase network, the vctrl
+sweep, the open lin_disable, the ramp rate, the mismatch and the linearizer loss were not run again
+on the drawn chain, so their entries are on the netlist before it.

@@ -55,19 +55,21 @@ The package rows run the package model below, at 27 ohm between the grounds, in 
 
 Read these before bonding the IP.
 
-- The package rows assume the package of the next section: two downbonds on each ground pin (25 um gold, 460 um long, 125 um pitch, k = 0.38 between neighbours), vss and vss_ps on edges at right angles, and 27 ohm or more between the grounds. The 27 ohm is a lower bound that holds for the core floorplan of the datasheet (vss taps within 100 um of one centre, the power stage's within 80 um of another, 800 um apart), a bulk of 1 ohm cm or more and a non-conductive die attach. A heavily doped bulk or a conductive attach breaks it. With 1 ohm between the grounds K falls to 0.18 at slow_cold, and with one bond a ground pin to 0.70 at slow_cold even at 27 ohm (`make records-package-substrate`, `make records-package-bonds`, extracted core).
-- K is thinnest at slow_cold, 2.50 at 2.46 GHz, with the linearizer enabled and vctrl still at 0 V (`signoff run`, 8ec99ed).
-- The second harmonic at fast_cold is -32.0 dBc against the -30 dBc row, 2.0 dB of margin, because the trap's MIM moves with the capacitor corner (last `signoff run`, commit 8ec99ed).
-- The supply impedance at vdd_ps is 2.00 ohm at the carrier at fast_cold, at the plan's 2 ohm budget, and the vdd peak at fast_cold is 7.31 ohm, over the 6.65 ohm that the row holds at tt (`signoff run`, 8ec99ed).
-- The two IMD3 products of the transistors are not symmetric. At 20 MHz spacing they split by 1.6 to 5.7 dB, and at 2 MHz by 0.5 to 2.0 dB except at tt (7.3 dB, with both products under -50 dBc), because bias nodes and the linearizer drain's self-bias follow the envelope (`make records-two-tone`, `make records-two-tone-spacing`, extracted core, commit 6fbf690). The worse product meets -28 dBc at every corner, -30.2 dBc at fast_cold.
-- The model that judges the imd3 row carries a first-order envelope memory. It is within 1.5 dB of the worse transistor product at slow_cold, fast_cold and fast_hot_low, 4.3 dB pessimistic at tt and 2.8 dB optimistic at slow_hot, and it does not reproduce the split (`make records-model`).
-- Not run: a release run on the present circuit, the package benches at the crossings, a conductive die attach, coupling between the supply and ground bonds, and the load-pull with the real output network.
+- The package rows assume the package of the next section: two downbonds on each ground pin (25 um gold, 460 um long, 125 um pitch, k = 0.38 between neighbours), vss and vss_ps on edges at right angles, and 27 ohm or more between the grounds. The 27 ohm is a lower bound for the floorplan rule of the datasheet (vss taps within 100 um of one centre, the power stage's within 80 um of another, 800 um apart) on a bulk of 1 ohm cm or more, and the drawn floorplan gives 29.8 ohm. With 1 ohm between the grounds K falls to 0.28 at slow_cold, and with one bond a ground pin to 0.66 at slow_cold even at 27 ohm (`make records-package-substrate`, `make records-package-bonds`, extracted, commit 757e13b).
+- The vdd and vdd_ps pins must not sit side by side. Alone that leaves K 1.20 at slow_cold, and together with the ground pins side by side, a 100 um bond pitch or 15 ohm between the grounds it falls to 0.61 to 0.83. The ground pins may sit side by side, the pitch may be 100 um, and a conductive die attach on a bulk of 1 ohm cm or more raises K (2.77 at slow_cold), so each is allowed with the supply pins apart (`make records-package-variants`, every variation alone and in pairs at five corners, extracted, commit 757e13b).
+- K in the package is thinnest at slow_cold, 2.52 at 2.46 GHz, with the linearizer enabled and vctrl still at 0 V, and the largest \|Delta\| is 0.910 (`signoff run`, 757e13b).
+- The second harmonic at fast_cold is -32.5 dBc against the -30 dBc row, 2.5 dB of margin, because the trap's MIM moves with the capacitor corner (`signoff run`, 757e13b).
+- The vdd peak at fast_cold is 7.09 ohm, over the 6.65 ohm that the row holds at tt (`signoff run`, 757e13b).
+- The two IMD3 products of the transistors are not symmetric. At 20 MHz spacing they split by 3.4 dB (slow_hot), 4.8 dB (fast_cold) and 6.4 dB (fast_hot_low), and by 0.1 and 0.9 dB at tt and slow_cold, because bias nodes and the linearizer drain's self-bias follow the envelope (`make records-two-tone`, extracted, commit 757e13b). The worse product meets -28 dBc at every corner, -32.5 dBc at fast_cold. SPLIT_2MHZ
+- The model that judges the imd3 row carries a first-order envelope memory. It is within 1.5 dB of the worse transistor product at slow_cold, fast_cold and fast_hot_low, 2.6 dB pessimistic at tt and 2.2 dB optimistic at slow_hot, and it does not reproduce the split (`make records-model`, commit 757e13b).
+- About 12 % of the load current returns through the vss bonds even with the grounds kept apart. It is the power stage's gate current, which leaves the vss group through C_dc and comes back through the board (`make records-ground-paths`).
+- Not run: the package benches at the crossings, coupling between a supply bond and a ground bond, and the load-pull with the real output network.
 
 A release run (`signoff run signoff/pa_driver.toml --release`) was made once, at commit 2855e83, on the circuit before the package work, and ended in SIGNOFF PASS. The present circuit has not had a release run. The open items of `signoff/pending` are the project's own model comparisons, the product split and the two cells that are not drawn yet, not rows of the specification.
 
 Each drawn cell also has its own configuration (`signoff/gain_stage.toml`, `signoff/linearizer.toml`, `signoff/power_stage.toml`, `signoff/bias.toml`, `signoff/supply_bypass.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell: the gain stage's drain capacitance at 2.44 GHz, the linearizer's on-resistance, the cascode gate swing, the mirror gain and the bypass's real part at 0.55 GHz.
 
-The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate and from the chain's gain after a step in drive, which gives a first-order envelope memory. It prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB, and the products at 2 MHz spacing. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone` and `make records-two-tone-spacing`, outside CI) sets each corner's tone level from that corner's own compression run. On the extracted core its worse product at 20 MHz is -41.5 dBc at tt and -30.2 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model lies within 1.5 dB of the worse product at three corners and misses at tt (+4.3 dB) and slow_hot (-2.8 dB). Those two corners, the product split and the model's error at the two-tone peak are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
+The model (`bench/model.py`, equations in `model/pa_model.py`) is refitted at every corner from two block benches that meet at the power stage's gate and from the chain's gain after a step in drive, which gives a first-order envelope memory. It prints IMD3 for two tones at 2.43 and 2.45 GHz, each 9 dB below the model's own OP1dB, and the products at 2 MHz spacing. At tt it also runs the whole chain's ramp and prints the agreement. The transistor two-tone (`make records-two-tone` and `make records-two-tone-spacing`, outside CI) sets each corner's tone level from that corner's own compression run. On the extracted chain (commit 757e13b) its worse product at 20 MHz is -39.3 dBc at tt and -32.5 dBc at fast_cold, the worst of the five corners. Set beside it on the same netlist (`make records-model`), the model lies within 1.5 dB of the worse product at three corners and misses at tt (+2.6 dB) and slow_hot (-2.2 dB). Those two corners, the product split and the model's error at the two-tone peak are listed in `signoff/pending`. `doc/design_notes.rst` has every corner's figures, the recorded runs and what is still missing. The datasheet is `doc/datasheet.rst`.
 
 ### In the package
 
@@ -80,7 +82,7 @@ The package benches (`package`, `package_compression`) put the IP between an ide
 | vss to vss_ps | 27 ohm of substrate, the lower bound for the datasheet's floorplan |
 | rf_in, rf_out | no bond, 50 ohm source and load on the board ground |
 
-The locked benches keep the ideal supply, because the specification names no package. The package bench sweeps three linearizer states (enabled, lin_disable high, and enabled with vctrl at 0 V). In the package K is 2.52 at slow_cold and 3.37 or more at the other corners, and OP1dB moves by 0.08 dB at most.
+The locked benches keep the ideal supply, because the specification names no package. The package bench sweeps three linearizer states (enabled, lin_disable high, and enabled with vctrl at 0 V). In the package K is 2.52 at slow_cold and 3.36 or more at the other corners, and OP1dB moves by 0.21 dB at most (fast_cold).
 
 ![Compression at tt](doc/compression_tt.png)
 
