@@ -5,10 +5,11 @@
 set centre_vss {0 0}
 set centre_ps {800 0}
 
-# Cells whose taps belong to each ground group; the supply bypasses carry no tap
+# Cells whose taps belong to each ground group, and the radius each group must keep; the supply
+# bypasses carry no tap
 set tap_groups {
-    vss    {gain lin bias}
-    vss_ps {power}
+    vss    {gain lin bias} 100
+    vss_ps {power}       80
 }
 
 # cell, instance, the point of the cell that is placed (its origin, or the middle of its east or
@@ -176,7 +177,6 @@ if {[catch {
         gds read build/layout/$cell.gds
     }
 
-
     load floorplan -silent
     foreach {cell instance anchor x y} $placements {
         box values $x $y $x $y
@@ -198,8 +198,13 @@ if {[catch {
     identify runs
     select clear
 
+    # findlabel leaves the box where it was when it finds nothing
     foreach {pin port layer} $pins {
+        box values -9999 -9999 -9998 -9998
         findlabel $port
+        if {[lindex [box values] 0] <= -9998} {
+            stop "no port $port to label $pin on"
+        }
         label $pin c $layer
     }
 
@@ -207,7 +212,7 @@ if {[catch {
     # for the substrate bound of the design notes
     set groups [open build/layout/floorplan_groups.txt w]
     puts $groups "# group centre_x centre_y radius_um"
-    foreach {group instances} $tap_groups centre [list $centre_vss $centre_ps] {
+    foreach {group instances rule} $tap_groups centre [list $centre_vss $centre_ps] {
         lassign $centre cx cy
         set radius 0.0
         foreach instance $instances {
@@ -221,11 +226,13 @@ if {[catch {
             select clear
         }
         puts $groups "$group $cx $cy [format %.1f $radius]"
+        if {$radius > $rule} {
+            stop "the $group taps reach [format %.1f $radius] um from their centre, over $rule um"
+        }
     }
     close $groups
 
     gds write build/layout/floorplan.gds
-
 } message]} {
     stop $message
 }
