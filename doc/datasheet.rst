@@ -646,10 +646,10 @@ Transistor two-tone
 -------------------
 
 ``make records-two-tone`` (``records/results/two_tone.txt``) runs two equal tones 20 MHz apart on
-the extracted core with an ideal supply, linearizer on, and ``make records-two-tone-spacing``
+the extracted chain with an ideal supply, linearizer on, and ``make records-two-tone-spacing``
 (``two_tone_2mhz.txt``) the same search 2 MHz apart. Each corner sets the mean output tone to its
 own OP1dB less 9 dB, taking OP1dB from its own compression run on the same netlist. Each product is
-taken against its own tone. These runs are at commit 6fbf690 (C_block 0.45 pF).
+taken against its own tone. These runs are at commit 757e13b, with every cell drawn.
 
 .. list-table::
    :header-rows: 1
@@ -660,50 +660,49 @@ taken against its own tone. These runs are at commit 6fbf690 (C_block 0.45 pF).
      - 20 MHz: lower, upper product
      - 2 MHz: lower, upper product
    * - tt
-     - 13.71 dBm
-     - 4.70 dBm
-     - -45.4, -41.5 dBc
-     - -57.3, -50.0 dBc
+     - 13.53 dBm
+     - 4.51 dBm
+     - -39.5, -39.3 dBc
+     - -46.1, -45.6 dBc
    * - slow_hot
-     - 11.72 dBm
-     - 2.63 dBm
-     - -42.7, -37.0 dBc
-     - -42.8, -40.8 dBc
+     - 11.59 dBm
+     - 2.49 dBm
+     - -41.2, -37.8 dBc
+     - -44.3, -42.6 dBc
    * - slow_cold
-     - 13.67 dBm
-     - 4.66 dBm
-     - -34.7, -33.1 dBc
-     - -36.2, -35.6 dBc
+     - 13.46 dBm
+     - 4.44 dBm
+     - -34.2, -33.3 dBc
+     - -36.2, -35.9 dBc
    * - fast_cold
-     - 14.05 dBm
-     - 5.02 dBm
-     - -30.2, -34.3 dBc
-     - -32.0, -32.5 dBc
+     - 13.92 dBm
+     - 4.89 dBm
+     - -32.5, -37.3 dBc
+     - -34.8, -35.4 dBc
    * - fast_hot_low
-     - 11.45 dBm
-     - 2.44 dBm
-     - -33.3, -37.7 dBc
-     - -34.9, -35.5 dBc
+     - 11.35 dBm
+     - 2.34 dBm
+     - -35.2, -41.6 dBc
+     - -37.5, -38.3 dBc
 
-The worse product at 20 MHz is -30.2 dBc at fast_cold, the worst of the five corners, so the
--28 dBc of the imd3 row also holds on transistors. The products differ by 1.6 dB (slow_cold) to
-5.7 dB (slow_hot) at 20 MHz and by 0.5 to 2.0 dB at 2 MHz, except at tt, where both are 50 dB or
-more below the tones and differ by 7.3 dB. The chain has memory at the envelope rate. Its nodes
-and the attempts to remove it are in ``doc/design_notes.rst`` (symmetric products). A radio that
-needs symmetric products at 20 MHz spacing should take the worse product of this table.
+The worse product at 20 MHz is -32.5 dBc at fast_cold, the worst of the five corners, so the
+-28 dBc of the imd3 row also holds on transistors. The products differ by 0.1 dB (tt) to 6.4 dB
+(fast_hot_low) at 20 MHz and by 0.3 to 1.7 dB at 2 MHz. The chain has memory at the envelope rate.
+Its nodes and the attempts to remove it are in ``doc/design_notes.rst`` (symmetric products). A
+radio that needs symmetric products at 20 MHz spacing should take the worse product of this table.
 
 Model
 -----
 
 IMD3 is judged on an AM-AM and AM-PM model. At every corner the model bench fits two memoryless
-sections from block benches of the extracted core (rf_in to the power stage's gate, and that gate
+sections from block benches of the extracted chain (rf_in to the power stage's gate, and that gate
 to rf_out) and a first-order envelope memory from the chain's gain after a step in drive. The
 memory term has a time constant tau and a complex gain c, y = G(\|x\|) x (1 + c (z - p)), where p
 is the envelope power and z follows it through tau. It leaves every single-tone figure alone and
 lets the two-tone products depend on the spacing. ``make records-model`` (``records/results/model.txt``)
 sets the model beside the transistor two-tone on the same netlist, at the transistor's own output
-tone power, and runs the chain's ramp at every corner for the agreement. At the four corners of the
-specification the model's own IMD3 is the same as in the sign-off run.
+tone power, and runs the chain's ramp at every corner for the agreement (commit 757e13b). At the
+four corners of the specification the model's own IMD3 is the same as in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -716,50 +715,50 @@ specification the model's own IMD3 is the same as in the sign-off run.
      - Model less worse product
      - Agreement with the chain's ramp
    * - tt
-     - -38.0 dBc
-     - 11.4 ns
-     - -37.2 dBc
-     - -41.5 dBc
-     - +4.3 dB
-     - 0.27 dB
+     - -37.1 dBc
+     - 11.2 ns
+     - -36.7 dBc
+     - -39.3 dBc
+     - +2.6 dB
+     - 0.11 dB
    * - slow_hot
-     - -39.7 dBc
-     - 13.6 ns
-     - -39.8 dBc
-     - -37.0 dBc
-     - -2.8 dB
-     - 0.09 dB
+     - -39.5 dBc
+     - 13.3 ns
+     - -40.0 dBc
+     - -37.8 dBc
+     - -2.2 dB
+     - 0.03 dB
    * - slow_cold
+     - -33.7 dBc
+     - 12.1 ns
      - -33.6 dBc
-     - 12.4 ns
-     - -33.1 dBc
-     - -33.1 dBc
-     - +0.0 dB
-     - 0.14 dB
-   * - fast_cold
-     - -31.8 dBc
-     - 7.6 ns
-     - -30.6 dBc
-     - -30.2 dBc
-     - -0.4 dB
-     - 0.25 dB
-   * - fast_hot_low
-     - -34.8 dBc
-     - 8.7 ns
-     - -34.4 dBc
      - -33.3 dBc
-     - -1.1 dB
-     - 0.19 dB
+     - -0.3 dB
+     - 0.04 dB
+   * - fast_cold
+     - -32.8 dBc
+     - 7.5 ns
+     - -31.2 dBc
+     - -32.5 dBc
+     - +1.3 dB
+     - 0.26 dB
+   * - fast_hot_low
+     - -35.5 dBc
+     - 8.5 ns
+     - -34.8 dBc
+     - -35.2 dBc
+     - +0.4 dB
+     - 0.20 dB
 
 The model is within 1.5 dB of the worse transistor product at slow_cold, fast_cold and
-fast_hot_low. It is 4.3 dB pessimistic at tt and 2.8 dB optimistic at slow_hot. Its memory term
-raises both products but hardly splits them (0.2 to 1.8 dB), and its worse product is the lower
-one at every corner, where the transistors' is the upper one at tt, slow_hot and slow_cold. The
-imd3 row holds on transistors as well, as the two-tone above shows. The cascade's largest
-difference from the chain's ramp, up to 2 dB past the input 1-dB point, is 0.09 to 0.27 dB over the
-five corners. At the two-tone peak (3 dB below OP1dB) at tt it differs from the chain by 0.27 dB
-and 1.6 degrees, because the model does not carry the gain stage's second harmonic into the power
-stage. tt and slow_hot outside 1.5 dB and the error at the peak are listed in ``signoff/pending``.
+fast_hot_low. It is 2.6 dB pessimistic at tt and 2.2 dB optimistic at slow_hot. Its memory term
+raises both products but hardly splits them, and its worse product is the lower one at every
+corner, where the transistors' is the upper one at tt, slow_hot and slow_cold. The imd3 row holds
+on transistors as well, as the two-tone above shows. The cascade's largest difference from the
+chain's ramp, up to 2 dB past the input 1-dB point, is 0.03 to 0.26 dB over the five corners. At the
+two-tone peak (3 dB below OP1dB) at tt it differs from the chain by 0.11 dB and 1.4 degrees,
+because the model does not carry the gain stage's second harmonic into the power stage. tt and
+slow_hot outside 1.5 dB and the error at the peak are listed in ``signoff/pending``.
 
 Linearizer
 ----------

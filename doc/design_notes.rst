@@ -2107,6 +2107,65 @@ the vss group and 78.3 um for the power stage, 800 um apart, so R1 = R2 = 400 um
 and the package bench keeps 27 ohm, the rule's bound and the lower of the two, so a floorplan that
 only just keeps the rule is still covered.
 
+Two tones and the model on the drawn chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records-two-tone``, ``make records-two-tone-spacing`` and ``make records-model`` ran on the
+drawn chain (commit 757e13b, one clone for each corner). Each corner sets its tones from its own
+compression run.
+
+.. list-table:: transistor two-tone and the model, extracted, commit 757e13b
+   :header-rows: 1
+
+   * - Corner
+     - OP1dB, tone out
+     - 20 MHz: lower / upper
+     - 2 MHz: lower / upper
+     - Model at the transistor tone
+     - Model less worse product
+   * - tt
+     - 13.53, 4.51 dBm
+     - -39.5 / -39.3 dBc
+     - -46.1 / -45.6 dBc
+     - -36.7 dBc
+     - +2.6 dB (listed)
+   * - slow_hot
+     - 11.59, 2.49 dBm
+     - -41.2 / -37.8 dBc
+     - -44.3 / -42.6 dBc
+     - -40.0 dBc
+     - -2.2 dB (listed)
+   * - slow_cold
+     - 13.46, 4.44 dBm
+     - -34.2 / -33.3 dBc
+     - -36.2 / -35.9 dBc
+     - -33.6 dBc
+     - -0.3 dB
+   * - fast_cold
+     - 13.92, 4.89 dBm
+     - -32.5 / -37.3 dBc
+     - -34.8 / -35.4 dBc
+     - -31.2 dBc
+     - +1.3 dB
+   * - fast_hot_low
+     - 11.35, 2.34 dBm
+     - -35.2 / -41.6 dBc
+     - -37.5 / -38.3 dBc
+     - -34.8 dBc
+     - +0.4 dB
+
+The worse product is -32.5 dBc at fast_cold, the worst corner, against -30.2 dBc before the last
+cells were drawn. At 20 MHz the products split by 0.1 (tt), 3.4 (slow_hot), 0.9 (slow_cold), 4.8
+(fast_cold) and 6.4 dB (fast_hot_low), so ``product_split:20mhz`` stays listed. At 2 MHz they split
+by 0.3 to 1.7 dB at every corner, within the 2 dB target, and ``product_split:2mhz`` has left
+``signoff/pending``. We did not trace why the drawn chain splits less at 2 MHz (7.3 dB at tt before),
+and the tt products there are 45 dB or more below the tones, where a small change in one of them
+moves the split a lot. The model's memory term has tau of 7.5 to 13.3 ns. It is within 1.5 dB of
+the worse product at slow_cold, fast_cold and fast_hot_low, and misses at tt (2.6 dB pessimistic)
+and slow_hot (2.2 dB optimistic), both closer than before (4.3 and 2.8 dB). Its agreement with the
+chain's ramp is 0.03 to 0.26 dB over the five corners, and at the two-tone peak at tt it is 0.11 dB
+and 1.4 degrees, still over the plan's 0.1 dB and 0.5 degree.
+
 The package on the drawn chain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

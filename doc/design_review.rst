@@ -146,7 +146,9 @@ before the memory was traced by run. The same reading covered the rows of the la
      - Not met. The memory was traced by run (Q2, Q3) to the linearizer drain's self-bias at
        every corner, the linearizer gate at tt and the power-stage gate at the fast corners, and
        C_block went from 0.9 to 0.45 pF. On the extracted core the split is 1.6 to 5.7 dB at
-       20 MHz and 0.5 to 7.3 dB at 2 MHz. *Open*: listed in ``signoff/pending``.
+       20 MHz and 0.5 to 7.3 dB at 2 MHz. On the drawn chain with the floorplan's runs (commit
+       757e13b) it is 0.1 to 6.4 dB at 20 MHz and 0.3 to 1.7 dB at 2 MHz, so the 2 MHz target is
+       met at every corner. *Open* at 20 MHz: listed in ``signoff/pending``.
      - ``make records-two-tone`` and ``make records-two-tone-spacing`` at five corners.
    * - S2
      - The bias nodes that the 20 MHz envelope reaches (linearizer drain, power-stage gate feed,
@@ -164,7 +166,9 @@ before the memory was traced by run. The same reading covered the rows of the la
        packaged circuit the worse product is -31.3 dBc or better at every corner, and the model
        lies within 1.5 dB of it only at fast_cold (-0.8 dB). It is 2.5 to 9.3 dB optimistic at
        tt, slow_hot, slow_cold and fast_hot_low, where memory splits the products by 2.2 to
-       8.7 dB. *Open*: these four corners are listed with both figures.
+       8.7 dB. With the memory term, on the drawn chain (757e13b), it lies within 1.5 dB at
+       slow_cold, fast_cold and fast_hot_low, and is 2.6 dB pessimistic at tt and 2.2 dB
+       optimistic at slow_hot. *Open*: tt and slow_hot are listed with both figures.
      - ``make records-model`` beside ``make records-two-tone`` (``doc/design_notes.rst``, the
        model).
    * - S4
@@ -184,7 +188,8 @@ before the memory was traced by run. The same reading covered the rows of the la
        (8.86 nH, 0.12 pF, with L_load and C_dc retuned) moved gain and OP1dB by 0.13 dB at most
        and the phase error at the peak to 0.28 degree, but in the package it took K to 0.27 at
        slow_cold, so it was left out. With the new output network the error is 0.27 dB and 2.1
-       degrees at tt (extracted). *Open*: listed with its figures.
+       degrees at tt (extracted), and on the drawn chain 0.11 dB and 1.4 degrees (757e13b).
+       *Open*: listed with its figures.
      - ``peak_error_db`` and ``peak_phase_error_deg`` of the model bench at tt; ``make
        records-model`` at five corners.
    * - M2
@@ -376,6 +381,7 @@ before the memory was traced by run. The same reading covered the rows of the la
        4.1 dB split. Lower feed resistances at ``gate`` (1.5 kohm, four times the
        replica current) and at the linearizer gate (2 + 2 kohm) were tried on the extracted
        netlist and left slow_hot at 6.0 to 8.8 dB, so they were not built. Every change was judged
-       at 20 MHz, and the kept one at 2 MHz too. *Open*: the 2 dB split is listed.
+       at 20 MHz, and the kept one at 2 MHz too. *Open*: the 2 dB split at 20 MHz is listed. At
+       2 MHz the drawn chain meets it (0.3 to 1.7 dB, commit 757e13b).
      - ``make records-two-tone`` and ``make records-two-tone-spacing`` at five corners; the
        diagnostic and attempt tables in ``doc/design_notes.rst`` (symmetric products).
