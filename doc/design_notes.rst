@@ -2483,6 +2483,15 @@ back through C_dc to ``gate``. The output current itself returns through the vss
 of the vss bonds. Only a gate drive that returns on the die could, which the differential version
 gives.
 
+Release
+~~~~~~~
+
+``signoff run signoff/NAME.toml --release`` ran on every configuration at commit 734930a and each
+ended in SIGNOFF PASS (pa_driver in 840 s on eight cores, the five cell configurations in 9 to
+53 s). The pa_driver figures equal those of the run at 757e13b. What stays in ``signoff/pending``
+is out of reach after three recorded attempts each: the model against the transistor two-tone at
+tt and slow_hot, the product split at 20 MHz and the model's error at the two-tone peak.
+
 Recorded runs
 -------------
 

@@ -65,7 +65,7 @@ Read these before bonding the IP.
 - About 12 % of the load current returns through the vss bonds even with the grounds kept apart. It is the power stage's gate current, which leaves the vss group through C_dc and comes back through the board (`make records-ground-paths`).
 - Not run: the package benches at the crossings, coupling between a supply bond and a ground bond, and the load-pull with the real output network.
 
-A release run (`signoff run signoff/pa_driver.toml --release`) was made once, at commit 2855e83, on the circuit before the package work, and ended in SIGNOFF PASS. The present circuit has not had a release run. The open items of `signoff/pending` are the project's own model comparisons, the product split and the two cells that are not drawn yet, not rows of the specification.
+A release run (`signoff run signoff/NAME.toml --release`) was made on every configuration at commit 734930a, on the present circuit, and each ended in SIGNOFF PASS: `pa_driver` (every row on the extracted chain, the floorplan's runs rebuilt and equal, all three faults caught), `gain_stage`, `linearizer`, `power_stage`, `bias` and `supply_bypass`. Its figures are those of the table above, to the last digit. The items left in `signoff/pending` are the project's own, not rows of the specification: the model against the transistor two-tone at tt and slow_hot, the product split at 20 MHz and the model's error at the two-tone peak. Each is out of reach after three recorded attempts, and its reason names its best figure and where the attempts are recorded. The release before this one was at commit 2855e83, on the circuit before the package work.
 
 Each drawn cell also has its own configuration (`signoff/gain_stage.toml`, `signoff/linearizer.toml`, `signoff/power_stage.toml`, `signoff/bias.toml`, `signoff/supply_bypass.toml`) with zero DRC errors, an LVS match and one row of the project's own on the extracted cell: the gain stage's drain capacitance at 2.44 GHz, the linearizer's on-resistance, the cascode gate swing, the mirror gain and the bypass's real part at 0.55 GHz.
 
