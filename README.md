@@ -62,7 +62,7 @@ Read these before bonding the IP.
 - The vdd peak at fast_cold is 7.09 ohm, over the 6.65 ohm that the row holds at tt (`signoff run`, 757e13b).
 - The two IMD3 products of the transistors are not symmetric. At 20 MHz spacing they split by 3.4 dB (slow_hot), 4.8 dB (fast_cold) and 6.4 dB (fast_hot_low), and by 0.1 and 0.9 dB at tt and slow_cold, because bias nodes and the linearizer drain's self-bias follow the envelope (`make records-two-tone`, extracted, commit 757e13b). The worse product meets -28 dBc at every corner, -32.5 dBc at fast_cold. At 2 MHz they split by 0.3 to 1.7 dB, within the 2 dB target at every corner (`make records-two-tone-spacing`).
 - The model that judges the imd3 row carries a first-order envelope memory. It is within 1.5 dB of the worse transistor product at slow_cold, fast_cold and fast_hot_low, 2.6 dB pessimistic at tt and 2.2 dB optimistic at slow_hot, and it does not reproduce the split (`make records-model`, commit 757e13b).
-- About 12 % of the load current returns through the vss bonds even with the grounds kept apart. It is the power stage's gate current, which leaves the vss group through C_dc and comes back through the board (`make records-ground-paths`).
+- 9 to 14 % of the load current returns through the vss bonds even with the grounds kept apart. It is the power stage's gate current, which leaves the vss group through C_dc and comes back through the board (`make records-ground-paths`).
 - Not run: the package benches at the crossings, coupling between a supply bond and a ground bond, and the load-pull with the real output network.
 
 A release run (`signoff run signoff/NAME.toml --release`) was made on every configuration at commit 734930a, on the present circuit, and each ended in SIGNOFF PASS: `pa_driver` (every row on the extracted chain, the floorplan's runs rebuilt and equal, all three faults caught), `gain_stage`, `linearizer`, `power_stage`, `bias` and `supply_bypass`. Its figures are those of the table above, to the last digit. The items left in `signoff/pending` are the project's own, not rows of the specification: the model against the transistor two-tone at tt and slow_hot, the product split at 20 MHz and the model's error at the two-tone peak. Each is out of reach after three recorded attempts, and its reason names its best figure and where the attempts are recorded. The release before this one was at commit 2855e83, on the circuit before the package work.
