@@ -17,9 +17,9 @@ set ring_top_margin 2.0
 # HV ring to the feed resistor
 set ring_gap 2.0
 
-# The drain carries 3 mA average, and a carrier as large as that brings it to 3.7 mA rms.
-# At 85 C the kit allows 2.8 mA/um average and 6.1 mA/um rms on met2 (tech LEF, 90 C), so
-# 1.1 um would do and the strap is 1.2 um. Every extra square of it loads the interstage tank.
+# The drain carries 3 mA average, and about 3.7 mA rms with a carrier as large as that (a hand
+# figure). The tech LEF allows 2.8 mA/um average and 6.1 mA/um rms on met2 at 90 C, so 1.1 um
+# would do and the strap is 1.2 um. Every extra square of it loads the interstage tank.
 set drain_strap 1.2
 set drain_reach 1.5
 
