@@ -12,7 +12,10 @@ Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*
 Rsrc src rf_in 50
 Xin rf_in gs_gate 0 input_match
 Xgs interstage gs_gate vbias_gs 0 gain_stage
-Xis vdd interstage gate lin_drain 0 0 interstage
+XL_load vdd interstage inductor l=6.9n
+Xrun_interstage interstage dc_in 0 0 run_interstage
+Xis interstage dc_in dc_out lin_drain interstage
+Xrun_gate dc_out gate 0 0 run_gate
 Xph interstage lin_gate 0 phase_network
 Xlin lin_drain lin_gate vctrl lin_disable 0 linearizer
 Xps drain gate vbias_ps vcas 0 power_stage

@@ -11,7 +11,10 @@
 Rsrc rf_in 0 50
 Xin rf_in gs_gate 0 input_match
 Xgs interstage gs_gate vbias_gs 0 gain_stage
-Xis vdd interstage gate lin_drain 0 0 interstage
+XL_load vdd interstage inductor l=6.9n
+Xrun_interstage interstage dc_in 0 0 run_interstage
+Xis interstage dc_in dc_out lin_drain interstage
+Xrun_gate dc_out gate 0 0 run_gate
 Xph interstage lin_gate 0 phase_network
 Xlin lin_drain lin_gate vctrl lin_disable 0 linearizer
 Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref 0 bias
@@ -22,12 +25,18 @@ Igate 0 gate dc 0 ac 1
 
 * power-stage input with the output match and load
 Xps drain ps_gate vbias_ps vcas 0 power_stage
-Xom vdd drain rf_out 0 output_match
+Xrun_drain drain drain_end 0 0 run_drain
+XL_choke vdd drain_end inductor l=8n
+Xom drain_end rf_out trap_return 0 output_match
+Xrun_trap trap_return 0 0 0 run_trap_return
 Rload rf_out 0 50
 Ips 0 ps_gate dc 0 ac 1
 
 * output match seen from the drain
-Xom_alone vdd om_drain om_out 0 output_match
+Xrun_om_drain om_drain om_drain_end 0 0 run_drain
+XL_om_choke vdd om_drain_end inductor l=8n
+Xom_alone om_drain_end om_out om_trap_return 0 output_match
+Xrun_om_trap om_trap_return 0 0 0 run_trap_return
 Rom_load om_out 0 50
 Iom 0 om_drain dc 0 ac 1
 

@@ -9,7 +9,10 @@
 Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*time)
 Xsource src gate source_impedance
 Xps drain gate vbias_ps vcas 0 power_stage
-Xom vdd drain rf_out 0 output_match
+Xrun_drain drain drain_end 0 0 run_drain
+XL_choke vdd drain_end inductor l=8n
+Xom drain_end rf_out trap_return 0 output_match
+Xrun_trap trap_return 0 0 0 run_trap_return
 Rload rf_out 0 50
 Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref 0 bias
 Xrun_bias vbias_ps_ref vbias_ps 0 0 run_vbias_ps

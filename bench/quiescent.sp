@@ -18,8 +18,8 @@ set num_threads=1
 tran 0.1n 300n
 meas tran isup avg i(vdd) from=200n to=300n
 meas tran vsup avg v(vdd) from=200n to=300n
-meas tran igain avg i(l.xdut.xis.xl1.l1) from=200n to=300n
-meas tran ipower avg i(l.xdut.xom.xl1.l1) from=200n to=300n
+meas tran igain avg i(l.xdut.xl_load.l1) from=200n to=300n
+meas tran ipower avg i(l.xdut.xl_choke.l1) from=200n to=300n
 meas tran ictrl avg i(vc) from=200n to=300n
 let pdc_mw = -1e3 * vsup * isup
 let gain_stage_ma = 1e3 * igain

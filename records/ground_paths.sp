@@ -13,11 +13,17 @@
 .subckt pa_driver_ground_paths rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable
 Xin rf_in gs_gate input_match_vss input_match
 Xgs interstage gs_gate vbias_gs gain_stage_vss gain_stage
-Xis vdd interstage gate lin_drain interstage_vss interstage_vss_ps interstage
+XL_load vdd interstage inductor l=6.9n
+Xrun_interstage interstage dc_in interstage_vss interstage_vss_ps run_interstage
+Xis interstage dc_in dc_out lin_drain interstage
+Xrun_gate dc_out gate interstage_vss_ps interstage_vss_ps run_gate
 Xph interstage lin_gate phase_network_vss phase_network
 Xlin lin_drain lin_gate vctrl lin_disable linearizer_vss linearizer
 Xps drain gate_ps vbias_ps_ps vcas_ps power_stage_vss_ps power_stage
-Xom vdd_ps drain rf_out output_match_vss_ps output_match
+Xrun_drain drain drain_end output_match_vss_ps output_match_vss_ps run_drain
+XL_choke vdd_ps drain_end inductor l=8n
+Xom drain_end rf_out trap_return output_match_vss_ps output_match
+Xrun_trap trap_return output_match_vss_ps output_match_vss_ps output_match_vss_ps run_trap_return
 Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref bias_vss bias
 Xrun_bias vbias_ps_ref vbias_ps runs_vss runs_vss_ps run_vbias_ps
 Xrun_vcas vcas_ref vcas runs_vss runs_vss_ps run_vcas

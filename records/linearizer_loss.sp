@@ -14,11 +14,17 @@
 .subckt pa_driver_cold_gate rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable
 Xin rf_in gs_gate vss input_match
 Xgs interstage gs_gate vbias_gs vss gain_stage
-Xis vdd interstage gate lin_drain vss vss_ps interstage
+XL_load vdd interstage inductor l=6.9n
+Xrun_interstage interstage dc_in vss vss_ps run_interstage
+Xis interstage dc_in dc_out lin_drain interstage
+Xrun_gate dc_out gate vss_ps vss_ps run_gate
 Cbypass lin_gate vss 100p
 Xlin lin_drain lin_gate vctrl lin_disable vss linearizer
 Xps drain gate vbias_ps vcas vss_ps power_stage
-Xom vdd_ps drain rf_out vss_ps output_match
+Xrun_drain drain drain_end vss_ps vss_ps run_drain
+XL_choke vdd_ps drain_end inductor l=8n
+Xom drain_end rf_out trap_return vss_ps output_match
+Xrun_trap trap_return vss_ps vss_ps vss_ps run_trap_return
 Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref vss bias
 Xrun_bias vbias_ps_ref vbias_ps vss vss_ps run_vbias_ps
 Xrun_vcas vcas_ref vcas vss vss_ps run_vcas

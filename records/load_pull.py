@@ -23,24 +23,26 @@ CARRIER_HZ = compression.CARRIER_HZ
 RESISTANCES = (60.0, 75.0, 100.0, 130.0)
 REACTANCES = (0.0, 30.0, 60.0)
 TRAP_OHM = 100.0  # characteristic impedance of the harmonic traps
+# drain choke of pa_driver's top level, a Q = 10 inductor (spice/inductor.spice)
+CHOKE_H = 8e-9
 COLUMNS = ("time", "src", "out", "isup", "vsup")
 
 # Every pa_driver passive network but the output match, which the load network below replaces
 PASSIVES = ("inductor", "floorplan_runs", "input_match", "interstage", "phase_network", "pa_driver")
 
 # Ideal load network in place of the output match, a bench part only. The drain sees the chosen
-# load at the carrier and shorts at the second and third harmonics. A series tank at the carrier
-# with a loaded Q of 5 keeps the harmonics off the load, and an ideal transformer takes the 50 ohm
-# load to the branch resistance, so rf_out still carries the power delivered. The traps are
-# capacitive at the carrier, so the branch is the load less their susceptance (branch() below).
-# A shunt inductor that cancels them instead rings with the feed near 11 MHz and spoils the DC power.
+# load at the carrier, with the top level's drain choke beside it, and shorts at the second and
+# third harmonics. A series tank at the carrier with a loaded Q of 5 keeps the harmonics off the
+# load, and an ideal transformer takes the 50 ohm load to the branch resistance, so rf_out still
+# carries the power delivered. The traps are capacitive at the carrier and the choke inductive, so
+# the branch is the load less their susceptance (branch() below). A shunt inductor that cancels
+# them instead rings with the feed near 11 MHz and spoils the DC power.
 LOAD_NETWORK = """.param r_load={r_branch:.4f} x_load={x_branch:.4f} carrier={carrier:.6g} trap={trap:.4f}
 .param w0={{2*3.141592653589793*carrier}} turns={{sqrt(r_load/50)}}
 .param l_tank={{5*r_load/w0}} c_tank={{1/(w0*w0*l_tank)}}
 .param l_trap2={{trap/(2*w0)}} c_trap2={{1/(4*w0*w0*l_trap2)}}
 .param l_trap3={{trap/(3*w0)}} c_trap3={{1/(9*w0*w0*l_trap3)}}
-.subckt output_match vdd drain rf_out vss
-Lfeed vdd drain 200n
+.subckt output_match drain rf_out trap_return vss
 Ltrap2 drain t2 {{l_trap2}}
 Ctrap2 t2 t2r {{c_trap2}}
 Rtrap2 t2r vss 0.5
@@ -94,11 +96,13 @@ def reactance_line(x_load):
     return "Vx c d 0"
 
 
-def branch(r_load, x_load, trap=TRAP_OHM):
-    """Series branch that, beside the two traps, gives the drain r_load + j x_load at the carrier."""
+def branch(r_load, x_load, trap=TRAP_OHM, choke=CHOKE_H):
+    """Series branch that, beside the two traps and the choke, gives the drain r_load + j x_load."""
     # a trap at n times the carrier is -j trap (n - 1/n) at the carrier
     traps = sum(1.0 / (-1j * trap * (n - 1.0 / n)) for n in (2, 3))
-    z = 1.0 / (1.0 / complex(r_load, x_load) - traps)
+    reactance = 2 * math.pi * CARRIER_HZ * choke
+    feed = 1.0 / complex(reactance / 10.0, reactance)
+    z = 1.0 / (1.0 / complex(r_load, x_load) - traps - feed)
     if z.real <= 0:
         raise MeasureError(f"load {r_load:g}{x_load:+g}j ohm needs a branch of {z:.1f} ohm")
     return z

@@ -32,11 +32,14 @@ def trap_impedance(harmonic, trap=load_pull.TRAP_OHM):
 
 
 @pytest.mark.parametrize("load", [75 + 30j, 60 + 0j, 130 + 60j])
-def test_branch_beside_the_traps_gives_the_load(load):
+def test_branch_beside_the_traps_and_choke_gives_the_load(load):
     branch = load_pull.branch(load.real, load.imag)
-    drain = 1 / (1 / branch + 1 / trap_impedance(2) + 1 / trap_impedance(3))
+    w0 = 2 * math.pi * load_pull.CARRIER_HZ
+    choke = w0 * 8e-9 * (0.1 + 1j)
+    drain = 1 / (1 / branch + 1 / trap_impedance(2) + 1 / trap_impedance(3) + 1 / choke)
     assert drain == pytest.approx(load, abs=1e-6)
-    assert branch.real < load.real
+    # the traps and the choke move the branch well away from the load itself
+    assert abs(branch - load) > 1.0
 
 
 def test_measure_matches_the_closed_form(tmp_path):
