@@ -1,0 +1,56 @@
+* Differential 2.44 GHz PA driver: two halves of pa_driver's cells on coupled loads
+.subckt pa_driver_diff rf_in_p rf_in_n rf_out_p rf_out_n vdd vss vdd_ps vss_ps ibias vctrl lin_disable
+
+* half P
+Xin_p rf_in_p gs_gate_p vss_p input_match
+Xgs_p interstage_p gs_gate_p vbias_gs_p vss_p gain_stage
+Xrun_interstage_p interstage_p dc_in_p vss_p vss_ps_p run_interstage_p
+Xis_p interstage_p dc_in_p dc_out_p lin_drain_p interstage c_dc_side=17.0
+Xrun_gate_p dc_out_p gate_p vss_ps_p vss_ps_p run_gate_p
+Xph_p interstage_p lin_gate_p vss_p phase_network
+Xlin_p lin_drain_p lin_gate_p vctrl lin_disable vss_p linearizer
+Xps_p drain_p gate_p vbias_ps_p vcas_p vss_ps_p power_stage
+Xrun_drain_p drain_p drain_end_p vss_ps_p vss_ps_p run_drain_p
+Xom_p drain_end_p rf_out_p trap_return_p vss_ps_p output_match
+Xrun_trap_p trap_return_p vss_ps_p vss_ps_p vss_ps_p run_trap_return_p
+Xrun_vbias_gs_p vbias_gs vbias_gs_p vss vss_p run_vbias_gs_p
+Xrun_vbias_ps_p vbias_ps_ref vbias_ps_p vss vss_ps_p run_vbias_ps_p
+Xrun_vcas_p vcas_ref vcas_p vss vss_ps_p run_vcas_p
+
+* half N
+Xin_n rf_in_n gs_gate_n vss_n input_match
+Xgs_n interstage_n gs_gate_n vbias_gs_n vss_n gain_stage
+Xrun_interstage_n interstage_n dc_in_n vss_n vss_ps_n run_interstage_n
+Xis_n interstage_n dc_in_n dc_out_n lin_drain_n interstage c_dc_side=17.0
+Xrun_gate_n dc_out_n gate_n vss_ps_n vss_ps_n run_gate_n
+Xph_n interstage_n lin_gate_n vss_n phase_network
+Xlin_n lin_drain_n lin_gate_n vctrl lin_disable vss_n linearizer
+Xps_n drain_n gate_n vbias_ps_n vcas_n vss_ps_n power_stage
+Xrun_drain_n drain_n drain_end_n vss_ps_n vss_ps_n run_drain_n
+Xom_n drain_end_n rf_out_n trap_return_n vss_ps_n output_match
+Xrun_trap_n trap_return_n vss_ps_n vss_ps_n vss_ps_n run_trap_return_n
+Xrun_vbias_gs_n vbias_gs vbias_gs_n vss vss_n run_vbias_gs_n
+Xrun_vbias_ps_n vbias_ps_ref vbias_ps_n vss vss_ps_n run_vbias_ps_n
+Xrun_vcas_n vcas_ref vcas_n vss vss_ps_n run_vcas_n
+
+* gain-stage loads, 7.6 nH a side in the differential mode
+* The common mode sees 1.34 nH, resonant near 2.4 f0 with the interstage node. 15 ohm in the tap
+* damps it and drops 90 mV at the two stages' 6 mA.
+Xload interstage_p interstage_n load_tap inductor_pair l=4.47n k=0.7
+XRtap vdd load_tap vss sky130_fd_pr__res_high_po w=5.73 l=0.57 m=7
+
+* drain chokes, 8 nH a side in the differential mode
+* The tap carries both power stages' current, so the common mode is damped by coupling alone.
+Xchoke drain_end_p drain_end_n vdd_ps inductor_pair l=4.32n k=0.85
+
+* shared bias and supply bypasses, on the axis
+Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref vss bias
+Xbyp vdd vss supply_bypass
+Xbyp_ps vdd_ps vss_ps supply_bypass
+
+* ground straps from each half to the pins on the axis
+Xstrap_vss_p vss_p vss strap_vss_p
+Xstrap_vss_n vss_n vss strap_vss_n
+Xstrap_vss_ps_p vss_ps_p vss_ps strap_vss_ps_p
+Xstrap_vss_ps_n vss_ps_n vss_ps strap_vss_ps_n
+.ends pa_driver_diff
