@@ -58,7 +58,11 @@ signoff: tools venv layout $(EXTRACTED)
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/floorplan/floorplan_runs.spice
+FLOORPLANS := floorplan floorplan_diff
+CELL_GDS := $(filter-out $(FLOORPLANS:%=build/layout/%.gds),$(LAYOUT_CELLS:%=build/layout/%.gds))
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/floorplan/floorplan_runs.spice \
+	build/floorplan_diff/floorplan_diff_runs.spice
 
 # Magic exits with 0 after a script error, so we also check for the GDS
 build/layout/%.gds: layout/%.tcl
@@ -71,10 +75,16 @@ build/layout/%.gds: layout/%.tcl
 # The floorplan reads every other cell's GDS. Its script also extracts the runs between the
 # cells, and the chain's netlist takes them from spice/floorplan_runs.spice, which signoff holds
 # equal to the one written here.
-build/layout/floorplan.gds: $(filter-out build/layout/floorplan.gds,$(LAYOUT_CELLS:%=build/layout/%.gds))
+build/layout/floorplan.gds: $(CELL_GDS)
 
 build/floorplan/floorplan_runs.spice: build/layout/floorplan.gds layout/floorplan_runs.py | $(VENV_READY)
 	@$(PYTHON) layout/floorplan_runs.py
+
+# The differential floorplan does the same for its two halves, into spice/floorplan_diff_runs.spice.
+build/layout/floorplan_diff.gds: $(CELL_GDS)
+
+build/floorplan_diff/floorplan_diff_runs.spice: build/layout/floorplan_diff.gds layout/floorplan_runs.py | $(VENV_READY)
+	@$(PYTHON) layout/floorplan_runs.py --differential
 
 # The chain simulates the power stage's extraction with its 220 fingers merged into two devices,
 # because as separate devices its compression transient runs 19 times slower.

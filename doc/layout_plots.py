@@ -10,7 +10,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ("power_stage", "linearizer", "bias", "gain_stage", "supply_bypass", "floorplan")
+CELLS = ("power_stage", "linearizer", "bias", "gain_stage", "supply_bypass", "floorplan",
+         "floorplan_diff")
 SIDE_PX = 640
 
 

@@ -9,7 +9,7 @@ RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step 
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
 	records-mismatch records-crossings records-linearizer-loss records-model records-power-up \
 	records-load-pull records-package-substrate records-package-bonds records-package-variants \
-	records-ground-paths records-floorplan-drc
+	records-ground-paths records-floorplan-drc records-floorplan-diff-drc
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -163,3 +163,21 @@ records-floorplan-drc: layout
 		echo "$$line"; echo "$$line" >> $(RECORDS_RESULTS)/floorplan_drc.txt; \
 		sed -n '/<items>/,/<\/items>/p' $(FLOORPLAN_DRC)/floorplan.lyrdb | grep -o "<category>[^<]*</category>" | \
 		sort | uniq -c | tee -a $(RECORDS_RESULTS)/floorplan_drc.txt
+
+# the differential floorplan, the same deck and thread
+FLOORPLAN_DIFF_DRC := build/floorplan_diff/drc
+records-floorplan-diff-drc: layout
+	@mkdir -p $(RECORDS_RESULTS) $(FLOORPLAN_DIFF_DRC)
+	@rm -f $(FLOORPLAN_DIFF_DRC)/floorplan_diff.lyrdb
+	@test -f $(RECORDS_RESULTS)/floorplan_diff_drc.txt || \
+		echo "Written by make $@: the kit's KLayout deck (feol, beol, offgrid) on build/layout/floorplan_diff.gds, one thread." > $(RECORDS_RESULTS)/floorplan_diff_drc.txt
+	@klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+		-rd input=$(CURDIR)/build/layout/floorplan_diff.gds -rd report=$(CURDIR)/$(FLOORPLAN_DIFF_DRC)/floorplan_diff.lyrdb \
+		-rd top_cell=floorplan_diff -rd topcell=floorplan_diff -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 \
+		> $(FLOORPLAN_DIFF_DRC)/klayout.log 2>&1 || { tail -n 20 $(FLOORPLAN_DIFF_DRC)/klayout.log; exit 1; }
+	@grep -q "</report-database>" $(FLOORPLAN_DIFF_DRC)/floorplan_diff.lyrdb || { echo "records: no DRC report" >&2; exit 1; }
+	@items=$$(grep -c "<item>" $(FLOORPLAN_DIFF_DRC)/floorplan_diff.lyrdb); \
+		line="floorplan_diff drc at $$(git rev-parse --short HEAD): items=$$items"; \
+		echo "$$line"; echo "$$line" >> $(RECORDS_RESULTS)/floorplan_diff_drc.txt; \
+		sed -n '/<items>/,/<\/items>/p' $(FLOORPLAN_DIFF_DRC)/floorplan_diff.lyrdb | grep -o "<category>[^<]*</category>" | \
+		sort | uniq -c | tee -a $(RECORDS_RESULTS)/floorplan_diff_drc.txt
