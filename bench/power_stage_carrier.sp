@@ -26,10 +26,11 @@ meas tran idrain avg i(vsense) from=1.5u to=2u
 let idle_ma = 1e3 * idrain
 print idle_ma
 
-* swing at the cascode gate
+* swing at the cascode gate, inside the cell behind its feed
 ac lin 1 2.44g 2.44g
+let cascode_gate_ratio = mag(v(xdut.cascode_gate)) / mag(v(gate))
 let vcas_ratio = mag(v(vcas)) / mag(v(gate))
 let gm_ms = 1e3 * mag(i(vsense)) / mag(v(gate))
-print vcas_ratio gm_ms
+print cascode_gate_ratio vcas_ratio gm_ms
 .endc
 .end

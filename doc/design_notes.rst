@@ -595,10 +595,10 @@ on it passes DRC (KLayout and Magic), LVS and its row on the extracted cell at f
      - Own row
      - Extracted, at tt / slow_hot / slow_cold / fast_cold
    * - power_stage
-     - 5513 um2
-     - 0.56 pF
+     - 5586 um2
+     - 0.67 pF
      - cascode gate swing over gate swing, 0.1 to 0.5
-     - 0.222, 0.215, 0.193, 0.248
+     - 0.221, 0.215, 0.193, 0.247
    * - linearizer
      - 342 um2
      - 12 fF
@@ -611,13 +611,16 @@ on it passes DRC (KLayout and Magic), LVS and its row on the extracted cell at f
      - 4.635, 4.572, 4.524, 4.691
 
 The power stage faces its input and cascode finger rows across the ``mid`` strap, with the source
-and drain on 6 um straps of metal 1 to 3 sized by the kit's current-density figures for 80 mA
-peak and 30 mA average at 90 C, and the eight bypass units beside the cascode gate. The linearizer
-puts the cold FET, the switch and the 1.57 kohm return inside one guard ring, with the return
-right under the FET's drain, and the feed and pull-down resistors as straight segments beside it.
-The bias interleaves its twenty mirror units symmetrically about the row's centre with a dummy at
-each end. The planted layout fault leaves out the via where vctrl meets its feed resistor, and the
-linearizer's LVS catches it.
+and drain on 6 um straps of metal 1 to 3 sized by the kit's current-density figures for 80 mA peak
+and 30 mA average at 90 C, and the eight bypass units beside the cascode gate. The cascode gate is
+fed from the vcas port through its own 150 ohm res_high_po, which sits under the bypass units, so
+that two stages on one vcas reference keep separate gate nodes. The vcas port is a metal2 strip
+that reaches 0.6 um past the ring's north side, where the floorplan's metal3 run lands on it 1.2 um
+clear of the bypass's bottom plates. The linearizer puts the cold FET, the switch and the 1.57 kohm
+return inside one guard ring, with the return right under the FET's drain, and the feed and
+pull-down resistors as straight segments beside it. The bias interleaves its twenty mirror units
+symmetrically about the row's centre with a dummy at each end. The planted layout fault leaves out
+the via where vctrl meets its feed resistor, and the linearizer's LVS catches it.
 
 The model
 ---------
@@ -1961,7 +1964,7 @@ The floorplan and its runs
 
 ``layout/floorplan.tcl`` reads the GDS of the five cells and places them in two groups whose
 centres are 800 um apart. The gain stage, the linearizer and the bias sit within 86.2 um of the
-vss centre (their outlines, which hold their tap rings), the power stage within 78.3 um of the
+vss centre (their outlines, which hold their tap rings), the power stage within 78.4 um of the
 vss_ps centre, and the two supply bypasses, which have no tap, beside their groups. The script
 labels the IP pins on the cells' own ports, draws the runs in a cell of their own, and writes
 ``build/layout/floorplan_groups.txt`` with each group's radius. C_dc sits beside the power stage,
@@ -2001,10 +2004,10 @@ so the long run is on ``interstage`` and only 20 um of run is left on ``gate``.
      - 1.11 nH, 58 ohm
      - 67.2 fF
    * - vcas
-     - bias cell, the cascode bypass
-     - metal3, 0.6 um, 842 um
-     - 1.27 nH, 66 ohm
-     - 77.7 fF
+     - bias cell, the power stage's cascode gate feed
+     - metal3, 0.6 um, 853 um
+     - 1.29 nH, 67 ohm
+     - 77.2 fF
 
 Each run is a subcircuit of L in series with R and half its C at each end, to the ground of that
 end. L comes from the straight-conductor formula of ``bench/package.spice`` with the strip's

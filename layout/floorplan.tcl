@@ -32,7 +32,7 @@ set runs {
     drain       metal5 10.0  {764.0 9.5  764.0 68.0}
     trap_return metal4  2.0  {786.0 17.75  786.0 68.0}
     vbias_ps    metal3  0.6  {38.0 -43.62  680.0 -43.62  680.0 12.5  726.2 12.5}
-    vcas        metal3  0.6  {41.0 -42.42  41.0 32.0  808.8 32.0}
+    vcas        metal3  0.6  {41.0 -42.42  41.0 32.0  805.565 32.0  805.565 18.3}
 }
 
 # IP pins on the drawn cells, labelled in the top cell: pin, the cell's own port, its metal
@@ -135,10 +135,9 @@ if {[catch {
     }
     close $table
 
-    # The vcas run turns up to metal4 over the cascode bypass and drops onto its top plates
-    # from the north, clear of the bottom plates' metal4 on each unit's right edge.
-    stack metal3 metal4 808.8 32.0
-    segment metal4 1.0 808.8 32.0 808.8 15.5
+    # The vcas run drops from the north onto the tip of the power stage's vcas port, a metal2
+    # strip past its ring, where its metal3 keeps 1.2 um from the bypass's bottom plates.
+    stack metal2 metal3 805.565 18.3
 
     foreach {net metal x y} $landings {
         set layer [lindex $runs [expr {[lsearch $runs $net] + 1}]]

@@ -12,8 +12,11 @@ set cascode_l 0.5
 set cascode_nf 80
 set cascode_parts 1
 
-# gate feed and vcas bypass
+# gate feeds and cascode bypass
 set feed_l 20.5                ;# res_high_po 1p41, 5 kohm
+set cascode_feed_l 1.37        ;# res_high_po 5p73, 150 ohm
+set cascode_feed_height 5.53   ;# its poly with both heads
+set cascode_feed_inset 2.0     ;# from the bypass's west edge, under the upper row of units
 set bypass_side 15.8           ;# the generator clamps a side above 30 um
 set bypass_columns 4            ;# eight units of about 0.5 pF, 4 pF in all
 set bypass_rows 2              ;# two or more, since the top plates join between rows
@@ -28,6 +31,9 @@ set cascode_stripe 0.36        ;# metal1 of a cascode stripe, 80% of 2 mA peak r
 set part_gap 1.0
 set space 0.4
 set ring 0.5
+# The vcas strip reaches past the ring, because a metal3 landing on it must keep 1.2 um from the
+# bypass's bottom plates (capm.2b_a).
+set vcas_reach 0.6
 
 # generator geometry that the wiring meets
 set stripe_edge 0.145          ;# diffusion edge to the first contact stripe centre
@@ -227,7 +233,7 @@ if {[catch {
     set link_y [expr {$y2 + 0.3}]
     rect metal4 [expr {$bypass_x1 + $plate_inset}] $link_y [expr {$x + $plate_inset + $plate}] [expr {$link_y + $row_gap - 0.6}]
 
-    # vcas bus, stacked up to the top plates
+    # cascode gate bus, stacked up to the top plates
     set stack_x1 [expr {$rows_x2 + 0.6}]
     set stack_x2 [expr {$stack_x1 + 1.6}]
     rect metal1 $cascode_x1 $vcas_low $stack_x2 $vcas_high
@@ -235,6 +241,16 @@ if {[catch {
         rect $via $stack_x1 $vcas_low $stack_x2 $vcas_high
     }
     rect metal4 $stack_x1 $vcas_low [expr {$bypass_x1 + 1.0}] $vcas_high
+
+    # cascode gate feed under the bypass, its gate end at the top on the bus
+    lassign [place sky130_fd_pr__res_high_po_5p73 cascode_feed [expr {$bypass_x1 + $cascode_feed_inset}] \
+        [expr {$vcas_low - $cascode_feed_height}] l $cascode_feed_l guard 0] \
+        cascode_feed_x1 cascode_feed_y1 cascode_feed_x2 cascode_feed_y2
+    if {[grid $cascode_feed_y2] != [grid $vcas_low]} {
+        error "the cascode feed's poly is [expr {$cascode_feed_y2 - $cascode_feed_y1}] um long, not $cascode_feed_height"
+    }
+    rect metal1 $stack_x2 $vcas_low [expr {$cascode_feed_x2 - 0.02}] $vcas_high
+    rect metal1 [expr {$cascode_feed_x1 + 0.02}] [expr {$cascode_feed_y2 - 2.1}] [expr {$cascode_feed_x2 - 0.02}] $vcas_high
 
     # guard ring
     set width [expr {$bypass_x2 + 1.0 + $ring}]
@@ -244,8 +260,13 @@ if {[catch {
     tap 0 0 $ring $height
     tap [expr {$width - $ring}] 0 $width $height
 
-    # A tap row over the vcas bus keeps every cascode finger within 15 um of a p tap (LU.2).
+    # A tap row over the cascode gate bus keeps every cascode finger within 15 um of a p tap (LU.2).
     tap $rows_x1 $drain_low [expr {$width - $ring}] [expr {$drain_low + $ring}]
+
+    # vcas from the feed's far end north past the ring on metal2, over the tap row
+    set vcas_x [expr {($cascode_feed_x1 + $cascode_feed_x2) / 2.0}]
+    rect via1 [expr {$vcas_x - 0.5}] [expr {$cascode_feed_y1 + 0.3}] [expr {$vcas_x + 0.5}] [expr {$cascode_feed_y1 + 1.8}]
+    rect metal2 [expr {$vcas_x - 0.5}] [expr {$cascode_feed_y1 + 0.3}] [expr {$vcas_x + 0.5}] [expr {$height + $vcas_reach}]
 
     # source strap across the cell, joined to the ring
     foreach layer {metal1 metal2 metal3} {
@@ -259,7 +280,11 @@ if {[catch {
     tag drain metal3 $rows_x1 [expr {$drain_low + 1.0}] [expr {$rows_x1 + 2.0}] [expr {$drain_high - 1.0}]
     tag gate metal1 $trunk_x1 $input_bus_low $trunk_x2 [expr {$input_bus_low + $gate_bus}]
     tag bias metal1 [expr {$feed_x1 + 0.05}] [expr {$feed_y2 - 2.1}] [expr {$feed_x2 - 0.05}] [expr {$feed_y2 - 0.03}]
-    tag vcas metal1 $cascode_x1 $vcas_low [expr {$cascode_x1 + 2.0}] $vcas_high
+    tag vcas metal2 [expr {$vcas_x - 0.5}] [expr {$height - 0.4}] [expr {$vcas_x + 0.5}] [expr {$height + $vcas_reach}]
+
+    # inner net, named for the benches' probes
+    tag cascode_gate metal1 $cascode_x1 $vcas_low [expr {$cascode_x1 + 2.0}] $vcas_high
+    puts "power_stage: vcas port ends at [format {%.3f %.3f} $vcas_x [expr {$height + $vcas_reach}]]"
 
     file mkdir build/layout
     gds write build/layout/power_stage.gds
