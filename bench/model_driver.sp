@@ -18,7 +18,7 @@ Xis interstage dc_in dc_out lin_drain interstage
 Xrun_gate dc_out gate 0 0 run_gate
 Xph interstage lin_gate 0 phase_network
 Xlin lin_drain lin_gate vctrl lin_disable 0 linearizer
-Xps drain gate vbias_ps vcas 0 power_stage
+Xps drain gate vbias_ps vcas cascode_gate 0 power_stage
 Xb vdd ibias vbias_gs vbias_ps_ref vcas_ref 0 bias
 Xrun_bias vbias_ps_ref vbias_ps 0 0 run_vbias_ps
 Xrun_vcas vcas_ref vcas 0 0 run_vcas

@@ -24,7 +24,7 @@ Rgate gate 0 1g
 Igate 0 gate dc 0 ac 1
 
 * power-stage input with the output match and load
-Xps drain ps_gate vbias_ps vcas 0 power_stage
+Xps drain ps_gate vbias_ps vcas cascode_gate 0 power_stage
 Xrun_drain drain drain_end 0 0 run_drain
 XL_choke vdd drain_end inductor l=8n
 Xom drain_end rf_out trap_return 0 output_match

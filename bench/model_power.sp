@@ -8,7 +8,7 @@
 
 Bsrc src 0 V = {amp_start}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*time)
 Xsource src gate source_impedance
-Xps drain gate vbias_ps vcas 0 power_stage
+Xps drain gate vbias_ps vcas cascode_gate 0 power_stage
 Xrun_drain drain drain_end 0 0 run_drain
 XL_choke vdd drain_end inductor l=8n
 Xom drain_end rf_out trap_return 0 output_match

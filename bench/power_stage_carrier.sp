@@ -16,7 +16,7 @@ Vrf rf 0 dc 0 ac 1
 Rrf rf rf_in 50
 Cblock rf_in gate 20p
 
-Xdut drain gate vbias vcas 0 power_stage
+Xdut drain gate vbias vcas cascode_gate 0 power_stage
 
 .control
 set num_threads=1
@@ -28,7 +28,7 @@ print idle_ma
 
 * swing at the cascode gate, inside the cell behind its feed
 ac lin 1 2.44g 2.44g
-let cascode_gate_ratio = mag(v(xdut.cascode_gate)) / mag(v(gate))
+let cascode_gate_ratio = mag(v(cascode_gate)) / mag(v(gate))
 let vcas_ratio = mag(v(vcas)) / mag(v(gate))
 let gm_ms = 1e3 * mag(i(vsense)) / mag(v(gate))
 print cascode_gate_ratio vcas_ratio gm_ms

@@ -53,6 +53,7 @@ set landings {
     drain       metal3 764.0 12.2
     trap_return metal1 786.0 17.75
     vbias_ps    metal2 38.0 -43.62
+    vbias_ps    metal1 726.2 12.5
     vcas        metal2 41.0 -42.42
 }
 

@@ -165,6 +165,17 @@ proc port {instance name} {
     return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
 }
 
+# The outer end of a port strip that leaves its cell, 0.3 um inside the strip's tip
+proc port_tip {instance name sign} {
+    box values -9999 -9999 -9998 -9998
+    findlabel $instance/$name
+    lassign [box values] x0 y0 x1 y1
+    if {$x0 <= -9998} {
+        stop "no port $name on $instance"
+    }
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {$sign > 0 ? $y1 - 0.3 : $y0 + 0.3}]]
+}
+
 # Move an instance so that one of its ports lands on a point
 proc put_port {instance name x y} {
     lassign [port $instance $name] px py
@@ -249,18 +260,21 @@ if {[catch {
     }
 
     # Bias columns east of the bias cell: N runs first, so that no two metal3 runs cross
-    set columns {vbias_ps_n 4 vcas_n 6 vbias_gs_n 8 vbias_gs_p 12 vbias_ps_p 14 vcas_p 16}
+    # vcas takes the outer track, so its column lies west of vbias_ps in each half
+    set columns {vcas_n 4 vbias_ps_n 6 vbias_gs_n 8 vbias_gs_p 12 vcas_p 14 vbias_ps_p 16}
 
     # Tracks for vbias_ps and vcas clear the linearizer and the gain stage.
     set top 0.0
     foreach instance {lin_p gain_p} {
         set top [expr {max($top, [lindex [outline $instance] 3])}]
     }
-    set vcas_track [expr {$top + $track_clearance}]
-    set vbias_track [expr {$vcas_track + 2.0}]
+    set vbias_track [expr {$top + $track_clearance + 2.0}]
 
-    # The vcas label lies under the drain strap's metal2, so the run drops onto the cell's west
-    # trunk, at the gate port's x, and a metal1 stub along the vcas bus meets the label.
+    # The vcas port is a metal2 strip out past the power stage's outer ring, so the vcas run
+    # passes over the power stage on the outer track and drops onto the strip's tip, where its
+    # metal3 keeps 1.2 um from the bypass's bottom plates.
+    set power_top [lindex [outline power_p] 3]
+    set vcas_track [expr {max($vbias_track + 2.0, $power_top + 0.6 + $track_clearance)}]
     set runs {}
     set landings {}
     set stubs {}
@@ -269,11 +283,13 @@ if {[catch {
         lassign [port power_$half gate] gate_x gate_y
         lassign [port power_$half drain] strap_x strap_y
         lassign [port power_$half bias] feed_x feed_y
-        lassign [port power_$half vcas] vcas_x vcas_y
+        lassign [port_tip power_$half vcas $sign] vcas_x vcas_y
         lassign [port gain_$half bias] gain_bias_x gain_bias_y
         lassign [outline power_$half] x0 y0 x1 y1
         set power_edge [expr {$sign > 0 ? $y1 : $y0}]
-        set ring_y [expr {$power_edge - $sign * 0.375}]
+        # The ring's centre is 0.375 um inside the ring's outer edge, and the vcas port strip
+        # reaches 0.6 um past that edge, so the outline's edge is 0.975 um from it.
+        set ring_y [expr {$power_edge - $sign * 0.975}]
         set out [expr {$power_edge + $sign * $run_reach}]
 
         set cdc_west [expr {$gate_x - [lindex $cdc_gap 0]}]
@@ -297,7 +313,7 @@ if {[catch {
             vbias_ps_$half [list $column_ps $bus_ps $column_ps [expr {$sign * $vbias_track}] \
                 [expr {$power_x - 4.0}] [expr {$sign * $vbias_track}] [expr {$power_x - 4.0}] $feed_y $feed_x $feed_y] \
             vcas_$half [list $column_cas $bus_cas $column_cas [expr {$sign * $vcas_track}] \
-                [expr {$power_x - 6.0}] [expr {$sign * $vcas_track}] [expr {$power_x - 6.0}] $vcas_y $gate_x $vcas_y]
+                $vcas_x [expr {$sign * $vcas_track}] $vcas_x $vcas_y]
 
         # net, metal below, point
         lappend landings \
@@ -309,11 +325,10 @@ if {[catch {
             vbias_ps_$half metal2 $column_ps $bus_ps \
             vbias_ps_$half metal1 $feed_x $feed_y \
             vcas_$half metal2 $column_cas $bus_cas \
-            vcas_$half metal1 $gate_x $vcas_y
+            vcas_$half metal2 $vcas_x $vcas_y
         foreach offset {-4.0 -2.0 0.0 2.0 4.0} {
             lappend landings drain_$half metal3 [expr {$drain_run_x + $offset}] $strap_y
         }
-        lappend stubs metal1 0.5 [list $gate_x $vcas_y $vcas_x $vcas_y]
     }
 
     # runs, in a cell of their own so that they extract alone

@@ -27,19 +27,19 @@ set wr_singlescale
 set wr_vecnames
 * every node whose level can follow the envelope: the linearizer drain and its gate with its bias
 * node, the cascode gate, the power-stage gate and its bias, the gain-stage gate and its bias
-save v(src) v(rf_out) v(xdut.lin_drain) v(xdut.lin_gate) v(xdut.xlin.gbias) v(xdut.vcas)
+save v(src) v(rf_out) v(xdut.lin_drain) v(xdut.lin_gate) v(xdut.xlin.gbias) v(xdut.cascode_gate)
 + v(xdut.gate) v(xdut.vbias_ps) v(xdut.gs_gate) v(xdut.vbias_gs)
 
 * 32 points a carrier period for the per-cycle averages, step at 60 ns, settled well before 300 ns
 tran 12.807377p 300n 0 3.2018443p
-linearize v(src) v(rf_out) v(xdut.lin_drain) v(xdut.lin_gate) v(xdut.xlin.gbias) v(xdut.vcas)
+linearize v(src) v(rf_out) v(xdut.lin_drain) v(xdut.lin_gate) v(xdut.xlin.gbias) v(xdut.cascode_gate)
 + v(xdut.gate) v(xdut.vbias_ps) v(xdut.gs_gate) v(xdut.vbias_gs)
 let src = v(src)
 let out = v(rf_out)
 let lin_drain = v(xdut.lin_drain)
 let lin_gate = v(xdut.lin_gate)
 let lin_gbias = v(xdut.xlin.gbias)
-let vcas = v(xdut.vcas)
+let vcas = v(xdut.cascode_gate)
 let gate = v(xdut.gate)
 let vbias_ps = v(xdut.vbias_ps)
 let gs_gate = v(xdut.gs_gate)

@@ -19,7 +19,7 @@ Xis interstage dc_in dc_out lin_drain interstage
 Xrun_gate dc_out gate interstage_vss_ps interstage_vss_ps run_gate
 Xph interstage lin_gate phase_network_vss phase_network
 Xlin lin_drain lin_gate vctrl lin_disable linearizer_vss linearizer
-Xps drain gate_ps vbias_ps_ps vcas_ps power_stage_vss_ps power_stage
+Xps drain gate_ps vbias_ps_ps vcas_ps cascode_gate power_stage_vss_ps power_stage
 Xrun_drain drain drain_end output_match_vss_ps output_match_vss_ps run_drain
 XL_choke vdd_ps drain_end inductor l=8n
 Xom drain_end rf_out trap_return output_match_vss_ps output_match

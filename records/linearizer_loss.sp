@@ -20,7 +20,7 @@ Xis interstage dc_in dc_out lin_drain interstage
 Xrun_gate dc_out gate vss_ps vss_ps run_gate
 Cbypass lin_gate vss 100p
 Xlin lin_drain lin_gate vctrl lin_disable vss linearizer
-Xps drain gate vbias_ps vcas vss_ps power_stage
+Xps drain gate vbias_ps vcas cascode_gate vss_ps power_stage
 Xrun_drain drain drain_end vss_ps vss_ps run_drain
 XL_choke vdd_ps drain_end inductor l=8n
 Xom drain_end rf_out trap_return vss_ps output_match

@@ -42,14 +42,14 @@ Xdut rf_in rf_out vdd vss vdd_ps vss_ps ibias vctrl lin_disable pa_driver
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(src) v(rf_out) v(xdut.gate) v(xdut.lin_drain) v(xdut.vcas)
+save v(src) v(rf_out) v(xdut.gate) v(xdut.lin_drain) v(xdut.cascode_gate)
 tran {step_ps}p {stop_ns}n {settle_ns}n {max_step_ps}p
-linearize v(src) v(rf_out) v(xdut.gate) v(xdut.lin_drain) v(xdut.vcas)
+linearize v(src) v(rf_out) v(xdut.gate) v(xdut.lin_drain) v(xdut.cascode_gate)
 let src = v(src)
 let out = v(rf_out)
 let gate = v(xdut.gate)
 let lin_drain = v(xdut.lin_drain)
-let vcas = v(xdut.vcas)
+let vcas = v(xdut.cascode_gate)
 wrdata two_tone.dat src out gate lin_drain vcas
 .endc
 .end

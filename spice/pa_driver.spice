@@ -16,7 +16,7 @@ Xrun_gate dc_out gate vss_ps vss_ps run_gate
 
 Xph interstage lin_gate vss phase_network
 Xlin lin_drain lin_gate vctrl lin_disable vss linearizer
-Xps drain gate vbias_ps vcas vss_ps power_stage
+Xps drain gate vbias_ps vcas cascode_gate vss_ps power_stage
 
 * drain feed; 8 nH keeps its 12 ohm series loss off the carrier and its DC drop near 0.3 V
 Xrun_drain drain drain_end vss_ps vss_ps run_drain

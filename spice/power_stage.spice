@@ -1,5 +1,5 @@
 * Cascode power stage, thin-oxide input under a thick-oxide cascode
-.subckt power_stage drain gate bias vcas vss
+.subckt power_stage drain gate bias vcas cascode_gate vss
 * 11 mA in 700 um runs in strong inversion, so the stage compresses softly as it leaves class A
 * and the linearizer has room to work; wider parts compress later but harder
 XM1 mid gate vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.15 nf=140 ad=115.5 as=116.95 pd=746.2 ps=756.78
