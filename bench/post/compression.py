@@ -104,7 +104,7 @@ def dbm(watts):
         return 10.0 * np.log10(np.asarray(watts) / 1e-3)
 
 
-def cycle_table(data, frequency=CARRIER_HZ, skip=SKIP_CYCLES):
+def cycle_table(data, frequency=CARRIER_HZ, skip=SKIP_CYCLES, r_source=R_SOURCE, r_load=R_LOAD):
     """Powers, gain, phase and dc power of every analysed cycle."""
     count = samples_per_period(data["time"], frequency)
     cycles = data["time"].size // count
@@ -120,8 +120,8 @@ def cycle_table(data, frequency=CARRIER_HZ, skip=SKIP_CYCLES):
     v_src = fundamental(time, per_cycle("src"), frequency)
     out = per_cycle("out")
     v_out = fundamental(time, out, frequency)
-    available_w = np.abs(v_src) ** 2 / (8.0 * R_SOURCE)
-    output_w = np.abs(v_out) ** 2 / (2.0 * R_LOAD)
+    available_w = np.abs(v_src) ** 2 / (8.0 * r_source)
+    output_w = np.abs(v_out) ** 2 / (2.0 * r_load)
     pdc_w = np.mean(per_cycle("vsup") * per_cycle("isup"), axis=1)
 
     pin_dbm = dbm(available_w)

@@ -1,0 +1,11 @@
+* Differential PA driver compression, one slow power ramp with the linearizer on, one with it disabled
+.include spice/inductor.spice
+.include spice/floorplan_runs.spice
+.include spice/input_match.spice
+.include spice/interstage.spice
+.include spice/phase_network.spice
+.include spice/output_match.spice
+.include spice/pa_driver_diff.spice
+.include bench/pins.spice
+.include bench/compression_diff_ramp.spice
+.end

@@ -1,0 +1,11 @@
+* Differential PA driver in the package: mixed-mode S-parameters, linearizer on, disabled and at vctrl 0 V
+.include spice/inductor.spice
+.include spice/floorplan_runs.spice
+.include spice/input_match.spice
+.include spice/interstage.spice
+.include spice/phase_network.spice
+.include spice/output_match.spice
+.include spice/pa_driver_diff.spice
+.include bench/package.spice
+.include bench/sparams_diff_sweep.spice
+.end

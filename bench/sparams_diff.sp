@@ -1,0 +1,11 @@
+* Differential PA driver mixed-mode S-parameters, linearizer on, disabled and at vctrl 0 V, 0.1 to 10 GHz
+.include spice/inductor.spice
+.include spice/floorplan_runs.spice
+.include spice/input_match.spice
+.include spice/interstage.spice
+.include spice/phase_network.spice
+.include spice/output_match.spice
+.include spice/pa_driver_diff.spice
+.include bench/pins.spice
+.include bench/sparams_diff_sweep.spice
+.end
