@@ -1,6 +1,7 @@
 * Differential PA driver compression, one slow power ramp with the linearizer on, one with it disabled
 .include spice/inductor.spice
-.include spice/floorplan_runs.spice
+.include spice/floorplan_diff_runs.spice
+.include spice/inductor_pair.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

@@ -1,6 +1,7 @@
 * Differential PA driver in the package: mixed-mode S-parameters, linearizer on, disabled and at vctrl 0 V
 .include spice/inductor.spice
-.include spice/floorplan_runs.spice
+.include spice/floorplan_diff_runs.spice
+.include spice/inductor_pair.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice

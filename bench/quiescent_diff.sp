@@ -1,6 +1,7 @@
 * Differential PA driver quiescent power, no RF input, linearizer on
 .include spice/inductor.spice
-.include spice/floorplan_runs.spice
+.include spice/floorplan_diff_runs.spice
+.include spice/inductor_pair.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice
@@ -26,9 +27,11 @@ meas tran ipower_p avg i(l.xdut.xchoke.l1) from=200n to=300n
 meas tran ipower_n avg i(l.xdut.xchoke.l2) from=200n to=300n
 meas tran ictrl avg i(vc) from=200n to=300n
 let pdc_mw = -1e3 * vsup * isup
-let gain_stage_p_ma = 1e3 * igain_p
+* Each pair's L1 runs from half P's end towards the tap and its L2 from the tap towards half N,
+* so half P's supply current reads negative in L1.
+let gain_stage_p_ma = -1e3 * igain_p
 let gain_stage_n_ma = 1e3 * igain_n
-let power_stage_p_ma = 1e3 * ipower_p
+let power_stage_p_ma = -1e3 * ipower_p
 let power_stage_n_ma = 1e3 * ipower_n
 let bias_ma = -1e3 * isup - gain_stage_p_ma - gain_stage_n_ma - power_stage_p_ma - power_stage_n_ma
 let vctrl_ua = -1e6 * ictrl

@@ -1,6 +1,7 @@
 * Differential PA driver mixed-mode S-parameters, linearizer on, disabled and at vctrl 0 V, 0.1 to 10 GHz
 .include spice/inductor.spice
-.include spice/floorplan_runs.spice
+.include spice/floorplan_diff_runs.spice
+.include spice/inductor_pair.spice
 .include spice/input_match.spice
 .include spice/interstage.spice
 .include spice/phase_network.spice
