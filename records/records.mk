@@ -181,3 +181,54 @@ records-floorplan-diff-drc: layout
 		echo "$$line"; echo "$$line" >> $(RECORDS_RESULTS)/floorplan_diff_drc.txt; \
 		sed -n '/<items>/,/<\/items>/p' $(FLOORPLAN_DIFF_DRC)/floorplan_diff.lyrdb | grep -o "<category>[^<]*</category>" | \
 		sort | uniq -c | tee -a $(RECORDS_RESULTS)/floorplan_diff_drc.txt
+
+# Differential driver (spice/pa_driver_diff.spice), grouped under records-diff
+RECORDS_DIFF_TARGETS := records-diff-common-mode records-diff-mismatch records-diff-balun \
+	records-diff-package-variants records-diff-straps
+
+.PHONY: records-diff $(RECORDS_DIFF_TARGETS)
+.NOTPARALLEL: records-diff $(RECORDS_DIFF_TARGETS)
+
+records: records-diff
+records-diff: $(RECORDS_DIFF_TARGETS)
+
+$(RECORDS_DIFF_TARGETS): | venv layout $(EXTRACTED)
+
+# the product on ideal pins and in the package at 1 ohm, then the damping choices of
+# records/diff_damping.spice: the gain-stage tap shorted, the drain chokes at k 0.7 and uncoupled
+records-diff-common-mode:
+	$(call record_bench,diff_common_mode,$@,$(RECORDS_CORNERS))
+	$(call record_bench,diff_common_mode_package,$@,$(RECORDS_CORNERS),--at r_substrate=1)
+	$(call record_bench,diff_damping,$@,$(RECORDS_CORNERS),--at tap_short=1)
+	$(call record_bench,diff_damping,$@,$(RECORDS_CORNERS),--at choke_k=0.7$(comma)0 -j 2)
+	$(call record_bench,diff_damping_package,$@,$(RECORDS_CORNERS),--at r_substrate=1 --at tap_short=1)
+	$(call record_bench,diff_damping_package,$@,$(RECORDS_CORNERS),--at r_substrate=1 --at choke_k=0.7$(comma)0 -j 2)
+
+# ten fixed-seed samples of the diff_rejection_mismatch row, two simulations at a time
+# signoff prints the spread alone, so each sample's figures are then taken from its post.log.
+DIFF_SAMPLES := 1 2 3 4 5 6 7 8 9 10
+DIFF_SAMPLE_RUNS := build/signoff/pa_driver_records.sim.diff_mismatch/spec/diff_mismatch
+records-diff-mismatch:
+	$(call record_bench,diff_mismatch,$@,tt,--samples $(words $(DIFF_SAMPLES)) -j 2)
+	@for sample in $(DIFF_SAMPLES); do \
+		log=$(DIFF_SAMPLE_RUNS)/tt_sample_$$sample/post.log; \
+		line=$$(awk -F' = ' '$$1 ~ /^(dd21_db|cc21_db|rejection_db)$$/ {printf "%s%s=%s", sep, $$1, $$2; sep = ", "}' $$log) || exit 1; \
+		case "$$line" in *dd21_db=*cc21_db=*rejection_db=*) ;; *) echo "records: $$log holds no rejection" >&2; exit 1;; esac; \
+		echo "diff_mismatch tt sample $$sample: $$line" | tee -a $(RECORDS_RESULTS)/diff_mismatch.txt; \
+	done
+
+# each mode with the other mode's ports open and shorted, in the package
+records-diff-balun:
+	$(call record_bench,diff_balun,$@,$(RECORDS_CORNERS),--at r_substrate=1$(comma)27 -j 2)
+
+# one bond a ground pin, then both pin pairs side by side
+records-diff-package-variants:
+	$(call record_bench,diff_package_variants,$@,$(RECORDS_CORNERS),--at ground_bonds=1 --at r_substrate=1$(comma)27 -j 2)
+	$(call record_bench,diff_package_variants,$@,$(RECORDS_CORNERS),$(supply_side_by_side) $(ground_side_by_side) --at r_substrate=1$(comma)27 -j 2)
+
+# every ground strap twice as long as drawn, in a copy of the runs under build/records
+LONG_STRAPS := build/records/floorplan_diff_runs_long_straps.spice
+records-diff-straps:
+	@mkdir -p $(dir $(LONG_STRAPS))
+	python3 records/long_straps.py spice/floorplan_diff_runs.spice $(LONG_STRAPS)
+	$(call record_bench,diff_straps,$@,$(RECORDS_CORNERS),--at r_substrate=1$(comma)27 -j 2)
