@@ -205,11 +205,27 @@ records-diff-common-mode:
 	$(call record_bench,diff_damping_package,$@,$(RECORDS_CORNERS),--at r_substrate=1 --at choke_k=0.7$(comma)0 -j 2)
 
 # ten fixed-seed samples of the diff_rejection_mismatch row, two simulations at a time
-# signoff prints the spread alone, so each sample's figures are then taken from its post.log.
+# The bench has no row without samples, so signoff prints the spread alone and no figures line
+# for record_bench to find. We look for the spread instead, then take each sample's figures
+# from its post.log.
 DIFF_SAMPLES := 1 2 3 4 5 6 7 8 9 10
 DIFF_SAMPLE_RUNS := build/signoff/pa_driver_records.sim.diff_mismatch/spec/diff_mismatch
 records-diff-mismatch:
-	$(call record_bench,diff_mismatch,$@,tt,--samples $(words $(DIFF_SAMPLES)) -j 2)
+	@mkdir -p $(RECORDS_RESULTS)
+	@test -f $(RECORDS_RESULTS)/diff_mismatch.txt || \
+		echo "Written by make $@ from $(RECORDS_CONFIG)." > $(RECORDS_RESULTS)/diff_mismatch.txt
+	@log=$$(mktemp) || exit 1; \
+		echo "signoff sim $(RECORDS_CONFIG) diff_mismatch --corner tt --samples $(words $(DIFF_SAMPLES)) -j 2"; \
+		signoff sim $(RECORDS_CONFIG) diff_mismatch --corner tt --samples $(words $(DIFF_SAMPLES)) -j 2 > $$log 2>&1; \
+		status=$$?; \
+		if [ $$status -eq 0 ] && ! grep -Eq "^diff_mismatch tt mismatch: .*rejection_db=[-+.0-9e]+\.\." $$log; then \
+			echo "records: diff_mismatch printed no spread at tt" >> $$log; \
+			status=1; \
+		fi; \
+		cat $$log; \
+		cat $$log >> $(RECORDS_RESULTS)/diff_mismatch.txt; \
+		rm -f $$log; \
+		test $$status -eq 0 || exit $$status
 	@for sample in $(DIFF_SAMPLES); do \
 		log=$(DIFF_SAMPLE_RUNS)/tt_sample_$$sample/post.log; \
 		line=$$(awk -F' = ' '$$1 ~ /^(dd21_db|cc21_db|rejection_db)$$/ {printf "%s%s=%s", sep, $$1, $$2; sep = ", "}' $$log) || exit 1; \
