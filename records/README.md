@@ -154,3 +154,49 @@ signoff prints at most 30 figures on a line, so the small paths are lumped and t
 ## Floorplan DRC
 
 `make records-floorplan-drc` runs the kit's KLayout deck (`sky130A_mr.drc` with feol, beol and offgrid, one thread) on `build/layout/floorplan.gds`, every cell in place, and appends the commit, the number of items and the count of each rule that has any to `records/results/floorplan_drc.txt`. A missing or cut-off report stops make. The floorplan is no cell of a signoff configuration, so this run is its DRC.
+
+## Differential driver
+
+The differential driver (`spice/pa_driver_diff.spice`) is recorded with its own S-parameter benches, `bench/sparams_diff.sp` on ideal pins and `bench/package_diff.sp` in the package, each sweeping 0.1 to 10 GHz in the three linearizer states. The four ports are converted to mixed mode with scikit-rf, so the differential two-port has 100 ohm ports and the common-mode two-port 25 ohm ports. `make records-diff` runs the five targets below, and each line of figures also carries those of `bench/post/sparams_diff.py` (`dd21_db`, `cc21_db`, `rejection_db`, `kmin_dd`, `kmin_cc`, `delta_max` and the rest).
+
+| Target | Bench | Corners | Deck |
+|---|---|---|---|
+| `records-diff-common-mode` | diff_common_mode, diff_common_mode_package, diff_damping, diff_damping_package | all five | the product on ideal pins and in the package at 1 ohm, then the damping choices that were not built |
+| `records-diff-mismatch` | diff_mismatch | tt, ten samples | `bench/sparams_diff.sp` over fixed-seed mismatch |
+| `records-diff-balun` | diff_balun | all five | the package at 1 and 27 ohm, each mode with the other mode's ports open and shorted |
+| `records-diff-package-variants` | diff_package_variants | all five | the package with one bond a ground pin, and with both pin pairs side by side, at 1 and 27 ohm |
+| `records-diff-straps` | diff_straps | all five | the package at 1 and 27 ohm with every ground strap twice as long as drawn |
+
+### Common mode and damping
+
+The common mode of the gain-stage loads sees l (1 - k) of `Xload`, which resonates with the interstage node near 2.4 f0, and 15 ohm in its tap damps it. The drain chokes' tap carries the power stages' current, so their common mode is held down by the coupling of `Xchoke` alone. `records/diff_damping.spice` is a copy of the top level (`pa_driver_diff_damping`) whose damping is set with `--at`, and its defaults are the product.
+
+| Parameter | Default | Variation | What changes |
+|---|---|---|---|
+| `tap_short` | 0 | 1 | 1 mohm across `XRtap` in place of the 15 ohm tap; the resistor body and its capacitance stay |
+| `choke_k` | 0.85 | 0.7, 0 | the drain chokes' coupling, with each half's l set to keep l (1 + k) at 8.0 nH, so the differential mode is unchanged |
+
+| Figure | Meaning |
+|---|---|
+| `cc21_peak_db`, `cc21_peak_ghz` | largest \|Scc21\| over 0.1 to 10 GHz with the linearizer on, and its frequency on the 20 MHz grid |
+| `cc21_2f0_db` | \|Scc21\| at 4.88 GHz, linearizer on |
+
+### Mismatch
+
+The `diff_rejection_mismatch` row in `records/records.toml` holds the rejection to 20 dB over ten fixed-seed samples at tt. signoff prints the spread of every figure and the worst sample, and the target then appends each sample's `dd21_db`, `cc21_db` and `rejection_db` from its `post.log`.
+
+### Common mode left open or shorted
+
+A balun at either port may leave the common mode open or short it. `records/post/balun.py` takes the mixed-mode four-port of each state, ends the other mode's two ports in a reflection of +1 (open) or -1 (short), and gives the K and \|Delta\| of the two-port that is left. In a netlist whose halves are exact mirrors no mode converts, so every termination leaves each mode's two-port as it was, and `conversion_max_db` (the largest \|Sdc\| or \|Scd\| over the band and the states, -300 dB when there is none) shows how far that holds.
+
+| Figure | Meaning |
+|---|---|
+| `kmin_dd_cc_open`, `kmin_dd_cc_short` | lowest K of the differential two-port, common-mode ports open or shorted, over the band and the three states |
+| `kmin_cc_dd_open`, `kmin_cc_dd_short` | the same for the common-mode two-port with the differential ports open or shorted |
+| `delta_dd_cc_open_max` and so on | largest \|Delta\| of each of the four |
+| `kmin_dd_terminated`, `kmin_cc_terminated` | the lower of each mode's two terminations |
+| `conversion_max_db` | largest mode conversion |
+
+### Package variants and straps
+
+`diff_package_variants` is `bench/package_diff.sp` under its own name, with `ground_bonds=1`, and with `supply_side_by_side=1` and `ground_side_by_side=1` together (see the package variants above). `diff_straps` is the same bench on a copy of the floorplan's runs in which `records/long_straps.py` doubles the L and R of every `strap_*` subcircuit. The target writes the copy to `build/records/floorplan_diff_runs_long_straps.spice` before it runs, and `records/diff_straps.sp` includes it in place of `spice/floorplan_diff_runs.spice`.
