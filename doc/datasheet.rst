@@ -219,6 +219,14 @@ simulates the chain with all five leaf cells drawn and extracted by Magic (capac
 floorplan's runs between them, and the passive networks as schematics. We call this the extracted
 chain. Inductors are Q = 10 models. No row of that run is on a schematic netlist.
 
+The power stage's cascode gate then got its own 150 ohm feed inside the cell, for the differential
+version. The run at commit 63e61fb on that circuit met every row as well. Against the tables of
+this datasheet it moved OP1dB at slow_hot from 11.59 to 11.60 dBm, the extension from 3.40 to
+3.42 dB, PAE from 28.4 to 28.5 %, K in the package from 2.52 to 2.53, \|Delta\| from 0.910 to
+0.909, IMD3 from -32.8 to -32.6 dBc and the harmonics from -32.5 to -32.6 dBc at their worst
+corners, and left the other rows at the printed digit. The tables keep the figures of 757e13b,
+and the records were not run again on the new feed.
+
 Minimum and maximum are taken over the four corners. A row held at fewer corners has its value
 under those corners alone. For rows where a lower figure is better (imd3, harmonics, input_match)
 the minimum is the best corner.
@@ -975,6 +983,79 @@ beside the power stage, and the netlist of every row carries it and the other fi
 (``make records-floorplan-drc``).
 
 .. image:: layout_floorplan.png
+
+Differential version
+--------------------
+
+``pa_driver_diff`` (``spice/pa_driver_diff.spice``) is two halves of the chain above from the same
+drawn cells, mirrored about one axis in ``layout/floorplan_diff.tcl``. It is driven from 50 ohm a
+side in antiphase into 50 ohm a side. The gain-stage loads are one centre-tapped coupled pair
+(7.8 nH a side in the differential mode, k 0.7, 15 ohm in its tap to vdd) and the drain chokes
+another (8 nH a side, k 0.85, tap on vdd_ps). One bias cell feeds both halves, and one supply
+bypass sits on each supply. Each cascode gate is fed through the power stage's own 150 ohm and
+bypassed by 8 pF to its own source ground, 4 pF of it in the cell. Each half's grounds reach the
+pins on the axis through the drawn straps, which are in the netlist.
+
+Every figure below is on the extracted cells with the differential floorplan's runs and straps,
+from ``signoff run signoff/pa_driver.toml`` at commit 63e61fb. The package is the single-ended
+model above (two coupled bonds a ground pin), at 1 and 27 ohm between the grounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - OP1dB into 100 ohm differential, linearizer on (dBm)
+     - 17.17
+     - 15.36
+     - 16.92
+     - 16.86
+   * - Differential gain \|Sdd21\| (dB)
+     - 22.46
+     - 19.49
+     - 23.42
+     - 24.84
+   * - Rejection \|Sdd21\| / \|Scc21\|, lowest of three linearizer states (dB)
+     - 30.18
+     - 27.70
+     - 27.27
+     - 31.29
+   * - Lowest K of both modes in the package, 1 / 27 ohm
+     - 3.85 / 5.22
+     - 5.18 / 4.52
+     - 3.42 / 4.99
+     - 2.57 / 4.76
+   * - Largest \|Delta\| of both modes in the package
+     - 0.854
+     - 0.869
+     - 0.854
+     - 0.881
+   * - Worst of H3 (differential) and H2 of each port's common mode at OP1dB (dBc)
+     - -44.6
+     - -46.6
+     - -45.1
+     - -41.0
+   * - nfet_01v8 terminal voltage over the ramp (V)
+     - 1.21
+     - 1.22
+     - 1.23
+     - 1.15
+
+At tt the OP1dB extension is 3.00 dB, PAE at OP1dB 32.0 % with both halves' DC power, and the
+quiescent power 95.4 mW. H2 at the differential output at the nominal input 1-dB point is
+-85.4 dBc at the worst of ten fixed-seed mismatch samples. The lowest K is the common mode's; the
+differential mode's is 10.8 or more. The user's balun may leave the common mode open or shorted
+at both ports, which moves neither mode's K (``make records-diff-balun``).
+
+The package rules of the single-ended driver do not apply. With one bond a ground pin the lowest
+K is 2.04, with the supply pins and the ground pins side by side 2.28, and with the straps twice
+as long as drawn 2.58, each at fast_cold and 1 ohm (``make records-diff-package-variants`` and
+``make records-diff-straps``, extracted, five corners). Not simulated for this version: a model of
+AM-AM, AM-PM and IMD3, the crossings, mismatch beyond H2 and the rejection at tt, and the
+compression ramp in the package.
 
 What was not simulated
 ----------------------

@@ -2495,6 +2495,252 @@ ended in SIGNOFF PASS (pa_driver in 840 s on eight cores, the five cell configur
 is out of reach after three recorded attempts each: the model against the transistor two-tone at
 tt and slow_hot, the product split at 20 MHz and the model's error at the two-tone peak.
 
+The differential version
+------------------------
+
+``pa_driver_diff`` is two halves of the single-ended chain from the same drawn cells, on coupled
+loads, with its own floorplan. This section follows the order in which it was built: the
+single-ended top level first, then the cascode feed, the pair, the floorplan and the chain.
+
+Loads and runs at each version's top level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+L_load and the drain choke moved out of ``interstage`` and ``output_match`` into ``pa_driver``,
+and so did every floorplan run, so that the networks hold only what both versions share. C_dc's
+side is a parameter of ``interstage`` with the single-ended 16.45 um as its default. The model's
+block benches, the linearizer-loss and ground-path records and the load-pull wire the same parts
+themselves. The load-pull's ideal network lost its own 200 nH feed, because the choke is now at
+the top level, and its branch is worked out with the choke's admittance beside the traps.
+
+``make`` ran at 35f14d1 and after the move (13e52fa) on the extracted chain at tt. All 84
+figures of the five tt benches agree to the printed digit except the model's phase error,
+2.4911 against 2.4912 degrees.
+
+The cascode gate's own feed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``power_stage`` has a 150.4 ohm res_high_po (5.73 by 1.37 um, tt in ngspice) between its vcas
+port and the cascode gate, drawn under the bypass units, so that no vcas line can join the two
+halves' cascode gates into one node (review case D9). The vcas port is now a metal2 strip 0.6 um
+past the ring. The cell passes DRC, LVS and its row (cascode gate swing 0.221, 0.215, 0.193 and
+0.247 at tt, slow_hot, slow_cold and fast_cold). On the single-ended chain OP1dB at slow_hot moved
+from 11.585 to 11.596 dBm and K at tt from 17.357 to 17.329 (``signoff sim`` on the extracted
+chain, against an export of 35f14d1). The full run of the single-ended rows is in the table
+below.
+
+The gate node is also the cell's ``cascode_gate`` port, so that each version can bypass it at its
+own top level. The single-ended chain leaves it alone.
+
+The inductor pair
+~~~~~~~~~~~~~~~~~
+
+``spice/inductor_pair.spice`` is two inductors with a K element and the tap as a port. Each half
+carries 2 pi f0 L (1 + k) / 10, so the differential inductance keeps Q = 10.
+``tests/test_inductor_pair.py`` runs it in ngspice at 2.44 GHz: Q 10.0 in antiphase, L (1 + k) a
+side in antiphase, L (1 - k) in phase, and L (1 - k) in antiphase with the dot reversed.
+
+The differential floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/floorplan_diff.tcl`` places half P above the axis and half N as its mirror image. The
+power stages abut across the axis, 4 um apart on one 150 um metal3 source strap, with the vss_ps
+pin at its middle. Each gain stage sits 44 um west of its power stage's gate, so the interstage run
+is 18 um of metal5 (7.6 pH, 3.6 fF). The bias cell, with its vss bus along the axis, and the two
+supply bypasses sit on the axis. Landing points come from the cells' port labels, and the script
+stops if the halves do not mirror exactly. ``layout/floorplan_runs.py --differential`` writes the
+runs and straps. The halves' parallel runs are pairs with a K element from the package bench's
+wire_m formula (interstage k 0.21, gate 0.13, vbias_gs 0.11, vbias_ps 0.04, vcas 0.09), and the
+straps carry a flat strip's L and R.
+
+.. list-table:: Straps of the differential floorplan
+   :header-rows: 1
+
+   * - Strap
+     - Drawn
+     - L
+     - R
+   * - vss_gain_p, _n
+     - metal1, 2 by 5.8 um
+     - 2.6 pH
+     - 0.36 ohm
+   * - vss_lin_p, _n
+     - metal1, 1 by 36.9 um
+     - 33 pH
+     - 4.6 ohm
+   * - vss_bias
+     - metal1, 3 by 48.7 um
+     - 38 pH
+     - 2.0 ohm
+   * - vss_ps_p, _n
+     - metal3, 150 by 2 um
+     - 0.03 pH
+     - 0.6 mohm
+
+The source strap within each power stage cell is extracted for capacitance only, so its own
+inductance is not in any netlist. The group centres are 175 um apart, so the substrate between the
+two grounds is far under the single-ended 27 ohm bound. The rows hold at 1 ohm, which stands in for
+it, and the substrate was not worked out for this floorplan.
+
+Three faults were found in the floorplans while drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The single-ended floorplan's vbias_ps run was open at the power stage, its metal3 crossing
+       the gate feed's metal1 head without vias (connectivity read with KLayout).
+     - The landings table landed that run only at the bias end.
+     - A metal1-to-metal3 stack at the feed's head. DRC 0 items, the run's C 33.59 to 33.65 fF.
+   * - ``make layout`` stopped: the runs' extraction had no vcas nets.
+     - The vcas run landed where the power stage's vcas label used to be, under the drain strap,
+       and after the feed moved the port it ran into other metal3.
+     - The run takes an outer track over the power stage and drops onto the port strip's tip, and
+       vcas takes the column west of vbias_ps in each half. It is now 209 and 242 um long.
+   * - KLayout's deck found two m1.2 items in the power stages of the differential floorplan.
+     - The trap return landed 0.375 um inside the cell's outline, the ring's centre before the
+       vcas strip reached 0.6 um past the ring. The landing sat 0.065 um beside the ring.
+     - The landing is 0.975 um inside the outline. DRC 0 items.
+
+The chain
+~~~~~~~~~
+
+Each half is ``input_match``, ``gain_stage``, ``interstage``, ``phase_network``, ``linearizer``,
+``power_stage`` and ``output_match``, with its grounds local (vss_gain, vss_lin, vss_ps) and
+joined to the pins through the drawn straps. The bias cell feeds both halves through the paired
+bias runs. With the interstage run 18 um long the tank returns to the values of the chain before
+the long single-ended run (ac49f4f): 7.8 nH a side in the differential mode (4.588 nH a half at
+k 0.7) and C_dc of 0.6 pF (17.3 um).
+
+Common-mode damping
+~~~~~~~~~~~~~~~~~~~
+
+The gain-stage pair has k 0.7, which puts its common-mode resonance near 2.4 f0 with the
+interstage node, and 15 ohm in its tap (7 units of 5.73 by 0.57 um, 14.9 ohm), which drops 89 mV
+at the two gain stages' 6 mA (the tap sits at 3.211 V at tt). The drain chokes have k 0.85 and no
+tap resistor, because the tap carries both power stages' current. The common-mode gain over
+frequency, and the choices that were not built, are in ``make records-diff-common-mode``.
+
+The local cascode bypass (D12)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the feed a half, each cascode gate has only the cell's 4 pF to its own source ground, and
+the differential OP1dB at slow_hot falls short. The attempts, each a diagnostic deck (a copy of the
+top level in a scratch folder, the extracted cells of 35f14d1, the feed as a 211 or 150 ohm kit
+resistor outside the cell, a 1.6 us ramp, one ngspice run each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode bypass a half
+     - OP1dB at slow_hot
+     - At tt
+   * - 4 pF (the cell alone), 211 ohm feed
+     - 14.68 dBm
+     - not run
+   * - 8 pF, 211 ohm feed
+     - 15.17 dBm
+     - not run
+   * - 12 pF, 211 ohm feed
+     - 15.34 dBm
+     - not run
+   * - 8 pF, 150 ohm feed
+     - 15.21 dBm
+     - 17.31 dBm, PAE 32.0 %
+   * - 12 pF, 150 ohm feed
+     - 15.39 dBm
+     - 17.47 dBm, PAE 32.9 %
+
+The product has 8 pF a half: the cell's 4 pF and 4 pF more at the top level (eight 15.8 um units,
+``XCcas_p`` and ``XCcas_n``). On the bench's 580 ns ramp and the drawn cells it gives 15.36 dBm at
+slow_hot and 17.17 dBm at tt, and in the package at slow_cold and 1 ohm the common-mode K is 3.42
+(``signoff sim``, 63e61fb). The common mode keeps its margin, so 12 pF would also have been
+possible. It was not taken, because the cascode gate's bypass is outside the drawn core and its
+connection is not drawn, so we keep it as small as the row allows.
+
+The ramp
+~~~~~~~~
+
+The differential ramp runs from -22 to +5 dBm in 580 ns, about 0.019 dB a carrier cycle against
+0.008 dB in the single-ended bench, because a 1.2 us ramp took 9 min 15 s alone. Halving the ramp
+moved OP1dB by 0.05 dB, the extension by 0.04 dB and PAE by 0.2 points at tt. The 1.6 us ramp of
+the diagnostic decks gave 15.21 dBm at slow_hot where the bench gives 15.36 dBm, on a netlist that
+differs in the feed's place and the cells' extraction, so part of that 0.15 dB may be the ramp
+rate.
+
+The mismatch H2 bench
+~~~~~~~~~~~~~~~~~~~~~
+
+Ten samples of the whole ramp would cost ten compression runs, so ``bench/h2_diff.sp`` holds one
+drive level for 70 ns after 40 ns of small signal. The level is the nominal chain's input 1-dB
+point at tt (-4.51 dBm available), and the bench prints how far each sample is compressed. Over
+the ten fixed-seed samples the compression at that level spans 0.37 to 1.02 dB, so the row reads
+H2 near, not exactly at, each sample's own 1-dB point.
+
+Rows
+~~~~
+
+``signoff run signoff/pa_driver.toml`` at 63e61fb met all 29 rows, on the extracted cells and the
+drawn floorplans' runs, in 2079 s of spec on six cores shared with other runs. The differential
+rows, by corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - diff_op1db (15 dBm or more)
+     - 17.17 dBm
+     - 15.36 dBm
+     - 16.92 dBm
+     - 16.86 dBm
+   * - diff_gain (12 dB or more)
+     - 22.46 dB
+     - 19.49 dB
+     - 23.42 dB
+     - 24.84 dB
+   * - diff_rejection (20 dB or more)
+     - 30.18 dB
+     - 27.70 dB
+     - 27.27 dB
+     - 31.29 dB
+   * - diff_stability at 1 / 27 ohm (1 or more)
+     - 3.85 / 5.22
+     - 5.18 / 4.52
+     - 3.42 / 4.99
+     - 2.57 / 4.76
+   * - diff_stability_delta (under 1)
+     - 0.854
+     - 0.869
+     - 0.854
+     - 0.881
+   * - diff_harmonics (-30 dBc or better)
+     - -44.6 dBc
+     - -46.6 dBc
+     - -45.1 dBc
+     - -41.0 dBc
+   * - diff_thin_oxide (1.8 V or less)
+     - 1.21 V
+     - 1.22 V
+     - 1.23 V
+     - 1.15 V
+
+At tt the extension is 3.00 dB, PAE 32.0 %, the quiescent power 95.4 mW, and the worst of the ten
+mismatch samples gives H2 of -85.4 dBc at the differential output. The lowest K of both modes is
+the common mode's, at fast_cold with 1 ohm between the grounds. The differential mode's K is 10.8
+or more.
+
+On the single-ended chain the same run moved these figures against the release run at 757e13b:
+OP1dB at slow_hot 11.59 to 11.60 dBm, the extension 3.40 to 3.42 dB, PAE 28.4 to 28.5 %, K in the
+package 2.52 to 2.53 at slow_cold, |Delta| 0.910 to 0.909, IMD3 -32.8 to -32.6 dBc at fast_cold
+(model), and the harmonics -32.5 to -32.6 dBc. The gain, the quiescent power, K, the thin-oxide
+stress and the supply impedances are unchanged to the printed digit. The moves come from the
+cascode feed and the joined vbias_ps run.
+
 Recorded runs
 -------------
 

@@ -15,6 +15,9 @@ paragraph on package stability was read once more, by hand and with the measured
 (B1 to B5). The plan's paragraphs on symmetric products were read by a reviewer by hand (Q2, Q3),
 before the memory was traced by run. The same reading covered the rows of the last two drawn cells
 (Q1), and the plan's floorplan was read by hand before it was drawn (D5).
+The plan's differential version was read by one reviewer by hand, with the netlists, the package
+model and the measured figures (D1 to D4), and runs of a feasibility chain added D6. It was read
+once more against the landed single-ended files (D7 to D11), and a run after that added D12.
 
 .. list-table::
    :header-rows: 1
@@ -385,3 +388,96 @@ before the memory was traced by run. The same reading covered the rows of the la
        2 MHz the drawn chain meets it (0.3 to 1.7 dB, commit 757e13b).
      - ``make records-two-tone`` and ``make records-two-tone-spacing`` at five corners; the
        diagnostic and attempt tables in ``doc/design_notes.rst`` (symmetric products).
+   * - D1
+     - The coupled gain-stage load puts its common-mode resonance on 2f0 at k = 0.6 (1.95 nH
+       against the interstage node, 4.88 GHz), where every even-order product is common mode and
+       the common-mode gain nears the carrier gain.
+     - serious
+     - k is 0.7 (4.588 nH a half, 1.38 nH in the common mode, near 2.4 f0), and 15 ohm in the
+       pair's tap damps it. The common-mode gain is judged over the whole sweep in both modes'
+       stability, and H2 at ``gate`` is printed beside the single-ended chain's.
+     - ``diff_stability`` and ``diff_rejection`` at every corner; ``make
+       records-diff-common-mode`` (the common-mode gain over 0.1 to 10 GHz at five corners); H2 at
+       ``gate`` in ``compression`` and ``compression_diff``.
+   * - D2
+     - The gain-stage pair alone gives 15 to 21 dB of rejection, and two Q = 10 halves with a K
+       element give the differential inductance a Q of 10 (1 + k).
+     - serious
+     - Each half carries 2 pi f0 L (1 + k) / 10, and the drain chokes are a coupled pair too
+       (k 0.85). The rejection is 27.3 to 31.3 dB over the four corners (``signoff run``, 63e61fb).
+     - ``diff_rejection``; ``tests/test_inductor_pair.py`` (differential Q, L (1 - k) in the
+       common mode, the dot); the reversed-dot fault.
+   * - D3
+     - With identical halves and an exact antiphase source, H2 at the differential output is
+       numerical noise, so a design with no trap would pass a differential H2 row.
+     - serious
+     - H2 of each port's common mode, (v_p + v_n) / 2, is judged at every corner with H3 of the
+       differential output, and the differential H2 on the fixed-seed mismatch samples at tt.
+     - ``diff_harmonics``; ``diff_h2_mismatch`` (ten samples, ``bench/h2_diff.sp``).
+   * - D4
+     - Both halves tied to one ideal ground node make the differential carrier currents cancel
+       there, so the differential K ignores the metal between the halves' sources.
+     - serious
+     - The halves are mirrored about one axis, both power stages on one source strap with the
+       ground pins on the axis, and the drawn straps' L and R sit between each half's local
+       grounds and the pins. The power stages abut 4 um apart, so their straps are 0.03 pH. The
+       source strap inside each cell is not in any netlist.
+     - ``diff_stability`` in the package at 1 and 27 ohm; ``make records-diff-straps`` (straps
+       twice as long).
+   * - D6
+     - One vcas node for both cascodes is a differential virtual ground, and each cascode gate
+       sees the strap from its own source: K 0.40 at 0.05 nH of strap.
+     - serious
+     - Every RF-bypassed bias node is local to its half. Each cascode gate has its own 150 ohm
+       feed inside the power stage and its own bypass to its own source ground.
+     - ``diff_stability``; LVS of ``power_stage``; ``make records-diff-straps``.
+   * - D7
+     - L_load and the drain choke sat inside ``interstage`` and ``output_match``, so no half could
+       couple them and the rejection would be near 0 dB.
+     - serious
+     - Both moved to each version's top level. ``pa_driver`` keeps single inductors and
+       ``pa_driver_diff`` uses the inductor pair. The tt table at 13e52fa equals that of 35f14d1
+       (84 figures, one moved by 0.0001 degree).
+     - ``diff_rejection``; ``tests/test_inductor_pair.py``; the tt tables in
+       ``doc/design_notes.rst`` (the differential version).
+   * - D8
+     - The single-ended floorplan's runs rode inside the same cells, so the differential rows
+       would run with the 626 um interstage run in both halves.
+     - serious
+     - The runs moved to each version's top level. The differential floorplan has its own runs
+       file with P and N names and mutuals between parallel runs, and a second ``rebuilt`` entry.
+       C_dc's side is a parameter (17.3 um in the differential chain).
+     - The differential rows on ``spice/floorplan_diff_runs.spice``; the second ``rebuilt``
+       check; ``tests/test_floorplan_diff_runs.py``.
+   * - D9
+     - The cascode gate's only series feed was the vcas run, so a vcas line teed near the two
+       power stages would join both gates into one node.
+     - serious
+     - A 150 ohm res_high_po inside ``power_stage``, drawn and checked by LVS. Single-ended OP1dB
+       at slow_hot moved from 11.585 to 11.596 dBm.
+     - ``signoff run signoff/power_stage.toml`` (SIGNOFF PASS, cascode gate swing 0.19 to 0.25);
+       every single-ended row rerun (``doc/design_notes.rst``).
+   * - D10
+     - The pin list left the straps no place, so the package bench's bonds reached one ideal
+       ground node inside ``pa_driver_diff`` and diff_stability could not fail.
+     - serious
+     - Each half has local ground nodes (vss_gain, vss_lin, vss_ps), and the drawn straps join them
+       to the pins on the axis inside ``pa_driver_diff``.
+     - ``diff_stability``; ``make records-diff-straps``.
+   * - D11
+     - A resistor in the drain chokes' tap carries both power stages' current (0.18 V at OP1dB for
+       5 ohm, about 0.9 dB of OP1dB at slow_hot).
+     - serious
+     - The chokes are damped by coupling alone (k 0.85). The 15 ohm stays in the gain-stage tap,
+       89 mV at tt.
+     - ``diff_op1db`` at slow_hot, ``diff_pae`` at tt, ``diff_stability``; ``make
+       records-diff-common-mode`` (k 0.7 and uncoupled chokes beside it).
+   * - D12
+     - With a feed a half, each cascode gate has only the cell's 4 pF to its own source ground:
+       14.68 dBm at slow_hot against the 15 dBm row.
+     - serious
+     - The power stage's cascode gate is a port, and the differential version adds 4 pF a half
+       at it (8 pF in all): 15.36 dBm at slow_hot and 32.0 % PAE at tt, with common-mode K 3.42
+       at slow_cold and 1 ohm. The attempts at 4, 8 and 12 pF are recorded.
+     - ``diff_op1db`` at slow_hot, ``diff_pae`` at tt and ``diff_stability`` at slow_cold,
+       together; the attempt table in ``doc/design_notes.rst``.

@@ -4,6 +4,8 @@ This is the power amplifier driver of a short-range radio transmitter, built on 
 
 The IP is ready to be bonded into a package. The power stage has its own supply and ground pins (vdd_ps, vss_ps), and each supply has an on-chip bypass whose damping leg holds the bond-wire resonance to a Q of about 2. The output network is a low-pass ladder with a second-harmonic trap at the drain, so both harmonics at OP1dB are near -43 dBc at tt, and the input match keeps S11 under -15 dB over the 2.400 to 2.4835 GHz band at every corner.
 
+A differential version (`pa_driver_diff`, below) instances the same drawn cells twice on coupled loads. It gives 15.4 dBm of OP1dB into 100 ohm at the worst corner and is stable in the package at 1 ohm between the grounds, so it needs none of the single-ended floorplan's isolation.
+
 ```
              vdd                                         vdd_ps
               |                                            |
@@ -23,7 +25,7 @@ vss_ps: power stage, vcas bypass, output network
 
 ## Results
 
-Every row is judged with all five leaf cells (gain stage, linearizer, power stage, bias and supply bypass) drawn and extracted by Magic (capacitance only), the floorplan's runs between the cells in the netlist, and the passive networks as schematics (kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from the last full `signoff run signoff/pa_driver.toml`, at commit 757e13b, which ended in SIGNOFF PASS with no row on a schematic netlist. The table names the worst corner.
+Every row is judged with all five leaf cells (gain stage, linearizer, power stage, bias and supply bypass) drawn and extracted by Magic (capacitance only), the floorplan's runs between the cells in the netlist, and the passive networks as schematics (kit resistors and MIM capacitors, inductors as Q = 10 models). The figures below come from the last full `signoff run signoff/pa_driver.toml`, at commit 63e61fb, with the power stage's cascode gate on its own 150 ohm feed, in which every row was met on the extracted netlists. The table names the worst corner.
 
 The first twelve rows are the specification's (`signoff/pa_driver.limits.toml`, locked). The rest are the project's own (`signoff/pa_driver.toml`), for the harmonics, the input match and the IP in a package.
 
@@ -33,18 +35,18 @@ The first twelve rows are the specification's (`signoff/pa_driver.limits.toml`, 
 | op1db: OP1dB, linearizer on | at least 10 dBm | 11.6 dBm | slow_hot | extracted |
 | gain: small-signal gain | at least 12 dB | 18.6 dB | slow_hot | extracted |
 | op1db_extension: OP1dB on less disabled | at least 2 dB | 3.4 dB | tt | extracted |
-| pae: PAE at OP1dB | at least 15% | 28.4% | tt | extracted |
+| pae: PAE at OP1dB | at least 15% | 28.5% | tt | extracted |
 | quiescent_power | at most 60 mW | 48.1 mW | tt | extracted |
-| quiescent_power_mismatch (10 samples) | at most 60 mW | 52.0 mW | tt, sample 10 | extracted |
+| quiescent_power_mismatch (10 samples) | at most 60 mW | 52.2 mW | tt, sample 3 | extracted |
 | stability: lowest Rollett K, 0.1 to 10 GHz | at least 1 | 12.6 | fast_cold | extracted |
 | thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.20 V | slow_cold | extracted |
 | ampm (stretch): AM-PM to OP1dB | at most 5 deg | 0.5 deg | tt | extracted |
-| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -32.8 dBc | fast_cold | model with envelope memory, fitted on the extracted chain |
+| imd3: IMD3, tones 9 dB below OP1dB | at most -28 dBc | -32.6 dBc | fast_cold | model with envelope memory, fitted on the extracted chain |
 | model_agreement: model against the chain's ramp | at most 0.5 dB | 0.11 dB | tt | model against the extracted chain |
-| harmonics: worse of H2 and H3 at OP1dB | at most -30 dBc | -32.5 dBc | fast_cold | extracted |
+| harmonics: worse of H2 and H3 at OP1dB | at most -30 dBc | -32.6 dBc | fast_cold | extracted |
 | input_match: worst S11, 2.400 to 2.4835 GHz | at most -10 dB | -16.7 dB | fast_cold | extracted |
-| package_stability: lowest K in the package, three linearizer states | at least 1 | 2.52 | slow_cold | extracted, in the package |
-| package_stability_delta: largest \|Delta\| in the package | under 1 | 0.910 | slow_cold | extracted, in the package |
+| package_stability: lowest K in the package, three linearizer states | at least 1 | 2.53 | slow_cold | extracted, in the package |
+| package_stability_delta: largest \|Delta\| in the package | under 1 | 0.909 | slow_cold | extracted, in the package |
 | supply_impedance: peak at vdd, 0.1 to 3 GHz | at most 6.65 ohm | 6.32 ohm | tt | extracted, in the package |
 | supply_impedance_ps: peak at vdd_ps, 0.1 to 3 GHz | at most 6.65 ohm | 5.77 ohm | tt | extracted, in the package |
 | package_op1db: OP1dB in the package | at least 10 dBm | 11.5 dBm | slow_hot | extracted, in the package |
@@ -126,6 +128,63 @@ The top-level subcircuit is `pa_driver` in `spice/pa_driver.spice`, with its por
 
 With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 
+## The differential version
+
+`pa_driver_diff` (`spice/pa_driver_diff.spice`) is two halves of the single-ended chain, instanced from the same drawn cells, driven from 50 ohm a side in antiphase into 50 ohm a side (100 ohm differential), as from a differential upconverter into an off-chip balun. The two halves' carrier currents cancel in the shared supply, ground and bias nodes, so the bonds carry only common-mode and even-harmonic current and the ground loop of the single-ended driver is gone for the signal. It gives about 3.6 dB more OP1dB from the same supply, and its second harmonic cancels at the differential output.
+
+```
+rf_in_p --[input match, gain stage, C_dc, power stage, output match]--> rf_out_p
+                         |  interstage_p                  | drain_p
+                  L_load pair (k 0.7)              drain choke pair (k 0.85)
+                   tap: 15 ohm to vdd                tap: vdd_ps
+                         |  interstage_n                  | drain_n
+rf_in_n --[input match, gain stage, C_dc, power stage, output match]--> rf_out_n
+
+each half: phase network and linearizer at interstage, cascode gate fed through 150 ohm
+shared: bias (vbias_gs, vbias_ps, vcas), vctrl, lin_disable, one supply bypass on each supply
+grounds: each half's vss and vss_ps reach the pins on the axis through the drawn straps
+```
+
+The halves share their inductive loads as centre-tapped coupled pairs (`spice/inductor_pair.spice`). The differential mode sees L(1 + k) a side and resonates in the band, and the common mode sees L(1 - k), so its load at the carrier is small and the common-mode gain is about 30 dB below the differential gain. Each half's loss is set so that the differential inductance keeps Q = 10. The gain-stage pair's common-mode resonance sits near 2.4 f0, and 15 ohm in its centre tap damps it. The drain chokes' tap carries both power stages' current, so it is damped by coupling alone.
+
+Every RF-bypassed bias node is local to its half. The power stage's cascode gate has its own 150 ohm feed from the shared vcas reference inside the drawn cell, and the differential version adds 4 pF of local bypass a half at the cell's `cascode_gate` port, 8 pF in all. The two power stages abut on one source strap across the axis, with the ground pins on the axis, so the differential return current crosses almost no metal.
+
+| Pin | Kind | Function |
+|---|---|---|
+| rf_in_p, rf_in_n | RF input | 100 ohm differential (50 ohm a side), AC-coupled inside |
+| rf_out_p, rf_out_n | RF output | 100 ohm differential load, AC-coupled inside |
+| vdd | supply | 3.0 to 3.6 V, the gain-stage load pair's tap, the bias and one supply bypass |
+| vss | ground | both halves' input match, gain stage, linearizer and phase network, and the bias, each through its strap |
+| vdd_ps | supply | 3.0 to 3.6 V, the drain choke pair's tap and one supply bypass |
+| vss_ps | ground | both power stages on one source strap, the cascode bypasses and the output networks' returns |
+| ibias | bias input | 50 uA drawn out of the pin, as for pa_driver; the one bias cell feeds both halves |
+| vctrl | analog input | both linearizers' gate bias, 1.2 V |
+| lin_disable | logic input | high turns both linearizers off |
+
+The differential floorplan (`layout/floorplan_diff.tcl`) mirrors the drawn cells about one axis, with the bias and both supply bypasses on it. Its runs and straps go to `spice/floorplan_diff_runs.spice` (written by `make layout`, with mutual inductance between the halves' parallel runs), which the `rebuilt` check holds equal to the build. Its DRC with the kit's KLayout deck has no item (`make records-floorplan-diff-drc`).
+
+![differential floorplan](doc/layout_floorplan_diff.png)
+
+### Results of the differential version
+
+The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff run signoff/pa_driver.toml` at commit 63e61fb, in which every row of the table above was met as well. The table names the worst corner.
+
+| Row | Limit | Value | Corner | From |
+|---|---|---|---|---|
+| diff_op1db: OP1dB into 100 ohm differential | at least 15 dBm | 15.36 dBm | slow_hot | extracted |
+| diff_gain: differential gain \|Sdd21\| | at least 12 dB | 19.5 dB | slow_hot | extracted |
+| diff_extension: OP1dB on less disabled | at least 2 dB | 3.00 dB | tt | extracted |
+| diff_pae: PAE at OP1dB, both halves | at least 30% | 32.0% | tt | extracted |
+| diff_quiescent: DC power | at most 120 mW | 95.4 mW | tt | extracted |
+| diff_rejection: \|Sdd21\| over \|Scc21\|, three linearizer states | at least 20 dB | 27.3 dB | slow_cold | extracted |
+| diff_stability: lowest K of both modes in the package, 1 and 27 ohm | at least 1 | 2.57 (common mode) | fast_cold, 1 ohm | extracted, in the package |
+| diff_stability_delta: largest \|Delta\| of both modes | under 1 | 0.881 | fast_cold | extracted, in the package |
+| diff_harmonics: H3 differential, H2 of each port's common mode | at most -30 dBc | -41.0 dBc | fast_cold | extracted |
+| diff_h2_mismatch: H2 differential, ten mismatch samples | at most -40 dBc | -85.4 dBc | tt, sample 7 | extracted |
+| diff_thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.23 V | slow_cold | extracted |
+
+The stability rows run the package of `bench/package.spice` (two coupled bonds a ground pin) at 1 and at 27 ohm between the grounds, so the differential version needs no floorplan rule for the substrate. The differential mode's K is 10.8 or more. With one bond a ground pin, with the supply and ground pins side by side, with the straps twice as long as drawn, or with the common mode left open or shorted by the user's balun, the lowest K stays at 2.04 or more (`make records-diff`, at five corners). The mismatch H2 row holds one drive level, the nominal input 1-dB point at tt, because ten full ramps would not fit CI. A behavioural model of the differential chain is not built yet.
+
 ## Use
 
 | Command | What it does |
@@ -133,7 +192,7 @@ With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 | `make` | runs the tt benches (the package bench included) in one `signoff sim` on five cores (`JOBS=N` sets another count) on the extracted chain and prints the results table |
 | `make layout` | builds the GDS of each drawn cell and of the floorplan in `build/layout` from its Magic script in `layout/`, and the runs' netlist in `build/floorplan` |
 | `make check` | runs the pytest tests, builds the layouts, then `signoff run` on every configuration in `signoff/` |
-| `make records` | the recorded runs outside CI (`records/README.md`) |
+| `make records` | the recorded runs outside CI (`records/README.md`); `make records-diff` runs those of the differential version |
 | `make plots` | runs `make results`, then draws the PNG plots of the README and the datasheet |
 | `make layout-plots` | the layout PNGs above |
 
@@ -147,12 +206,12 @@ The project needs ngspice 45, Magic, the SKY130 PDK under `PDK_ROOT` (`sky130A`)
 
 | View | Status |
 |---|---|
-| schematics (`spice/`) | every block as transistors and kit passives, split supplies and grounds, supply bypass on each supply, output network with trap and ladder, lossy input match |
-| benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package and package_compression at every corner, with coupled bond wires on the supply and ground pins, and one short bench for each drawn cell |
-| layout (`layout/`) | every leaf cell drawn in Magic Tcl, DRC clean, LVS matched and extracted into the chain; the floorplan drawn with its runs, DRC clean as a whole (`make records-floorplan-drc`), the runs in every netlist |
-| behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections and a first-order envelope memory at every corner, imd3 and model_agreement met. Within 1.5 dB of the transistor two-tone at three of five corners, and off its budget at the two-tone peak (listed). |
+| schematics (`spice/`) | every block as transistors and kit passives, split supplies and grounds, supply bypass on each supply, output network with trap and ladder, lossy input match; the differential version from the same cells on coupled load and choke pairs |
+| benches (`bench/`) | sparams, compression and quiescent at every corner of their rows, package and package_compression at every corner, with coupled bond wires on the supply and ground pins, and one short bench for each drawn cell; for the differential version the mixed-mode S-parameters on ideal pins and in the package, the compression ramp, the quiescent power and the mismatch H2 |
+| layout (`layout/`) | every leaf cell drawn in Magic Tcl, DRC clean, LVS matched and extracted into the chain; the floorplan drawn with its runs, DRC clean as a whole (`make records-floorplan-drc`), the runs in every netlist; the differential floorplan with its runs and straps, DRC clean (`make records-floorplan-diff-drc`) |
+| behavioural model (AM-AM, AM-PM, IMD3) | two fitted sections and a first-order envelope memory at every corner, imd3 and model_agreement met. Within 1.5 dB of the transistor two-tone at three of five corners, and off its budget at the two-tone peak (listed). Single-ended only: no model of the differential chain yet. |
 | records (`records/`) | run on the extracted core of the present circuit, except the load-pull, which is on the schematic with an ideal output network. |
 | datasheet | `doc/datasheet.rst`, with the plots of `make plots` |
-| planted faults | four: the phase network drawn with one low-pass section, the phase network fed from `gate`, and the supply bypass's damping capacitor on the ground sheet in drawing and schematic alike (circuit), and a via left out of the linearizer's vctrl feed (layout) |
+| planted faults | five: the phase network drawn with one low-pass section, the phase network fed from `gate`, the supply bypass's damping capacitor on the ground sheet in drawing and schematic alike, and the differential gain-stage pair's dot reversed (circuit), and a via left out of the linearizer's vctrl feed (layout) |
 
 Open items are listed in `signoff/pending`, which CI prints.
