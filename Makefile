@@ -1,6 +1,6 @@
 # PA driver: benches, tests and sign-off
 CONFIGS := $(wildcard signoff/*.toml)
-TT_BENCHES := sparams compression quiescent model package
+TT_BENCHES := sparams compression quiescent model package sparams_diff
 
 # Python packages live in a venv of our own, first on PATH, so that signoff's post scripts and
 # command benches find them too

@@ -212,6 +212,36 @@ def package_plot(bare_folder, package_folder, out=OUT):
                  PACKAGE_STATES)
 
 
+def diff_sparams_plot(folder, out=OUT):
+    """|Sdd21| and |Scc21|, and K of each mode, of the differential driver in each linearizer state."""
+    figure, (gain_axis, k_axis) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for (state, label), color in zip(PACKAGE_STATES, ("tab:blue", "tab:orange", "tab:green")):
+        network = read_network(os.path.join(folder, f"pa_driver_diff_{state}.s4p"))
+        if network.nports != 4:
+            raise PlotError(f"pa_driver_diff_{state}.s4p has {network.nports} ports, not 4")
+        # ports p1, n1, p2, n2, so se2gmm pairs them into the two differential ports
+        mixed = network.copy()
+        mixed.se2gmm(p=2)
+        frequency = mixed.f / 1e9
+        modes = {"differential": mixed.s[:, :2, :2], "common": mixed.s[:, 2:, 2:]}
+        for (mode, s), style in zip(modes.items(), ("-", "--")):
+            two_port = skrf.Network(frequency=mixed.frequency, s=s, z0=50)
+            gain_axis.plot(frequency, two_port.s_db[:, 1, 0], color=color, linestyle=style, label=f"{mode}, {label}")
+            k_axis.plot(frequency, two_port.stability, color=color, linestyle=style, label=f"{mode}, {label}")
+    gain_axis.set_ylabel("|Sdd21|, |Scc21| (dB)")
+    k_axis.set_ylabel("Rollett K")
+    k_axis.set_yscale("log")
+    k_axis.axhline(1.0, color="black", linewidth=0.8)
+    k_axis.set_xlabel("frequency (GHz)")
+    gain_axis.legend(fontsize=6, ncol=2)
+    gain_axis.grid(True)
+    k_axis.grid(True, which="both")
+    figure.suptitle("Differential driver at tt, ideal pins, drawn cells extracted (make plots)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "diff_sparams_tt.png"), dpi=DPI)
+    plt.close(figure)
+
+
 def harmonics_plot(folder, config_path=CONFIG, out=OUT):
     cycles = read_cycles(os.path.join(folder, "compression_cycles.csv"))["on"]
     limit = row_max(config_path, "harmonics")
@@ -370,6 +400,7 @@ PLOTS = {
     "harmonics": lambda: harmonics_plot(RUNS.format(bench="compression")),
     "imd3": imd3_plot,
     "linearizer_loss": linearizer_loss_plot,
+    "diff_sparams": lambda: diff_sparams_plot(RUNS.format(bench="sparams_diff")),
 }
 
 

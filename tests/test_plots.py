@@ -315,3 +315,39 @@ def test_plots_command_fails_on_a_missing_model_sweep(tmp_path, monkeypatch, cap
 def test_plots_command_rejects_an_unknown_plot(capsys):
     with pytest.raises(SystemExit):
         plots.main(["noise"])
+
+
+def write_four_port(folder, name, ports=4):
+    import skrf
+
+    frequency = skrf.Frequency(0.1, 10, 11, unit="ghz")
+    s = np.zeros((11, ports, ports), dtype=complex)
+    for port in range(ports):
+        s[:, port, port] = 0.2
+    if ports == 4:
+        # antiphase gain from the input pair (1, 2) to the output pair (3, 4)
+        s[:, 2, 0] = s[:, 3, 1] = 5.0
+        s[:, 2, 1] = s[:, 3, 0] = -4.0
+    skrf.Network(frequency=frequency, s=s, z0=50, name=name).write_touchstone(dir=str(folder))
+
+
+def test_diff_sparams_plot_is_written(tmp_path):
+    for state in ("on", "off", "vctrl_zero"):
+        write_four_port(tmp_path, f"pa_driver_diff_{state}")
+    plots.diff_sparams_plot(tmp_path, out=tmp_path)
+    assert (tmp_path / "diff_sparams_tt.png").stat().st_size > 0
+
+
+def test_diff_sparams_plot_without_a_state_fails(tmp_path):
+    for state in ("on", "off"):
+        write_four_port(tmp_path, f"pa_driver_diff_{state}")
+    with pytest.raises(plots.PlotError, match="pa_driver_diff_vctrl_zero.s4p: no Touchstone file"):
+        plots.diff_sparams_plot(tmp_path, out=tmp_path)
+
+
+def test_diff_sparams_plot_of_a_two_port_fails(tmp_path):
+    for state in ("on", "off", "vctrl_zero"):
+        write_touchstone(tmp_path, f"pa_driver_diff_{state}")
+        (tmp_path / f"pa_driver_diff_{state}.s2p").rename(tmp_path / f"pa_driver_diff_{state}.s4p")
+    with pytest.raises(plots.PlotError):
+        plots.diff_sparams_plot(tmp_path, out=tmp_path)

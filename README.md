@@ -165,6 +165,10 @@ The differential floorplan (`layout/floorplan_diff.tcl`) mirrors the drawn cells
 
 ![differential floorplan](doc/layout_floorplan_diff.png)
 
+![Differential S-parameters at tt](doc/diff_sparams_tt.png)
+
+The S-parameter plot is drawn by `make plots` (`diff_sparams`) from the tt run of `sparams_diff`, here at commit 63e61fb on the extracted cells. Dashed lines are the common mode.
+
 ### Results of the differential version
 
 The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff run signoff/pa_driver.toml` at commit 63e61fb, in which every row of the table above was met as well. The table names the worst corner.
