@@ -9,7 +9,8 @@ RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step 
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
 	records-mismatch records-crossings records-linearizer-loss records-model records-power-up \
 	records-load-pull records-package-substrate records-package-bonds records-package-variants \
-	records-ground-paths records-floorplan-drc records-floorplan-diff-drc
+	records-ground-paths records-floorplan-drc records-floorplan-diff-drc \
+	records-diff-cross records-diff-cross-variant records-diff-cross-product records-diff-cross-h2
 
 .PHONY: records $(RECORDS_TARGETS)
 
@@ -23,16 +24,18 @@ $(RECORDS_TARGETS): | venv layout $(EXTRACTED)
 # make's call splits its arguments at commas, so a list of values in them is written with $(comma)
 comma := ,
 
-# BENCH CORNER: name=number, name=number ...
-figures_line = ^$(1) $$corner( [^:]*)?: [a-z0-9_]+=[-+.0-9e]+(, [a-z0-9_]+=[-+.0-9e]+)*$$
+# BENCH CORNER: name=number, name=number ... A run of samples alone prints one mismatch line
+# instead, each value as low..high(sigma number).
+figure_value = [-+.0-9e]+(\(sigma [-+.0-9e]+\))?
+figures_line = ^$(1) $$corner( [^:]*)?: [a-z0-9_]+=$(figure_value)(, [a-z0-9_]+=$(figure_value))*$$
 
-# record_bench: bench, target name, corners, more signoff sim options
+# record_bench: bench, target name, corners, more signoff sim options, results file (default: the bench)
 # Every run appends what signoff prints, errors included, to the bench's results file. We also
 # look for the figures line, because signoff sim exits with 0 when a deck prints no figures.
 define record_bench
 	@mkdir -p $(RECORDS_RESULTS)
-	@test -f $(RECORDS_RESULTS)/$(1).txt || \
-		echo "Written by make $(2) from $(RECORDS_CONFIG)." > $(RECORDS_RESULTS)/$(1).txt
+	@test -f $(RECORDS_RESULTS)/$(or $(5),$(1)).txt || \
+		echo "Written by make $(2) from $(RECORDS_CONFIG)." > $(RECORDS_RESULTS)/$(or $(5),$(1)).txt
 	@for corner in $(3); do \
 		log=$$(mktemp) || exit 1; \
 		echo "signoff sim $(RECORDS_CONFIG) $(1) --corner $$corner $(4)"; \
@@ -43,7 +46,7 @@ define record_bench
 			status=1; \
 		fi; \
 		cat $$log; \
-		cat $$log >> $(RECORDS_RESULTS)/$(1).txt; \
+		cat $$log >> $(RECORDS_RESULTS)/$(or $(5),$(1)).txt; \
 		rm -f $$log; \
 		test $$status -eq 0 || exit $$status; \
 	done
@@ -140,6 +143,37 @@ records-package-variants:
 	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(pitch_100) $(substrate_15))
 	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(die_attach_1) $(substrate_15))
 	$(call record_bench,package_variants,$@,$(RECORDS_CORNERS),--samples 0 $(die_attach_10) $(substrate_15))
+
+# The differential driver with each linearizer gate on the other half's interstage node through
+# one MIM, and the product beside it, every differential row at its own corners. Both go to
+# diff_cross.txt. The two parts can run as two makes side by side, because their benches have
+# run folders of their own.
+DIFF_CROSS_RAMP_CORNERS := tt slow_hot slow_cold fast_cold
+DIFF_CROSS_SPARAMS_CORNERS := tt fast_cold
+DIFF_CROSS_PACKAGE_CORNERS := slow_cold fast_cold
+substrate_1_27 := --at r_substrate=1$(comma)27
+
+records-diff-cross: records-diff-cross-variant records-diff-cross-product records-diff-cross-h2
+
+records-diff-cross-variant:
+	$(call record_bench,lin_gate_drive_cross,$@,tt,--samples 0,diff_cross)
+	$(call record_bench,sparams_diff_cross,$@,$(DIFF_CROSS_SPARAMS_CORNERS),--samples 0,diff_cross)
+	$(call record_bench,package_diff_cross,$@,$(DIFF_CROSS_PACKAGE_CORNERS),--samples 0 $(substrate_1_27),diff_cross)
+	$(call record_bench,compression_diff_cross,$@,$(DIFF_CROSS_RAMP_CORNERS),--samples 0,diff_cross)
+
+records-diff-cross-product:
+	$(call record_bench,lin_gate_drive,$@,tt,--samples 0,diff_cross)
+	$(call record_bench,sparams_diff,$@,$(DIFF_CROSS_SPARAMS_CORNERS),--samples 0,diff_cross)
+	$(call record_bench,package_diff,$@,$(DIFF_CROSS_PACKAGE_CORNERS),--samples 0 $(substrate_1_27),diff_cross)
+	$(call record_bench,compression_diff,$@,$(DIFF_CROSS_RAMP_CORNERS),--samples 0,diff_cross)
+
+# quiescent power of both chains, then H2 over the ten fixed-seed samples at the product's drive,
+# two simulations at a time
+records-diff-cross-h2:
+	$(call record_bench,quiescent_diff_cross,$@,tt,--samples 0,diff_cross)
+	$(call record_bench,quiescent_diff,$@,tt,--samples 0,diff_cross)
+	$(call record_bench,h2_diff_cross,$@,tt,--samples 10 -j 2,diff_cross)
+	$(call record_bench,h2_diff,$@,tt,--samples 10 -j 2,diff_cross)
 
 # the chain in the package with the grounds 1 Mohm apart, each ground lead at the carrier
 records-ground-paths:

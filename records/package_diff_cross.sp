@@ -1,0 +1,11 @@
+* Cross-driven differential PA driver in the package: mixed-mode S-parameters, linearizer on, disabled and at vctrl 0 V
+.include spice/inductor.spice
+.include spice/floorplan_diff_runs.spice
+.include spice/inductor_pair.spice
+.include spice/input_match.spice
+.include spice/interstage.spice
+.include spice/output_match.spice
+.include records/pa_driver_diff_cross.spice
+.include bench/package.spice
+.include bench/sparams_diff_sweep.spice
+.end

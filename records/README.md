@@ -24,6 +24,7 @@ These benches look at the linearizer and the chain around it in more detail than
 | `records-package-variants` | package_variants | all five | the package bench with each package variation alone and in pairs |
 | `records-ground-paths` | ground_paths | tt, slow_cold, fast_cold | whole chain in the package, grounds 1 Mohm apart, current in every ground lead at 2.44 GHz |
 | `records-floorplan-drc` | KLayout, no bench | none | the kit's DRC deck over the whole floorplan |
+| `records-diff-cross` | lin_gate_drive, sparams_diff, package_diff, compression_diff, quiescent_diff, h2_diff, each also as `_cross` | each row's own | the differential driver with each linearizer gate cross-driven through one MIM, and the product beside it |
 
 "All five" are the four corners of the specification and fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
@@ -150,6 +151,53 @@ Every current is divided by the load current. At the pins the currents are taken
 
 signoff prints at most 30 figures on a line, so the small paths are lumped and the vss_ps leads are given by their in-phase part alone.
 
+
+## Cross-driven linearizer gate
+
+In the differential driver the other half's interstage node already carries the antiphase signal, so we tried driving each linearizer gate from there through one MIM in place of its own phase network. `records/pa_driver_diff_cross.spice` is a copy of `spice/pa_driver_diff.spice` with both phase networks removed, `lin_gate_p` fed from `interstage_n` and `lin_gate_n` from `interstage_p`, each through a `sky130_fd_pr__cap_mim_m3_1` of 25.5 um a side (1.32 pF at tt). The gate keeps its 40 kohm feed from vctrl inside the linearizer, and the interstage tank is the product's. The copy defines `pa_driver_diff` itself, because the bench bodies instance that name and probe its nodes by name. The decks `records/*_diff_cross.sp` are the bench decks with the copy included in place of the product, and `make records-diff-cross` runs them and the product's decks from the same configuration into `records/results/diff_cross.txt`.
+
+The MIM was sized from `lin_gate_drive`, which takes one AC point at the carrier and then one differential compression ramp with the linearizer on, and compares each gate with its own drain. On the product at tt the gate swings 0.40 dB above its drain at 163 degrees (AC) and 0.32 dB at 167 degrees at the input 1-dB point. The first value was sized for an estimated 38 fF of gate load with Miller, and the variant's AC point gave 28 fF, a divider of 0.979 and 0.48 dB at 166 degrees. That is within 0.1 dB and 3.2 degrees of the product, so the value was kept and no retune was run. At its own input 1-dB point the variant's gate is 0.41 dB above its drain at 170 degrees. Without the phase network's load of about 1.4 kohm on each interstage node the interstage swing rises by 2 dB at tt, and so does the gain.
+
+| Figure | Meaning |
+|---|---|
+| `ac_gate_drain_p_db`, `ac_gate_drain_p_deg` | lin_gate_p over lin_drain_p at the carrier AC point, phase from 0 to 360 degrees |
+| `ac_gate_interstage_p_db`, `ac_gate_interstage_p_deg` | lin_gate_p over interstage_p at the same point |
+| `ss_gate_drain_p_db`, `ss_gate_drain_p_deg` | gate over drain on the ramp, mean of the ten reference cycles |
+| `p1db_gate_drain_p_db`, `p1db_gate_drain_p_deg` | the same at the input 1-dB point |
+| `p1db_gate_p_mv`, `p1db_drain_p_mv` | peak fundamental of the gate and the drain at the input 1-dB point |
+| `ip1db_dbm`, `op1db_dbm` | the ramp's 1-dB point, differential |
+
+The `_n` figures are the same for half N. The post script is `records/post/lin_gate_drive.py`, tested in `tests/test_lin_gate_drive.py`.
+
+The table gives the figures of `make records-diff-cross`, run as its three parts (`records-diff-cross-variant` and `records-diff-cross-product` side by side, then `records-diff-cross-h2`), against every differential row at its own corners, with the package rows at 1 and 27 ohm between the grounds. The first H2 run of the variant stopped make, because a run of samples alone prints only its mismatch line, which the figures check did not accept then. The check now accepts it, and the rerun gave the same figures.
+
+| Row | Limit | Corner | Product | Cross-driven |
+|---|---|---|---|---|
+| diff_op1db | at least 15 dBm | tt | 17.17 | 17.24 |
+| | | slow_hot | 15.36 | 15.59 |
+| | | slow_cold | 16.92 | 16.80 |
+| | | fast_cold | 16.86 | 17.34 |
+| diff_extension | at least 2 dB | tt | 3.00 | 3.44 |
+| diff_pae | at least 30 % | tt | 32.0 | 32.5 |
+| diff_harmonics | at most -30 dBc | tt | -44.6 | -44.4 |
+| | | slow_hot | -46.6 | -46.5 |
+| | | slow_cold | -45.1 | -44.4 |
+| | | fast_cold | -41.0 | -40.4 |
+| diff_thin_oxide | at most 1.8 V | tt, slow_hot, slow_cold, fast_cold | 1.213, 1.222, 1.230, 1.152 | 1.234, 1.252, 1.227, 1.165 |
+| diff_gain | at least 12 dB | tt | 22.46 | 24.43 |
+| | | fast_cold | 24.84 | 26.66 |
+| diff_rejection | at least 20 dB | tt | 30.18 | 31.94 |
+| | | fast_cold | 31.29 | 32.85 |
+| diff_stability | K at least 1 | slow_cold, 1 and 27 ohm | 3.42, 4.99 | 3.58, 5.08 |
+| | | fast_cold, 1 and 27 ohm | 2.57, 4.76 | 2.70, 5.66 |
+| diff_stability_delta | below 1 | slow_cold, 1 and 27 ohm | 0.854, 0.854 | 0.861, 0.861 |
+| | | fast_cold, 1 and 27 ohm | 0.881, 0.881 | 0.881, 0.881 |
+| diff_quiescent | at most 120 mW | tt | 95.4 | 95.4 |
+| diff_h2_mismatch | at most -40 dBc, worst of ten samples | tt | -85.4 | -88.8 |
+
+The cross-driven variant holds every differential row at the row's corners in this run, with the MIM as a kit schematic device. The product is unchanged, so its phase networks stay in `spice/pa_driver_diff.spice`.
+
+The variant's small-signal gain on the ramp is 2.3 to 3.5 dB higher than the product's (25.0 against 22.7 dB at tt, 27.2 against 23.7 dB at slow_cold), so its input 1-dB point is 1.9 to 3.6 dB lower and its output 1-dB point within 0.5 dB of the product's. Note that `h2_diff` drives both chains at the product's tt input 1-dB point (-4.51 dBm), which is 2.2 dB past the variant's own, so the variant's samples are 1.9 to 2.5 dB compressed there (the product's 0.4 to 1.0 dB).
 
 ## Floorplan DRC
 
