@@ -11,14 +11,21 @@ RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step 
 	records-load-pull records-package-substrate records-package-bonds records-package-variants \
 	records-ground-paths records-floorplan-drc records-floorplan-diff-drc
 
-.PHONY: records $(RECORDS_TARGETS)
+# the differential driver
+RECORDS_DIFF_TARGETS := records-diff-two-tone records-diff-spectrum
+DIFF_CORNERS := tt fast_cold
+SPECTRUM_CORNERS := slow_cold tt
+
+.PHONY: records records-diff $(RECORDS_TARGETS) $(RECORDS_DIFF_TARGETS)
 
 # Keep to one simulation at a time, even under make -j.
-.NOTPARALLEL: records $(RECORDS_TARGETS)
+.NOTPARALLEL: records records-diff $(RECORDS_TARGETS) $(RECORDS_DIFF_TARGETS)
 
-records: $(RECORDS_TARGETS)
+records: $(RECORDS_TARGETS) records-diff
 
-$(RECORDS_TARGETS): | venv layout $(EXTRACTED)
+records-diff: $(RECORDS_DIFF_TARGETS)
+
+$(RECORDS_TARGETS) $(RECORDS_DIFF_TARGETS): | venv layout $(EXTRACTED)
 
 # make's call splits its arguments at commas, so a list of values in them is written with $(comma)
 comma := ,
@@ -181,3 +188,11 @@ records-floorplan-diff-drc: layout
 		echo "$$line"; echo "$$line" >> $(RECORDS_RESULTS)/floorplan_diff_drc.txt; \
 		sed -n '/<items>/,/<\/items>/p' $(FLOORPLAN_DIFF_DRC)/floorplan_diff.lyrdb | grep -o "<category>[^<]*</category>" | \
 		sort | uniq -c | tee -a $(RECORDS_RESULTS)/floorplan_diff_drc.txt
+
+# each corner sets its tone level from its own differential compression run
+records-diff-two-tone:
+	$(call record_bench,two_tone_diff,$@,$(DIFF_CORNERS),--samples 0)
+
+# one tone 3 dB past each corner's own input 1-dB point, in the package
+records-diff-spectrum:
+	$(call record_bench,spectrum_diff,$@,$(SPECTRUM_CORNERS),--samples 0)

@@ -17,15 +17,17 @@ VDD = 3.3
 NAMES = [
     "op1db_dbm", "op1db_off_dbm", "op1db_extension_db", "pae_pct", "ampm_deg", "gain_expansion_db",
     "psat_dbm", "thin_oxide_max_v", "ss_gain_db", "ip1db_dbm", "pdc_op1db_mw", "ramp_top_dbm",
-    "h2_dbc", "h3_dbc", "harmonic_dbc", "drain_peak_v",
+    "h2_dbc", "h3_dbc", "harmonic_dbc", "h2_gate_dbc", "drain_peak_v",
 ]
 
 # The synthetic PA is memoryless. For a source amplitude A the load voltage is the Rapp
 # curve G A / (1 + (G A / vsat)^(2p))^(1/(2p)), the AM-PM is k A^2 degrees and the mean
 # supply current is i0 + c times the output amplitude. The expected figures come from
 # this closed form, not from the script. The second harmonic at the load is h2 times the
-# square of the fundamental's amplitude in volts, the third h3 times its cube.
-CURVE = {"gain": 3.15, "vsat": 2.0, "p": 2.0, "k_deg": 10.0, "i0": 0.008, "c": 0.010, "h2": 0.05, "h3": 0.02}
+# square of the fundamental's amplitude in volts, the third h3 times its cube. The gate swings
+# half the source amplitude, with an H2 of h2_gate times the square of that swing.
+CURVE = {"gain": 3.15, "vsat": 2.0, "p": 2.0, "k_deg": 10.0, "i0": 0.008, "c": 0.010, "h2": 0.05, "h3": 0.02,
+         "h2_gate": 0.2}
 CURVE_OFF = dict(CURVE, vsat=1.5)
 PIN_START = -30.0
 PIN_STOP = 4.0
@@ -63,7 +65,8 @@ def ramp(curve, out_scale=1.0, i_scale=1.0, phase_sign=1.0, offset_deg=178.5,
         "out": load * np.cos(wt + phase) + harmonics,
         "isup": i_scale * isup,
         "vsup": np.full_like(t, VDD),
-        "gate": 0.6 + 0.5 * amplitude * np.cos(wt) if gate is None else gate(wt),
+        "gate": 0.6 + 0.5 * amplitude * np.cos(wt) + curve["h2_gate"] * (0.5 * amplitude) ** 2 * np.cos(2 * wt)
+        if gate is None else gate(wt),
         "mid": 1.2 - 0.5 * out_amplitude * np.cos(wt) if mid is None else mid(wt),
         "replica": np.full_like(t, 0.3),
         "stack": np.full_like(t, 0.2),
@@ -94,6 +97,7 @@ def expected(curve, out_scale=1.0, i_scale=1.0):
         "ampm_deg": curve["k_deg"] * (amplitude ** 2 - np.mean(reference_amplitude ** 2)),
         "h2_dbc": 20 * math.log10(curve["h2"] * out_amplitude),
         "h3_dbc": 20 * math.log10(curve["h3"] * out_amplitude ** 2),
+        "h2_gate_dbc": 20 * math.log10(curve["h2_gate"] * 0.5 * amplitude),
     }
 
 
@@ -403,6 +407,33 @@ def test_harmonic_dbc_takes_the_worse(tmp_path, monkeypatch, capsys, h2, h3):
     assert abs(want["h2_dbc"] - want["h3_dbc"]) > 5
     assert got["harmonic_dbc"] == pytest.approx(max(want["h2_dbc"], want["h3_dbc"]), abs=0.1)
     assert got["harmonic_dbc"] == max(got["h2_dbc"], got["h3_dbc"])
+
+
+def test_gate_h2_matches_the_closed_form(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["h2_gate_dbc"] == pytest.approx(expected(CURVE)["h2_gate_dbc"], abs=0.1)
+
+
+def test_gate_h2_doubled_reads_6db_higher(tmp_path, monkeypatch, capsys):
+    curve = dict(CURVE, h2_gate=2 * CURVE["h2_gate"])
+    write_pair(tmp_path, on=ramp(curve))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["h2_gate_dbc"] == pytest.approx(expected(CURVE)["h2_gate_dbc"] + 20 * math.log10(2), abs=0.1)
+    assert got["h2_dbc"] == pytest.approx(expected(CURVE)["h2_dbc"], abs=0.1)
+
+
+def test_gate_h2_ignores_the_off_state(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, off=ramp(dict(CURVE_OFF, h2_gate=1.0)))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["h2_gate_dbc"] == pytest.approx(expected(CURVE)["h2_gate_dbc"], abs=0.1)
+
+
+def test_silent_gate_fails(tmp_path, monkeypatch, capsys):
+    on = ramp(CURVE)
+    on["gate"][:] = 0.0
+    write_pair(tmp_path, on=on)
+    assert_fails(tmp_path, monkeypatch, capsys, ["compression_on.dat", "h2_gate_dbc", "not finite"])
 
 
 def test_harmonics_ignore_the_off_state(tmp_path, monkeypatch, capsys):

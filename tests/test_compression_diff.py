@@ -22,7 +22,7 @@ DB_PER_CYCLE = 0.08
 NAMES = [
     "op1db_dbm", "op1db_off_dbm", "op1db_extension_db", "pae_pct", "ampm_deg", "gain_expansion_db",
     "psat_dbm", "thin_oxide_max_v", "ss_gain_db", "ip1db_dbm", "pdc_op1db_mw", "ramp_top_dbm",
-    "h2_diff_dbc", "h3_dbc", "h2_cm_out_dbc", "h2_cm_in_dbc", "harmonic_dbc", "drain_peak_v",
+    "h2_diff_dbc", "h3_dbc", "h2_cm_out_dbc", "h2_cm_in_dbc", "harmonic_dbc", "h2_gate_dbc", "drain_peak_v",
 ]
 
 # The memoryless Rapp PA of test_compression, driven differentially from 100 ohm into 100 ohm.
@@ -30,7 +30,8 @@ NAMES = [
 # h2 V^2 and H3 of h3 V^3, and a common mode of 0.3 V at the carrier and cm_out V^2 at 2 f0.
 # The input pins see half the source amplitude A, with a common mode of 0.4 A / 2 at the
 # carrier and cm_in (A / 2)^2 at 2 f0. The common-mode carriers must not enter any figure.
-HARMONICS = {"h2": 0.02, "h3": 0.02, "cm_out": 0.02, "cm_in": 0.05}
+# Each gate swings a quarter of the pin amplitude g, with an H2 of gate_p g^2 or gate_n g^2.
+HARMONICS = {"h2": 0.02, "h3": 0.02, "cm_out": 0.02, "cm_in": 0.05, "gate_p": 1.2, "gate_n": 0.4}
 
 
 def source_amplitude(pin_dbm):
@@ -55,8 +56,8 @@ def ramp(curve, harmonics=HARMONICS, i_scale=1.0, pin_stop=PIN_STOP):
         + harmonics["h3"] * load ** 3 * np.cos(3 * (wt + phase)),
         "isup": i_scale * isup,
         "vsup": np.full_like(t, VDD),
-        "gate_p": 0.6 + 0.25 * pin * np.cos(wt),
-        "gate_n": 0.6 - 0.25 * pin * np.cos(wt),
+        "gate_p": 0.6 + 0.25 * pin * np.cos(wt) + harmonics["gate_p"] * (0.25 * pin) ** 2 * np.cos(2 * wt),
+        "gate_n": 0.6 - 0.25 * pin * np.cos(wt) + harmonics["gate_n"] * (0.25 * pin) ** 2 * np.cos(2 * wt),
         "mid_p": 1.2 - 0.25 * load * np.cos(wt),
         "mid_n": 1.2 + 0.25 * load * np.cos(wt),
         "drain_p": VDD - 0.4 * load * np.cos(wt),
@@ -88,6 +89,7 @@ def expected(curve, harmonics=HARMONICS, i_scale=1.0):
         "h3_dbc": 20 * math.log10(harmonics["h3"] * load ** 2),
         "h2_cm_out_dbc": 20 * math.log10(harmonics["cm_out"] * load),
         "h2_cm_in_dbc": 20 * math.log10(harmonics["cm_in"] * amplitude / 2),
+        "h2_gate_dbc": 20 * math.log10(max(harmonics["gate_p"], harmonics["gate_n"]) * 0.25 * amplitude / 2),
     }
 
 
@@ -233,3 +235,34 @@ def test_silent_common_mode_fails(tmp_path, monkeypatch, capsys):
 def test_command_line(tmp_path):
     write_pair(tmp_path)
     check_command_line(SCRIPT, tmp_path, NAMES, "compression_diff_off.dat")
+
+
+@pytest.mark.parametrize("gate_p, gate_n", [(1.2, 0.4), (0.4, 1.2)])
+def test_gate_h2_takes_the_worse_half(tmp_path, monkeypatch, capsys, gate_p, gate_n):
+    harmonics = dict(HARMONICS, gate_p=gate_p, gate_n=gate_n)
+    write_pair(tmp_path, on=ramp(CURVE, harmonics))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    worse = expected(CURVE, harmonics)["h2_gate_dbc"]
+    assert worse == pytest.approx(20 * math.log10(1.2 * 0.25 * expected_amplitude(CURVE) / 2))
+    assert got["h2_gate_dbc"] == pytest.approx(worse, abs=0.1)
+    assert got["harmonic_dbc"] == pytest.approx(expected(CURVE)["h3_dbc"], abs=0.1)
+
+
+def test_gate_h2_doubled_reads_6db_higher(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path)
+    _, base, _ = run(tmp_path, monkeypatch, capsys)
+    write_pair(tmp_path, on=ramp(CURVE, dict(HARMONICS, gate_p=2 * HARMONICS["gate_p"])))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["h2_gate_dbc"] - base["h2_gate_dbc"] == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_gate_h2_ignores_the_off_state(tmp_path, monkeypatch, capsys):
+    write_pair(tmp_path, off=ramp(CURVE_OFF, dict(HARMONICS, gate_n=6.0)))
+    _, got, _ = run(tmp_path, monkeypatch, capsys)
+    assert got["h2_gate_dbc"] == pytest.approx(expected(CURVE)["h2_gate_dbc"], abs=0.1)
+
+
+def expected_amplitude(curve):
+    """Differential source amplitude at the 1-dB point."""
+    p = curve["p"]
+    return curve["vsat"] / curve["gain"] * (10 ** (p / 10) - 1) ** (1 / (2 * p))

@@ -394,3 +394,13 @@ def test_command_line(tmp_path, module, write):
     done = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode != 0 and done.stdout == ""
     assert len(done.stderr.strip().splitlines()) == 1 and module.DATA_NAME in done.stderr
+
+
+def test_two_tone_at_100_ohm_reads_3_db_lower(tmp_path):
+    # the differential run: the same voltages behind and into 100 ohm
+    write_two_tone(tmp_path)
+    got = two_tone.measure(str(tmp_path), r_source=100.0, r_load=100.0)
+    assert got["tone_low_out_dbm"] == pytest.approx(dbm(TONE["low"], 100.0), abs=0.01)
+    assert got["tone_high_out_dbm"] == pytest.approx(dbm(TONE["high"], 100.0), abs=0.01)
+    assert got["tone_in_dbm"] == pytest.approx(-16.5 - 10 * math.log10(2), abs=0.01)
+    assert got["imd3_low_dbc"] == pytest.approx(20 * math.log10(TONE["im_low"] / TONE["low"]), abs=0.01)

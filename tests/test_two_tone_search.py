@@ -63,3 +63,22 @@ def test_without_signoff_the_search_fails(tmp_path, monkeypatch, capsys):
     assert two_tone_search.main([]) == 1
     err = capsys.readouterr().err
     assert "SIGNOFF_HEADER is not set" in err
+
+
+def test_the_differential_chain_has_its_own_decks(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "corner.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    single, differential = two_tone_search.Chain(), two_tone_search.Chain(differential=True)
+    assert (single.resistance, differential.resistance) == (50.0, 100.0)
+    assert "pa_driver_diff.spice" not in two_tone_search.compression_deck(single)
+    deck = two_tone_search.compression_deck(differential)
+    assert deck.startswith("* Differential PA driver compression")
+    assert "spice/pa_driver_diff.spice" in deck and "bench/compression_diff_ramp.spice" in deck
+    assert differential.post.STATES[0] == ("on", "compression_diff_on.dat")
+
+
+def test_differential_tones_are_antiphase_from_100_ohm():
+    deck = two_tone_search.TWO_TONE_DIFF_DECK
+    assert "sqrt(8*100*1e-3*10**(tone_dbm/10))" in deck
+    assert "Bsrc_n src_n 0 V = -v(src_p)" in deck
+    assert deck.count(" 50\n") == 4

@@ -104,8 +104,8 @@ def dbm(watts):
         return 10.0 * np.log10(np.asarray(watts) / 1e-3)
 
 
-def cycle_table(data, frequency=CARRIER_HZ, skip=SKIP_CYCLES, r_source=R_SOURCE, r_load=R_LOAD):
-    """Powers, gain, phase and dc power of every analysed cycle."""
+def cycle_table(data, frequency=CARRIER_HZ, skip=SKIP_CYCLES, r_source=R_SOURCE, r_load=R_LOAD, gates=()):
+    """Powers, gain, phase and dc power of every analysed cycle, and H2 of each node in gates."""
     count = samples_per_period(data["time"], frequency)
     cycles = data["time"].size // count
     if cycles <= skip + REFERENCE_CYCLES:
@@ -137,6 +137,11 @@ def cycle_table(data, frequency=CARRIER_HZ, skip=SKIP_CYCLES, r_source=R_SOURCE,
         "h2_dbc": dbc(fundamental(time, out, 2 * frequency), v_out),
         "h3_dbc": dbc(fundamental(time, out, 3 * frequency), v_out),
     }
+
+    # each gate's H2 against that gate's own fundamental
+    for gate in gates:
+        wave = per_cycle(gate)
+        table[f"h2_{gate}_dbc"] = dbc(fundamental(time, wave, 2 * frequency), fundamental(time, wave, frequency))
     for name, values in table.items():
         bad = np.flatnonzero(~np.isfinite(values))
         if bad.size:
@@ -197,6 +202,13 @@ def compression_point(table, reference_cycles=REFERENCE_CYCLES):
     }
 
 
+def at_input(table, name, pin_dbm):
+    """A cycle-table column interpolated at an available input power."""
+    # The pin column rises every cycle, so this lands on the same fraction between the two
+    # cycles around the 1 dB point as compression_point uses.
+    return float(np.interp(pin_dbm, table["pin_dbm"], table[name]))
+
+
 def ramp_window(data, table, ip1db):
     """Samples up to the ramp top, and the input power there."""
     # We read the stress only up to the end of the first cycle 3 dB past ip1db, because
@@ -241,11 +253,11 @@ def measure(folder):
     """Every compression figure, in print order."""
     records = {state: read_wrdata(os.path.join(folder, name), COLUMNS) for state, name in STATES}
 
-    # cycle tables
+    # cycle tables, with the gate's H2 where the figure is read
     tables = {}
     for state, name in STATES:
         try:
-            tables[state] = cycle_table(records[state])
+            tables[state] = cycle_table(records[state], gates=("gate",) if state == "on" else ())
         except MeasureError as error:
             raise MeasureError(f"{os.path.join(folder, name)}: {error}") from None
     write_cycles_csv(os.path.join(folder, CSV_NAME), tables)
@@ -266,6 +278,7 @@ def measure(folder):
             raise MeasureError(f"{os.path.join(folder, name)}: {error}") from None
 
     on, off = points["on"], points["off"]
+    h2_gate = at_input(tables["on"], "h2_gate_dbc", on["ip1db_dbm"])
     figures = {
         "op1db_dbm": on["op1db_dbm"],
         "op1db_off_dbm": off["op1db_dbm"],
@@ -282,6 +295,7 @@ def measure(folder):
         "h2_dbc": on["h2_dbc"],
         "h3_dbc": on["h3_dbc"],
         "harmonic_dbc": on["harmonic_dbc"],
+        "h2_gate_dbc": h2_gate,
         "drain_peak_v": max(drain_peak["on"], drain_peak["off"]),
     }
     return finite(figures)

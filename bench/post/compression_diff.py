@@ -32,9 +32,10 @@ def half(record, side):
     }
 
 
-def cycle_table(data, frequency=CARRIER_HZ, skip=compression.SKIP_CYCLES):
+def cycle_table(data, frequency=CARRIER_HZ, skip=compression.SKIP_CYCLES, gates=()):
     """The single-ended cycle table on the differential signals, with each port's common-mode H2."""
-    table = compression.cycle_table(data, frequency, skip, r_source=R_DIFFERENTIAL, r_load=R_DIFFERENTIAL)
+    table = compression.cycle_table(data, frequency, skip, r_source=R_DIFFERENTIAL, r_load=R_DIFFERENTIAL,
+                                    gates=gates)
     count = compression.samples_per_period(data["time"], frequency)
     keep = slice(skip * count, (skip + table["cycle"].size) * count)
 
@@ -58,11 +59,11 @@ def measure(folder):
     """Every differential compression figure, in print order."""
     records = {state: compression.read_wrdata(os.path.join(folder, name), COLUMNS) for state, name in STATES}
 
-    # cycle tables
+    # cycle tables, with each gate's H2 where the figure is read
     tables = {}
     for state, name in STATES:
         try:
-            tables[state] = cycle_table(records[state])
+            tables[state] = cycle_table(records[state], gates=("gate_p", "gate_n") if state == "on" else ())
         except MeasureError as error:
             raise MeasureError(f"{os.path.join(folder, name)}: {error}") from None
     compression.write_cycles_csv(os.path.join(folder, CSV_NAME), tables)
@@ -82,15 +83,14 @@ def measure(folder):
         except MeasureError as error:
             raise MeasureError(f"{os.path.join(folder, name)}: {error}") from None
 
-    # The pin column rises every cycle, so interpolating at ip1db lands on the same fraction
-    # between the two cycles around the 1 dB point as compression_point uses.
     on, off = points["on"], points["off"]
-    table = tables["on"]
-    h2_cm_out = float(np.interp(on["ip1db_dbm"], table["pin_dbm"], table["h2_cm_out_dbc"]))
-    h2_cm_in = float(np.interp(on["ip1db_dbm"], table["pin_dbm"], table["h2_cm_in_dbc"]))
+    h2_cm_out = compression.at_input(tables["on"], "h2_cm_out_dbc", on["ip1db_dbm"])
+    h2_cm_in = compression.at_input(tables["on"], "h2_cm_in_dbc", on["ip1db_dbm"])
+    h2_gate = max(compression.at_input(tables["on"], f"h2_gate_{side}_dbc", on["ip1db_dbm"]) for side in "pn")
 
     # dBc references: h3 and h2_diff against the differential output fundamental, h2_cm_out
-    # against it too, h2_cm_in against the differential fundamental at the input pins
+    # against it too, h2_cm_in against the differential fundamental at the input pins, and
+    # h2_gate, the worse half, against that half's own gate fundamental
     figures = {
         "op1db_dbm": on["op1db_dbm"],
         "op1db_off_dbm": off["op1db_dbm"],
@@ -109,6 +109,7 @@ def measure(folder):
         "h2_cm_out_dbc": h2_cm_out,
         "h2_cm_in_dbc": h2_cm_in,
         "harmonic_dbc": max(on["h3_dbc"], h2_cm_out, h2_cm_in),
+        "h2_gate_dbc": h2_gate,
         "drain_peak_v": max(drain_peak["on"], drain_peak["off"]),
     }
     return finite(figures)

@@ -65,7 +65,7 @@ def dbm_into(amplitude, resistance):
         return 10.0 * np.log10(np.abs(amplitude) ** 2 / (2.0 * resistance) / 1e-3)
 
 
-def measure(folder, spacing=SPACING_HZ):
+def measure(folder, spacing=SPACING_HZ, r_source=R_SOURCE, r_load=R_LOAD):
     path = os.path.join(folder, DATA_NAME)
     data = read_wrdata(path, COLUMNS)
     f_low, f_high, f_imd3_low, f_imd3_high = tones(spacing)
@@ -75,11 +75,11 @@ def measure(folder, spacing=SPACING_HZ):
         raise MeasureError(f"{path}: {err}") from None
     time = data["time"][window]
 
-    def level(name, freq, resistance=R_LOAD):
+    def level(name, freq, resistance=r_load):
         return dbm_into(phasor(time, data[name][window], freq), resistance)
 
     # available power of the source is |V|^2 / 8R, or |V/2|^2 / 2R
-    tone_in = [level("src", freq, 4.0 * R_SOURCE) for freq in (f_low, f_high)]
+    tone_in = [level("src", freq, 4.0 * r_source) for freq in (f_low, f_high)]
     tone_low = level("out", f_low)
     tone_high = level("out", f_high)
     for name, pair in (("source", tone_in), ("output", (tone_low, tone_high))):

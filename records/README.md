@@ -24,10 +24,14 @@ These benches look at the linearizer and the chain around it in more detail than
 | `records-package-variants` | package_variants | all five | the package bench with each package variation alone and in pairs |
 | `records-ground-paths` | ground_paths | tt, slow_cold, fast_cold | whole chain in the package, grounds 1 Mohm apart, current in every ground lead at 2.44 GHz |
 | `records-floorplan-drc` | KLayout, no bench | none | the kit's DRC deck over the whole floorplan |
+| `records-diff-two-tone` | two_tone_diff | tt, fast_cold | differential chain, two antiphase tones 20 MHz apart, linearizer on |
+| `records-diff-spectrum` | spectrum_diff | slow_cold, tt | differential chain in the package, one tone 3 dB past its input 1-dB point |
 
 "All five" are the four corners of the specification and fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
-The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py` and `tests/test_linearizer_loss.py`, and the two commands have `tests/test_two_tone_search.py` and `tests/test_load_pull.py`.
+`make records-diff` runs the records of the differential driver (`spice/pa_driver_diff.spice`), which are the two `records-diff-` targets so far.
+
+The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py`, `tests/test_linearizer_loss.py` and `tests/test_spectrum.py`, and the two-tone and load-pull commands have `tests/test_two_tone_search.py` and `tests/test_load_pull.py`.
 
 ## Two tones
 
@@ -45,6 +49,25 @@ The two-tone bench is a command (`records/two_tone_search.py`) that builds its d
 | `tone_in_dbm` | available source power per tone |
 | `op1db_dbm`, `tone_target_dbm` | the corner's OP1dB and the tone target |
 | `runs` | two-tone runs the search took |
+| `window_ns` | length of the analysed window |
+
+## Differential two tones
+
+`records/two_tone_search.py --differential` runs the same search on the differential chain. The first run is the CI deck `bench/compression_diff.sp`, so the target is that corner's own differential OP1dB less 9 dB. The tones come in antiphase from two 50 ohm sources (100 ohm differential) into 50 ohm on each output pin, and every power is differential, into or behind 100 ohm. The figures are those of the single-ended table above. The envelope ripple at the tone spacing is common mode, so `gate_ripple_mv`, `vcas_ripple_mv` and `lin_drain_ripple_mv` are taken on the mean of the two halves (`gate_p` and `gate_n`, and so on).
+
+## Differential spectrum
+
+`records/spectrum_diff.py` first runs `bench/compression_diff.sp` at the corner for its input 1-dB point. It then drives the differential chain in the package (`bench/package.spice`, 27 ohm between the grounds) with one antiphase tone at 2.44 GHz whose available power is that ip1db plus 3 dB. The transient settles for 200 ns and keeps 200 ns on the compression ramp's 32-point grid (12.807377 ps), which is 488 carrier periods, and `records/post/spectrum.py` takes one FFT over that window. The step ceiling is 1.6 ps. At the ramp's 6.4 ps ceiling the single-ended chain in the package shows a numerical component near -68 dBc at f0/2, and none above -100 dBc at 1.6 ps.
+
+Three signals are analysed: the differential output (`out`), and the common mode (v_p + v_n)/2 at the output (`out_cm`) and at the input pins (`in_cm`). The output and its common mode are taken against the differential output fundamental, and the input common mode against the differential fundamental at the input pins.
+
+| Figure | Meaning |
+|---|---|
+| `out_h2_dbc`, `out_h3_dbc` | second and third harmonic, and the same with `out_cm_` and `in_cm_` |
+| `out_half_dbc` | the component at f0/2 |
+| `out_spur_dbc`, `out_spur_ghz` | the largest component that is neither dc nor a harmonic of f0, and its frequency (f0/2 counts) |
+| `pin_dbm`, `pout_dbm` | available differential input power and differential output power at f0 |
+| `tone_in_dbm`, `ip1db_dbm`, `op1db_dbm` | the set tone level and the corner's compression figures |
 | `window_ns` | length of the analysed window |
 
 ## Phase network
