@@ -9,17 +9,25 @@ RECORDS_TARGETS := records-two-tone records-phase-network records-envelope-step 
 	records-vctrl-sweep records-lin-disable-open records-ramp-rate records-two-tone-spacing \
 	records-mismatch records-crossings records-linearizer-loss records-model records-power-up \
 	records-load-pull records-package-substrate records-package-bonds records-package-variants \
-	records-ground-paths records-floorplan-drc records-floorplan-diff-drc \
-	records-diff-cross records-diff-cross-variant records-diff-cross-product records-diff-cross-h2
+	records-ground-paths records-floorplan-drc records-floorplan-diff-drc
 
-.PHONY: records $(RECORDS_TARGETS)
+# the differential driver
+RECORDS_DIFF_TARGETS := records-diff-two-tone records-diff-spectrum records-diff-common-mode \
+	records-diff-mismatch records-diff-balun records-diff-package-variants records-diff-straps \
+	records-diff-cross records-diff-cross-variant records-diff-cross-product records-diff-cross-h2
+DIFF_CORNERS := tt fast_cold
+SPECTRUM_CORNERS := slow_cold tt
+
+.PHONY: records records-diff $(RECORDS_TARGETS) $(RECORDS_DIFF_TARGETS)
 
 # Keep to one simulation at a time, even under make -j.
-.NOTPARALLEL: records $(RECORDS_TARGETS)
+.NOTPARALLEL: records records-diff $(RECORDS_TARGETS) $(RECORDS_DIFF_TARGETS)
 
-records: $(RECORDS_TARGETS)
+records: $(RECORDS_TARGETS) records-diff
 
-$(RECORDS_TARGETS): | venv layout $(EXTRACTED)
+records-diff: $(RECORDS_DIFF_TARGETS)
+
+$(RECORDS_TARGETS) $(RECORDS_DIFF_TARGETS): | venv layout $(EXTRACTED)
 
 # make's call splits its arguments at commas, so a list of values in them is written with $(comma)
 comma := ,
@@ -216,18 +224,7 @@ records-floorplan-diff-drc: layout
 		sed -n '/<items>/,/<\/items>/p' $(FLOORPLAN_DIFF_DRC)/floorplan_diff.lyrdb | grep -o "<category>[^<]*</category>" | \
 		sort | uniq -c | tee -a $(RECORDS_RESULTS)/floorplan_diff_drc.txt
 
-# Differential driver (spice/pa_driver_diff.spice), grouped under records-diff
-RECORDS_DIFF_TARGETS := records-diff-common-mode records-diff-mismatch records-diff-balun \
-	records-diff-package-variants records-diff-straps
-
-.PHONY: records-diff $(RECORDS_DIFF_TARGETS)
-.NOTPARALLEL: records-diff $(RECORDS_DIFF_TARGETS)
-
-records: records-diff
-records-diff: $(RECORDS_DIFF_TARGETS)
-
-$(RECORDS_DIFF_TARGETS): | venv layout $(EXTRACTED)
-
+# differential driver: stability and common mode
 # the product on ideal pins and in the package at 1 ohm, then the damping choices of
 # records/diff_damping.spice: the gain-stage tap shorted, the drain chokes at k 0.7 and uncoupled
 records-diff-common-mode:
@@ -282,3 +279,11 @@ records-diff-straps:
 	@mkdir -p $(dir $(LONG_STRAPS))
 	python3 records/long_straps.py spice/floorplan_diff_runs.spice $(LONG_STRAPS)
 	$(call record_bench,diff_straps,$@,$(RECORDS_CORNERS),--at r_substrate=1$(comma)27 -j 2)
+
+# each corner sets its tone level from its own differential compression run
+records-diff-two-tone:
+	$(call record_bench,two_tone_diff,$@,$(DIFF_CORNERS),--samples 0)
+
+# one tone 3 dB past each corner's own input 1-dB point, in the package
+records-diff-spectrum:
+	$(call record_bench,spectrum_diff,$@,$(SPECTRUM_CORNERS),--samples 0)
