@@ -12,7 +12,7 @@
 Xin_p rf_in_p gs_gate_p vss_gain_p input_match
 Xgs_p interstage_p gs_gate_p vbias_gs_p vss_gain_p gain_stage
 Xis_p interstage_p dc_in_p dc_out_p lin_drain_p interstage c_dc_side=17.3
-Xph_p interstage_p lin_gate_p vss_lin_p phase_network
+XCx_p lin_gate_p interstage_n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 Xlin_p lin_drain_p lin_gate_p vctrl lin_disable vss_lin_p linearizer
 Xps_p drain_p gate_p vbias_ps_p vcas_p cascode_gate_p vss_ps_p power_stage
 * Each cascode gate has its own feed, so it has no differential virtual ground, and the cell's
@@ -27,7 +27,7 @@ Xrun_trap_p trap_return_p vss_ps_p vss_ps_p vss_ps_p run_trap_return_p
 Xin_n rf_in_n gs_gate_n vss_gain_n input_match
 Xgs_n interstage_n gs_gate_n vbias_gs_n vss_gain_n gain_stage
 Xis_n interstage_n dc_in_n dc_out_n lin_drain_n interstage c_dc_side=17.3
-Xph_n interstage_n lin_gate_n vss_lin_n phase_network
+XCx_n lin_gate_n interstage_p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 Xlin_n lin_drain_n lin_gate_n vctrl lin_disable vss_lin_n linearizer
 Xps_n drain_n gate_n vbias_ps_n vcas_n cascode_gate_n vss_ps_n power_stage
 XCcas_n cascode_gate_n vss_ps_n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 m=8
