@@ -991,14 +991,15 @@ Differential version
 drawn cells, mirrored about one axis in ``layout/floorplan_diff.tcl``. It is driven from 50 ohm a
 side in antiphase into 50 ohm a side. The gain-stage loads are one centre-tapped coupled pair
 (7.8 nH a side in the differential mode, k 0.7, 15 ohm in its tap to vdd) and the drain chokes
-another (8 nH a side, k 0.85, tap on vdd_ps). One bias cell feeds both halves, and one supply
-bypass sits on each supply. Each cascode gate is fed through the power stage's own 150 ohm and
-bypassed by 8 pF to its own source ground, 4 pF of it in the cell. Each half's grounds reach the
-pins on the axis through the drawn straps, which are in the netlist.
+another (8 nH a side, k 0.85, tap on vdd_ps). Each linearizer gate is driven from the other
+half's interstage node through 1.32 pF, so there is no phase network. One bias cell feeds both
+halves, and one supply bypass sits on each supply. Each cascode gate is fed through the power
+stage's own 150 ohm and bypassed by 8 pF to its own source ground, 4 pF of it in the cell. Each
+half's grounds reach the pins on the axis through the drawn straps, which are in the netlist.
 
 Every figure below is on the extracted cells with the differential floorplan's runs and straps,
-from ``signoff run signoff/pa_driver.toml`` at commit 63e61fb. The package is the single-ended
-model above (two coupled bonds a ground pin), at 1 and 27 ohm between the grounds.
+from ``signoff sim`` of each differential bench at each corner at commit 0743391. The package is
+the single-ended model above (two coupled bonds a ground pin), at 1 and 27 ohm between the grounds.
 
 .. list-table::
    :header-rows: 1
@@ -1009,53 +1010,56 @@ model above (two coupled bonds a ground pin), at 1 and 27 ohm between the ground
      - slow_cold
      - fast_cold
    * - OP1dB into 100 ohm differential, linearizer on (dBm)
-     - 17.17
-     - 15.36
-     - 16.92
-     - 16.86
+     - 17.24
+     - 15.59
+     - 16.80
+     - 17.34
    * - Differential gain \|Sdd21\| (dB)
-     - 22.46
-     - 19.49
-     - 23.42
-     - 24.84
+     - 24.43
+     - 22.49
+     - 26.31
+     - 26.66
    * - Rejection \|Sdd21\| / \|Scc21\|, lowest of three linearizer states (dB)
-     - 30.18
-     - 27.70
-     - 27.27
-     - 31.29
+     - 31.94
+     - 30.40
+     - 29.87
+     - 32.85
    * - Lowest K of both modes in the package, 1 / 27 ohm
-     - 3.85 / 5.22
-     - 5.18 / 4.52
-     - 3.42 / 4.99
-     - 2.57 / 4.76
+     - 4.05 / 5.34
+     - 5.45 / 4.63
+     - 3.58 / 5.08
+     - 2.70 / 5.66
+   * - Lowest K of the differential mode in the package
+     - 7.82
+     - 10.56
+     - 7.06
+     - 5.99
    * - Largest \|Delta\| of both modes in the package
-     - 0.854
-     - 0.869
-     - 0.854
+     - 0.860
+     - 0.874
+     - 0.861
      - 0.881
    * - Worst of H3 (differential) and H2 of each port's common mode at OP1dB (dBc)
-     - -44.6
-     - -46.6
-     - -45.1
-     - -41.0
+     - -44.4
+     - -46.5
+     - -44.4
+     - -40.4
    * - nfet_01v8 terminal voltage over the ramp (V)
-     - 1.21
-     - 1.22
      - 1.23
-     - 1.15
+     - 1.25
+     - 1.23
+     - 1.16
 
-At tt the OP1dB extension is 3.00 dB, PAE at OP1dB 32.0 % with both halves' DC power, and the
+At tt the OP1dB extension is 3.44 dB, PAE at OP1dB 32.5 % with both halves' DC power, and the
 quiescent power 95.4 mW. H2 at the differential output at the nominal input 1-dB point is
--85.4 dBc at the worst of ten fixed-seed mismatch samples. The lowest K is the common mode's; the
-differential mode's is 10.8 or more. The user's balun may leave the common mode open or shorted
-at both ports, which moves neither mode's K (``make records-diff-balun``).
+-89.2 dBc at the worst of ten fixed-seed mismatch samples. The lowest K is the common mode's.
 
-The package rules of the single-ended driver do not apply. With one bond a ground pin the lowest
-K is 2.04, with the supply pins and the ground pins side by side 2.28, and with the straps twice
-as long as drawn 2.58, each at fast_cold and 1 ohm (``make records-diff-package-variants`` and
-``make records-diff-straps``, extracted, five corners). Not simulated for this version: a model of
-AM-AM, AM-PM and IMD3, the crossings, mismatch beyond H2 and the rejection at tt, and the
-compression ramp in the package.
+The package rules of the single-ended driver do not apply: the stability rows hold at 1 ohm
+between the grounds. The records of this version (one bond a ground pin, the pins side by side,
+straps twice as long as drawn, the common mode open or shorted by the user's balun, the
+transistor two-tone and the spectrum in the package) are listed in ``records/README.md`` with the
+commit each ran on. Not simulated for this version: a model of AM-AM, AM-PM and IMD3, the
+crossings, mismatch beyond H2 and the rejection at tt, and the compression ramp in the package.
 
 What was not simulated
 ----------------------

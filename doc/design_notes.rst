@@ -2606,8 +2606,8 @@ Three faults were found in the floorplans while drawing:
 The chain
 ~~~~~~~~~
 
-Each half is ``input_match``, ``gain_stage``, ``interstage``, ``phase_network``, ``linearizer``,
-``power_stage`` and ``output_match``, with its grounds local (vss_gain, vss_lin, vss_ps) and
+Each half is ``input_match``, ``gain_stage``, ``interstage``, ``linearizer``, ``power_stage`` and
+``output_match``, the linearizer's gate driven from the other half (below), with its grounds local (vss_gain, vss_lin, vss_ps) and
 joined to the pins through the drawn straps. The bias cell feeds both halves through the paired
 bias runs. With the interstage run 18 um long the tank returns to the values of the chain before
 the long single-ended run (ac49f4f): 7.8 nH a side in the differential mode (4.588 nH a half at
@@ -2655,7 +2655,8 @@ resistor outside the cell, a 1.6 us ramp, one ngspice run each):
 The product has 8 pF a half: the cell's 4 pF and 4 pF more at the top level (eight 15.8 um units,
 ``XCcas_p`` and ``XCcas_n``). On the bench's 580 ns ramp and the drawn cells it gives 15.36 dBm at
 slow_hot and 17.17 dBm at tt, and in the package at slow_cold and 1 ohm the common-mode K is 3.42
-(``signoff sim``, 63e61fb). The common mode keeps its margin, so 12 pF would also have been
+(``signoff sim``, 63e61fb), and 15.59 dBm at slow_hot once the linearizer gates were cross-driven
+(0743391). The common mode keeps its margin, so 12 pF would also have been
 possible. It was not taken, because the cascode gate's bypass is outside the drawn core and its
 connection is not drawn, so we keep it as small as the row allows.
 
@@ -2674,16 +2675,84 @@ The mismatch H2 bench
 
 Ten samples of the whole ramp would cost ten compression runs, so ``bench/h2_diff.sp`` holds one
 drive level for 70 ns after 40 ns of small signal. The level is the nominal chain's input 1-dB
-point at tt (-4.51 dBm available), and the bench prints how far each sample is compressed. Over
-the ten fixed-seed samples the compression at that level spans 0.37 to 1.02 dB, so the row reads
-H2 near, not exactly at, each sample's own 1-dB point.
+point at tt (-6.73 dBm available with the cross-driven gates, -4.51 dBm with the phase networks),
+and the bench prints how far each sample is compressed. Over the ten fixed-seed samples the
+compression at that level spans 0.38 to 0.87 dB (0.37 to 1.02 dB with the phase networks), so the
+row reads H2 near, not exactly at, each sample's own 1-dB point.
+
+Cross-driven linearizer gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The other half's interstage node already carries the antiphase signal, so one recorded attempt
+drove each linearizer gate from it through one MIM and removed both phase networks (four 17.9 nH
+inductors). On the chain with the phase networks the gate swings 0.40 dB over its drain at 163
+degrees in an AC run at tt, and 0.32 dB at 167 degrees at the input 1-dB point of the ramp. A
+first MIM of 1.32 pF was sized for an estimated 38 fF of gate load. The attempt's own AC run
+showed about 28 fF, which gives 0.48 dB at 166 degrees (0.41 dB at 170 degrees on the ramp), within
+0.1 dB and 3.2 degrees of the phase network, so the value was kept and the tank was not retuned.
+``make records-diff-cross`` ran both circuits through ``records/records.toml`` at cbdfdb5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corners
+     - Phase networks
+     - Cross-driven
+   * - diff_op1db (dBm)
+     - tt / slow_hot / slow_cold / fast_cold
+     - 17.17 / 15.36 / 16.92 / 16.86
+     - 17.24 / 15.59 / 16.80 / 17.34
+   * - diff_extension (dB)
+     - tt
+     - 3.00
+     - 3.44
+   * - diff_pae (%)
+     - tt
+     - 32.0
+     - 32.5
+   * - diff_harmonics (dBc)
+     - tt / slow_hot / slow_cold / fast_cold
+     - -44.6 / -46.6 / -45.1 / -41.0
+     - -44.4 / -46.5 / -44.4 / -40.4
+   * - diff_thin_oxide (V)
+     - tt / slow_hot / slow_cold / fast_cold
+     - 1.21 / 1.22 / 1.23 / 1.15
+     - 1.23 / 1.25 / 1.23 / 1.17
+   * - diff_gain (dB)
+     - tt / fast_cold
+     - 22.46 / 24.84
+     - 24.43 / 26.66
+   * - diff_rejection (dB)
+     - tt / fast_cold
+     - 30.18 / 31.29
+     - 31.94 / 32.85
+   * - diff_stability at 1 / 27 ohm
+     - slow_cold
+     - 3.42 / 4.99
+     - 3.58 / 5.08
+   * - diff_stability at 1 / 27 ohm
+     - fast_cold
+     - 2.57 / 4.76
+     - 2.70 / 5.66
+   * - diff_quiescent (mW)
+     - tt
+     - 95.4
+     - 95.4
+
+The attempt held every row, so the product took it (commit 0743391). Without the phase network's
+load of about 1.4 kohm on each interstage node the gain rises by 2 to 3.5 dB, so the input 1-dB
+point falls by 1.9 to 3.6 dB while OP1dB stays within 0.5 dB. The H2 bench's drive moved with it,
+from -4.51 to -6.73 dBm. The new MIMs sit outside the drawn core, as the phase networks did.
 
 Rows
 ~~~~
 
-``signoff run signoff/pa_driver.toml`` at 63e61fb met all 29 rows, on the extracted cells and the
-drawn floorplans' runs, in 2079 s of spec on six cores shared with other runs. The differential
-rows, by corner:
+``signoff run signoff/pa_driver.toml`` at 63e61fb, with the phase networks, met all 29 rows on
+the extracted cells and the drawn floorplans' runs (2079 s of spec and 405 s of faults on six
+cores shared with other runs), and the reversed-dot fault took the rejection to -2.9 dB at every
+corner. After the cross drive was taken (below), every differential bench ran once more at each
+of its corners with ``signoff sim`` at 0743391. The differential rows on that circuit:
 
 .. list-table::
    :header-rows: 1
@@ -2694,47 +2763,47 @@ rows, by corner:
      - slow_cold
      - fast_cold
    * - diff_op1db (15 dBm or more)
-     - 17.17 dBm
-     - 15.36 dBm
-     - 16.92 dBm
-     - 16.86 dBm
+     - 17.24 dBm
+     - 15.59 dBm
+     - 16.80 dBm
+     - 17.34 dBm
    * - diff_gain (12 dB or more)
-     - 22.46 dB
-     - 19.49 dB
-     - 23.42 dB
-     - 24.84 dB
+     - 24.43 dB
+     - 22.49 dB
+     - 26.31 dB
+     - 26.66 dB
    * - diff_rejection (20 dB or more)
-     - 30.18 dB
-     - 27.70 dB
-     - 27.27 dB
-     - 31.29 dB
+     - 31.94 dB
+     - 30.40 dB
+     - 29.87 dB
+     - 32.85 dB
    * - diff_stability at 1 / 27 ohm (1 or more)
-     - 3.85 / 5.22
-     - 5.18 / 4.52
-     - 3.42 / 4.99
-     - 2.57 / 4.76
+     - 4.05 / 5.34
+     - 5.45 / 4.63
+     - 3.58 / 5.08
+     - 2.70 / 5.66
    * - diff_stability_delta (under 1)
-     - 0.854
-     - 0.869
-     - 0.854
+     - 0.860
+     - 0.874
+     - 0.861
      - 0.881
    * - diff_harmonics (-30 dBc or better)
-     - -44.6 dBc
-     - -46.6 dBc
-     - -45.1 dBc
-     - -41.0 dBc
+     - -44.4 dBc
+     - -46.5 dBc
+     - -44.4 dBc
+     - -40.4 dBc
    * - diff_thin_oxide (1.8 V or less)
-     - 1.21 V
-     - 1.22 V
      - 1.23 V
-     - 1.15 V
+     - 1.25 V
+     - 1.23 V
+     - 1.16 V
 
-At tt the extension is 3.00 dB, PAE 32.0 %, the quiescent power 95.4 mW, and the worst of the ten
-mismatch samples gives H2 of -85.4 dBc at the differential output. The lowest K of both modes is
-the common mode's, at fast_cold with 1 ohm between the grounds. The differential mode's K is 10.8
-or more.
+At tt the extension is 3.44 dB, PAE 32.5 %, the quiescent power 95.4 mW, and the worst of the ten
+mismatch samples gives H2 of -89.2 dBc at the differential output. The lowest K is the common
+mode's, at fast_cold with 1 ohm between the grounds. The differential mode's K is 5.99 or more in
+the package, lowest at fast_cold.
 
-On the single-ended chain the same run moved these figures against the release run at 757e13b:
+On the single-ended chain the run at 63e61fb moved these figures against the release run at 757e13b:
 OP1dB at slow_hot 11.59 to 11.60 dBm, the extension 3.40 to 3.42 dB, PAE 28.4 to 28.5 %, K in the
 package 2.52 to 2.53 at slow_cold, |Delta| 0.910 to 0.909, IMD3 -32.8 to -32.6 dBc at fast_cold
 (model), and the harmonics -32.5 to -32.6 dBc. The gain, the quiescent power, K, the thin-oxide

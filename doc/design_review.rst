@@ -404,7 +404,7 @@ once more against the landed single-ended files (D7 to D11), and a run after tha
        element give the differential inductance a Q of 10 (1 + k).
      - serious
      - Each half carries 2 pi f0 L (1 + k) / 10, and the drain chokes are a coupled pair too
-       (k 0.85). The rejection is 27.3 to 31.3 dB over the four corners (``signoff run``, 63e61fb).
+       (k 0.85). The rejection is 29.9 to 32.8 dB over the four corners (``signoff sim``, 0743391).
      - ``diff_rejection``; ``tests/test_inductor_pair.py`` (differential Q, L (1 - k) in the
        common mode, the dot); the reversed-dot fault.
    * - D3
@@ -478,6 +478,7 @@ once more against the landed single-ended files (D7 to D11), and a run after tha
      - serious
      - The power stage's cascode gate is a port, and the differential version adds 4 pF a half
        at it (8 pF in all): 15.36 dBm at slow_hot and 32.0 % PAE at tt, with common-mode K 3.42
-       at slow_cold and 1 ohm. The attempts at 4, 8 and 12 pF are recorded.
+       at slow_cold and 1 ohm (63e61fb). With the linearizer gates then cross-driven, 15.59 dBm,
+       32.5 % and 3.58 (0743391). The attempts at 4, 8 and 12 pF are recorded.
      - ``diff_op1db`` at slow_hot, ``diff_pae`` at tt and ``diff_stability`` at slow_cold,
        together; the attempt table in ``doc/design_notes.rst``.

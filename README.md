@@ -4,7 +4,7 @@ This is the power amplifier driver of a short-range radio transmitter, built on 
 
 The IP is ready to be bonded into a package. The power stage has its own supply and ground pins (vdd_ps, vss_ps), and each supply has an on-chip bypass whose damping leg holds the bond-wire resonance to a Q of about 2. The output network is a low-pass ladder with a second-harmonic trap at the drain, so both harmonics at OP1dB are near -43 dBc at tt, and the input match keeps S11 under -15 dB over the 2.400 to 2.4835 GHz band at every corner.
 
-A differential version (`pa_driver_diff`, below) instances the same drawn cells twice on coupled loads. It gives 15.4 dBm of OP1dB into 100 ohm at the worst corner and is stable in the package at 1 ohm between the grounds, so it needs none of the single-ended floorplan's isolation.
+A differential version (`pa_driver_diff`, below) instances the same drawn cells twice on coupled loads. It gives 15.6 dBm of OP1dB into 100 ohm at the worst corner and is stable in the package at 1 ohm between the grounds, so it needs none of the single-ended floorplan's isolation.
 
 ```
              vdd                                         vdd_ps
@@ -130,7 +130,7 @@ With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 
 ## The differential version
 
-`pa_driver_diff` (`spice/pa_driver_diff.spice`) is two halves of the single-ended chain, instanced from the same drawn cells, driven from 50 ohm a side in antiphase into 50 ohm a side (100 ohm differential), as from a differential upconverter into an off-chip balun. The two halves' carrier currents cancel in the shared supply, ground and bias nodes, so the bonds carry only common-mode and even-harmonic current and the ground loop of the single-ended driver is gone for the signal. It gives about 3.6 dB more OP1dB from the same supply, and its second harmonic cancels at the differential output.
+`pa_driver_diff` (`spice/pa_driver_diff.spice`) is two halves of the single-ended chain, instanced from the same drawn cells, driven from 50 ohm a side in antiphase into 50 ohm a side (100 ohm differential), as from a differential upconverter into an off-chip balun. The two halves' carrier currents cancel in the shared supply, ground and bias nodes, so the bonds carry only common-mode and even-harmonic current and the ground loop of the single-ended driver is gone for the signal. It gives 3.3 to 4.0 dB more OP1dB from the same supply, and its second harmonic cancels at the differential output.
 
 ```
 rf_in_p --[input match, gain stage, C_dc, power stage, output match]--> rf_out_p
@@ -140,21 +140,22 @@ rf_in_p --[input match, gain stage, C_dc, power stage, output match]--> rf_out_p
                          |  interstage_n                  | drain_n
 rf_in_n --[input match, gain stage, C_dc, power stage, output match]--> rf_out_n
 
-each half: phase network and linearizer at interstage, cascode gate fed through 150 ohm
+each half: linearizer at interstage, its gate driven through 1.32 pF from the other half's interstage
+           (the antiphase signal, so no phase network), cascode gate fed through 150 ohm
 shared: bias (vbias_gs, vbias_ps, vcas), vctrl, lin_disable, one supply bypass on each supply
 grounds: each half's vss and vss_ps reach the pins on the axis through the drawn straps
 ```
 
 The halves share their inductive loads as centre-tapped coupled pairs (`spice/inductor_pair.spice`). The differential mode sees L(1 + k) a side and resonates in the band, and the common mode sees L(1 - k), so its load at the carrier is small and the common-mode gain is about 30 dB below the differential gain. Each half's loss is set so that the differential inductance keeps Q = 10. The gain-stage pair's common-mode resonance sits near 2.4 f0, and 15 ohm in its centre tap damps it. The drain chokes' tap carries both power stages' current, so it is damped by coupling alone.
 
-Every RF-bypassed bias node is local to its half. The power stage's cascode gate has its own 150 ohm feed from the shared vcas reference inside the drawn cell, and the differential version adds 4 pF of local bypass a half at the cell's `cascode_gate` port, 8 pF in all. The two power stages abut on one source strap across the axis, with the ground pins on the axis, so the differential return current crosses almost no metal.
+Each linearizer's gate is driven from the other half's interstage node through one 1.32 pF MIM. That node already carries the antiphase signal, so the differential version needs neither phase network (four 17.9 nH inductors fewer), and the gate swings 0.48 dB over its drain at 166 degrees, against 0.40 dB at 163 degrees through a phase network (tt, AC). Every RF-bypassed bias node is local to its half. The power stage's cascode gate has its own 150 ohm feed from the shared vcas reference inside the drawn cell, and the differential version adds 4 pF of local bypass a half at the cell's `cascode_gate` port, 8 pF in all. The two power stages abut on one source strap across the axis, with the ground pins on the axis, so the differential return current crosses almost no metal.
 
 | Pin | Kind | Function |
 |---|---|---|
 | rf_in_p, rf_in_n | RF input | 100 ohm differential (50 ohm a side), AC-coupled inside |
 | rf_out_p, rf_out_n | RF output | 100 ohm differential load, AC-coupled inside |
 | vdd | supply | 3.0 to 3.6 V, the gain-stage load pair's tap, the bias and one supply bypass |
-| vss | ground | both halves' input match, gain stage, linearizer and phase network, and the bias, each through its strap |
+| vss | ground | both halves' input match, gain stage and linearizer, and the bias, each through its strap |
 | vdd_ps | supply | 3.0 to 3.6 V, the drain choke pair's tap and one supply bypass |
 | vss_ps | ground | both power stages on one source strap, the cascode bypasses and the output networks' returns |
 | ibias | bias input | 50 uA drawn out of the pin, as for pa_driver; the one bias cell feeds both halves |
@@ -167,27 +168,27 @@ The differential floorplan (`layout/floorplan_diff.tcl`) mirrors the drawn cells
 
 ![Differential S-parameters at tt](doc/diff_sparams_tt.png)
 
-The S-parameter plot is drawn by `make plots` (`diff_sparams`) from the tt run of `sparams_diff`, here at commit 63e61fb on the extracted cells. Dashed lines are the common mode.
+The S-parameter plot is drawn by `make plots` (`diff_sparams`) from the tt run of `sparams_diff`, here at commit 0743391 on the extracted cells. Dashed lines are the common mode.
 
 ### Results of the differential version
 
-The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff run signoff/pa_driver.toml` at commit 63e61fb, in which every row of the table above was met as well. The table names the worst corner.
+The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff sim` of each differential bench at each of its corners at commit 0743391, on the circuit with the cross-driven linearizer gates. The whole `signoff run signoff/pa_driver.toml` at 63e61fb, with the phase networks, met every row of both tables, and CI runs it again on every landing. The table names the worst corner.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| diff_op1db: OP1dB into 100 ohm differential | at least 15 dBm | 15.36 dBm | slow_hot | extracted |
-| diff_gain: differential gain \|Sdd21\| | at least 12 dB | 19.5 dB | slow_hot | extracted |
-| diff_extension: OP1dB on less disabled | at least 2 dB | 3.00 dB | tt | extracted |
-| diff_pae: PAE at OP1dB, both halves | at least 30% | 32.0% | tt | extracted |
+| diff_op1db: OP1dB into 100 ohm differential | at least 15 dBm | 15.59 dBm | slow_hot | extracted |
+| diff_gain: differential gain \|Sdd21\| | at least 12 dB | 22.5 dB | slow_hot | extracted |
+| diff_extension: OP1dB on less disabled | at least 2 dB | 3.44 dB | tt | extracted |
+| diff_pae: PAE at OP1dB, both halves | at least 30% | 32.5% | tt | extracted |
 | diff_quiescent: DC power | at most 120 mW | 95.4 mW | tt | extracted |
-| diff_rejection: \|Sdd21\| over \|Scc21\|, three linearizer states | at least 20 dB | 27.3 dB | slow_cold | extracted |
-| diff_stability: lowest K of both modes in the package, 1 and 27 ohm | at least 1 | 2.57 (common mode) | fast_cold, 1 ohm | extracted, in the package |
+| diff_rejection: \|Sdd21\| over \|Scc21\|, three linearizer states | at least 20 dB | 29.9 dB | slow_cold | extracted |
+| diff_stability: lowest K of both modes in the package, 1 and 27 ohm | at least 1 | 2.70 (common mode) | fast_cold, 1 ohm | extracted, in the package |
 | diff_stability_delta: largest \|Delta\| of both modes | under 1 | 0.881 | fast_cold | extracted, in the package |
-| diff_harmonics: H3 differential, H2 of each port's common mode | at most -30 dBc | -41.0 dBc | fast_cold | extracted |
-| diff_h2_mismatch: H2 differential, ten mismatch samples | at most -40 dBc | -85.4 dBc | tt, sample 7 | extracted |
-| diff_thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.23 V | slow_cold | extracted |
+| diff_harmonics: H3 differential, H2 of each port's common mode | at most -30 dBc | -40.4 dBc | fast_cold | extracted |
+| diff_h2_mismatch: H2 differential, ten mismatch samples | at most -40 dBc | -89.2 dBc | tt, sample 5 | extracted |
+| diff_thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.25 V | slow_hot | extracted |
 
-The stability rows run the package of `bench/package.spice` (two coupled bonds a ground pin) at 1 and at 27 ohm between the grounds, so the differential version needs no floorplan rule for the substrate. The differential mode's K is 10.8 or more. With one bond a ground pin, with the supply and ground pins side by side, with the straps twice as long as drawn, or with the common mode left open or shorted by the user's balun, the lowest K stays at 2.04 or more (`make records-diff`, at five corners). The mismatch H2 row holds one drive level, the nominal input 1-dB point at tt, because ten full ramps would not fit CI. A behavioural model of the differential chain is not built yet.
+The stability rows run the package of `bench/package.spice` (two coupled bonds a ground pin) at 1 and at 27 ohm between the grounds, so the differential version needs no floorplan rule for the substrate. The differential mode's K is 5.99 or more. The records of the differential version (`make records-diff`) cover one bond a ground pin, the supply and ground pins side by side, the straps twice as long as drawn and the common mode left open or shorted by the user's balun, at five corners (`records/README.md`). The mismatch H2 row holds one drive level, the nominal input 1-dB point at tt, because ten full ramps would not fit CI. A behavioural model of the differential chain is not built yet.
 
 ## Use
 
