@@ -2884,6 +2884,52 @@ two-tone, spacing, crossing and mismatch runs are in the sections above.
    * - ``make records-floorplan-drc``
      - The kit's KLayout deck over the whole floorplan, no item (757e13b).
      - D5
+   * - ``make records-floorplan-diff-drc``
+     - The kit's KLayout deck over the differential floorplan, no item (28f600a, after the vcas
+       and trap-return landings were mended).
+     - D4, D8
+   * - ``make records-diff-common-mode``
+     - Product in the package at 1 ohm, five corners: \|Scc21\| peaks at -2.2 dB near 3.4 GHz at
+       fast_cold and is -10.3 to -25 dB at 2f0, common-mode K 2.70 or more. The choices not built:
+       the tap at 0 ohm gives K 2.22 at fast_cold, the chokes at k 0.7 give 0.98 and uncoupled
+       chokes 0.95 (rejection 17 to 18 dB), so both fail (12c729d).
+     - D1, D2, D11
+   * - ``make records-diff-mismatch``
+     - Ten samples at tt: rejection 31.81 to 31.99 dB, \|Sdd21\| 23.98 to 24.61 dB (12c729d).
+     - D2, D3
+   * - ``make records-diff-balun``
+     - Each mode with the other's ports open or shorted, at 1 and 27 ohm, five corners: no K moves
+       (mode conversion under -48 dB with mirrored halves), lowest 2.70 (common mode, fast_cold)
+       (12c729d).
+     - the user's balun
+   * - ``make records-diff-package-variants``
+     - One bond a ground pin: lowest K 2.13; supply pins and ground pins side by side: 2.39; both
+       at fast_cold, 1 ohm (12c729d).
+     - D4, D10
+   * - ``make records-diff-straps``
+     - Straps twice as long as drawn: lowest K 2.72 (fast_cold, 1 ohm), within 1 % of the drawn
+       straps (12c729d).
+     - D4, D6, D10
+   * - ``make records-diff-two-tone``
+     - Tones 9 dB below each corner's OP1dB, 20 MHz apart: IMD3 -37.2 dBc (lower) and -47.3 dBc
+       (upper) at tt, -33.6 and -40.0 dBc at fast_cold (12c729d). With the phase networks it was
+       -37.3 / -43.0 and -31.7 / -36.8 dBc (cfd61f1).
+     - the differential chain's linearity
+   * - ``make records-diff-spectrum``
+     - One tone 3 dB past the input 1-dB point in the package, 1.6 ps ceiling, 200 ns after 200 ns:
+       at slow_cold H3 at the output -41.4 dBc, H2 of the output's common mode -50.0 dBc and of the
+       input's -41.8 dBc, no f0/2 component above -129 dBc, the largest other component -82.1 dBc
+       one 5 MHz bin below the carrier (12c729d; tt in ``records/results/spectrum_diff.txt``).
+     - D3, the numerical spur of the seventh review
+   * - ``make records-diff-cross``
+     - The cross-driven linearizer gates beside the phase networks (cbdfdb5, in "The differential
+       version").
+     - the phase networks' removal
+   * - H2 at ``gate`` at OP1dB (``compression`` and ``compression_diff``, h2_gate_dbc)
+     - Single-ended -19.9, -18.1, -17.5 and -30.7 dBc at tt, slow_hot, slow_cold and fast_cold
+       (63e61fb), differential -30.0, -27.6, -28.5 and -32.7 dBc (0743391), both from the saved
+       ramps of the runs named.
+     - D1
 
 The small-signal linearizer loss is now inside the plan's 2.5 to 3.5 dB. The transistor
 two-tone meets the -28 dBc of the imd3 row at every corner. The row itself is judged on the model
@@ -2906,3 +2952,11 @@ were not drawn. The model's error at the two-tone peak (M1) is still over its bu
 the cascode's drain stress (6.4 V peak at fast_cold). The envelope step, the phase network, the vctrl
 sweep, the open lin_disable, the ramp rate, the mismatch and the linearizer loss were not run again
 on the drawn chain, so their entries are on the netlist before it.
+
+The single-ended records were not run again after the power stage got its cascode feed, so every
+single-ended entry is on the netlist before it. For the differential version no behavioural model
+was built, and the crossings, the compression ramp in the package, mismatch beyond the rejection
+and the H2 bench, and the substrate between its two ground groups (whose centres are 175 um apart)
+were not run or worked out. The inductance of each power stage's own source strap inside the cell
+is in no netlist. The extra cascode bypass and the cross-drive MIMs sit outside the drawn core, as
+the other networks do, and their connections are not drawn.

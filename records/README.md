@@ -30,7 +30,7 @@ These benches look at the linearizer and the chain around it in more detail than
 
 "All five" are the four corners of the specification and fast_hot_low (ff, 3.0 V, 85 C, passives low).
 
-`make records-diff` runs the records of the differential driver (`spice/pa_driver_diff.spice`), which are the two `records-diff-` targets so far.
+`make records-diff` runs the records of the differential driver (`spice/pa_driver_diff.spice`): the `records-diff-` targets of this table and of the section on the differential driver below. The first entries of each differential results file ran on the differential chain with a phase network in each half (commits cbdfdb5, cfd61f1, 53dc924 and f7cb3ee). The product then took the cross-driven linearizer gates (0743391), and every differential record but `records-diff-cross` ran again at 12c729d, appending the later entries. `records-diff-cross` compares the two circuits, so it is not run again.
 
 The post scripts are in `records/post/` and share the wrdata reader of `bench/post/compression.py`. Their tests are in `tests/test_records.py`, `tests/test_linearizer_loss.py` and `tests/test_spectrum.py`, and the two-tone and load-pull commands have `tests/test_two_tone_search.py` and `tests/test_load_pull.py`.
 
