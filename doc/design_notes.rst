@@ -2752,7 +2752,10 @@ Rows
 the extracted cells and the drawn floorplans' runs (2079 s of spec and 405 s of faults on six
 cores shared with other runs), and the reversed-dot fault took the rejection to -2.9 dB at every
 corner. After the cross drive was taken (below), every differential bench ran once more at each
-of its corners with ``signoff sim`` at 0743391. The differential rows on that circuit:
+of its corners with ``signoff sim`` at 0743391. ``.ci/run`` on a clean clone of 1b21e38 (empty
+HOME, CI=true) then ended in SIGNOFF PASS on all six configurations, with the same figures, all
+five faults caught and 412 tests passed, in 27 min 15 s on eight cores (the pa_driver rows took
+922 s and its faults 424 s). The differential rows on that circuit:
 
 .. list-table::
    :header-rows: 1

@@ -172,7 +172,7 @@ The S-parameter plot is drawn by `make plots` (`diff_sparams`) from the tt run o
 
 ### Results of the differential version
 
-The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff sim` of each differential bench at each of its corners at commit 0743391, on the circuit with the cross-driven linearizer gates. The whole `signoff run signoff/pa_driver.toml` at 63e61fb, with the phase networks, met every row of both tables, and CI runs it again on every landing. The table names the worst corner.
+The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff sim` of each differential bench at each of its corners at commit 0743391, on the circuit with the cross-driven linearizer gates, and `.ci/run` on a clean clone at 1b21e38 gave the same figures in its whole `signoff run signoff/pa_driver.toml`, with every row of both tables met and every fault caught. The table names the worst corner.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
