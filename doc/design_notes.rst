@@ -2617,7 +2617,7 @@ Common-mode damping
 ~~~~~~~~~~~~~~~~~~~
 
 The gain-stage pair has k 0.7, which puts its common-mode resonance near 2.4 f0 with the
-interstage node, and 15 ohm in its tap (7 units of 5.73 by 0.57 um, 14.9 ohm), which drops 89 mV
+interstage node, and 15 ohm in its tap (7 units of 5.73 by 0.57 um, 15.0 ohm at tt in ngspice), which drops 89 mV
 at the two gain stages' 6 mA (the tap sits at 3.211 V at tt). The drain chokes have k 0.85 and no
 tap resistor, because the tap carries both power stages' current. The common-mode gain over
 frequency, and the choices that were not built, are in ``make records-diff-common-mode``.

@@ -4,6 +4,8 @@
 * half P
 Xin_p rf_in_p gs_gate_p vss_gain_p input_match
 Xgs_p interstage_p gs_gate_p vbias_gs_p vss_gain_p gain_stage
+* C_dc 0.6 pF (17.3 um a side): the drawn interstage run is 18 um, so C_dc is back at its value
+* before the single-ended floorplan's 0.71 nH run
 Xis_p interstage_p dc_in_p dc_out_p lin_drain_p interstage c_dc_side=17.3
 * Each linearizer gate is driven from the other half's interstage node, which carries the
 * antiphase signal, so the differential version needs no phase network. 1.32 pF (25.5 um a side)
@@ -13,8 +15,8 @@ XCx_p lin_gate_p interstage_n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 Xlin_p lin_drain_p lin_gate_p vctrl lin_disable vss_lin_p linearizer
 Xps_p drain_p gate_p vbias_ps_p vcas_p cascode_gate_p vss_ps_p power_stage
 * Each cascode gate has its own feed, so it has no differential virtual ground, and the cell's
-* 4 pF lets it swing with the input: 14.7 dBm of OP1dB at slow_hot. 4 pF more, 8 in all, to its
-* own source ground gives 15.2 dBm.
+* 4 pF lets it swing with the input: 14.7 dBm of OP1dB at slow_hot in a diagnostic deck, 15.2 dBm
+* with 4 pF more to its own source ground (8 in all), which the bench then gave as 15.4 dBm.
 XCcas_p cascode_gate_p vss_ps_p sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 m=8
 Xrun_drain_p drain_p drain_end_p vss_ps_p vss_ps_p run_drain_p
 Xom_p drain_end_p rf_out_p trap_return_p vss_ps_p output_match
@@ -41,7 +43,7 @@ Xrun_vcas vcas_ref vcas_p vcas_ref vcas_n vss_bias vss_ps_p vss_bias vss_ps_n ru
 
 * gain-stage loads, 7.8 nH a side in the differential mode
 * The common mode sees 1.38 nH, resonant near 2.4 f0 with the interstage node. 15 ohm in the tap
-* damps it and drops 90 mV at the two stages' 6 mA.
+* damps it (seven 5.73 by 0.57 um units, 15.0 ohm at tt) and drops 89 mV at the two stages' 6 mA.
 Xload interstage_p interstage_n load_tap inductor_pair l=4.588n k=0.7
 XRtap vdd load_tap vss sky130_fd_pr__res_high_po w=5.73 l=0.57 m=7
 
