@@ -1,8 +1,11 @@
 * Differential compression ramps, linearizer on and disabled, under the pin drivers of the deck that includes it
-* available differential power ramped linearly in dB, -22 to +5 dBm over 580 ns (about 0.019 dB a cycle)
-* The ramp runs twice as fast as the single-ended one to keep the run near 4 minutes. At tt a ramp of
-* half that rate moved op1db by 0.05 dB, the extension by 0.04 dB and pae by 0.2 points.
-.param p_start=-22 p_stop=5 ramp=580n carrier=2.44g
+* available differential power ramped linearly in dB, -35 to +2 dBm over 795 ns (about 0.019 dB a cycle)
+* The ramp runs twice as fast as the single-ended one to keep the run near 5 minutes. At tt a ramp of
+* half that rate moved op1db by 0.05 dB, the extension by 0.04 dB and pae by 0.2 points. It starts
+* at -35 dBm because the cross-driven linearizer expands from about 15 dB below the input 1-dB
+* point: from -22 dBm the reference gain at slow_cold sat 0.9 dB over |Sdd21| and OP1dB read 0.8 dB
+* low.
+.param p_start=-35 p_stop=2 ramp=795n carrier=2.44g
 * open-circuit differential amplitude behind 100 ohm, split in antiphase over two 50 ohm sources
 .param amp_start={sqrt(8*100*1e-3*10**(p_start/10))} growth={log(10)/20*(p_stop-p_start)/ramp}
 Bsrc_p src_p 0 V = {amp_start/2}*exp({growth}*time)*sin(2*3.141592653589793*{carrier}*time)

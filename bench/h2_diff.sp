@@ -12,7 +12,7 @@
 * Small signal for 40 ns, then a 10 ns edge up to the available power at which the nominal chain
 * is 1 dB compressed at tt (ip1db_dbm of compression_diff), held to 120 ns. The envelope settles
 * with about 11 ns, so the last 20 ns are steady. bench/post/h2_diff.py reads the same windows.
-.param p_small=-25 p_drive=-6.73 carrier=2.44g t_step=40n t_edge=10n
+.param p_small=-25 p_drive=-5.89 carrier=2.44g t_step=40n t_edge=10n
 .param a_small={sqrt(8*100*1e-3*10**(p_small/10))} a_drive={sqrt(8*100*1e-3*10**(p_drive/10))}
 Bsrc_p src_p 0 V = {a_small/2} + ({a_drive/2}-{a_small/2})*(uramp(time-{t_step}) - uramp(time-{t_step}-{t_edge}))/{t_edge}
 Bsrc_n src_n 0 V = -v(src_p)
