@@ -998,7 +998,8 @@ stage's own 150 ohm and bypassed by 8 pF to its own source ground, 4 pF of it in
 half's grounds reach the pins on the axis through the drawn straps, which are in the netlist.
 
 Every figure below is on the extracted cells with the differential floorplan's runs and straps,
-from ``signoff sim`` of each differential bench at each corner at commit 0743391. The package is
+from ``signoff sim`` of each differential bench at each corner, the compression rows on the ramp
+from -35 dBm (commit 46749f5) and the others at commit 0743391. The package is
 the single-ended model above (two coupled bonds a ground pin), at 1 and 27 ohm between the grounds.
 
 .. list-table::
@@ -1010,10 +1011,10 @@ the single-ended model above (two coupled bonds a ground pin), at 1 and 27 ohm b
      - slow_cold
      - fast_cold
    * - OP1dB into 100 ohm differential, linearizer on (dBm)
-     - 17.24
-     - 15.59
-     - 16.80
-     - 17.34
+     - 17.54
+     - 15.78
+     - 17.57
+     - 18.23
    * - Differential gain \|Sdd21\| (dB)
      - 24.43
      - 22.49
@@ -1040,19 +1041,19 @@ the single-ended model above (two coupled bonds a ground pin), at 1 and 27 ohm b
      - 0.861
      - 0.881
    * - Worst of H3 (differential) and H2 of each port's common mode at OP1dB (dBc)
-     - -44.4
-     - -46.5
-     - -44.4
-     - -40.4
+     - -42.6
+     - -45.6
+     - -44.0
+     - -40.0
    * - nfet_01v8 terminal voltage over the ramp (V)
-     - 1.23
-     - 1.25
-     - 1.23
-     - 1.16
+     - 1.28
+     - 1.28
+     - 1.31
+     - 1.19
 
-At tt the OP1dB extension is 3.44 dB, PAE at OP1dB 32.5 % with both halves' DC power, and the
+At tt the OP1dB extension is 4.17 dB, PAE at OP1dB 33.8 % with both halves' DC power, and the
 quiescent power 95.4 mW. H2 at the differential output at the nominal input 1-dB point is
--89.2 dBc at the worst of ten fixed-seed mismatch samples. The lowest K is the common mode's.
+-88.1 dBc at the worst of ten fixed-seed mismatch samples. The lowest K is the common mode's.
 
 The package rules of the single-ended driver do not apply: the stability rows hold at 1 ohm
 between the grounds. The records of this version (one bond a ground pin, the pins side by side,

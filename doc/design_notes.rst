@@ -2656,17 +2656,26 @@ The product has 8 pF a half: the cell's 4 pF and 4 pF more at the top level (eig
 ``XCcas_p`` and ``XCcas_n``). On the bench's 580 ns ramp and the drawn cells it gives 15.36 dBm at
 slow_hot and 17.17 dBm at tt, and in the package at slow_cold and 1 ohm the common-mode K is 3.42
 (``signoff sim``, 63e61fb), and 15.59 dBm at slow_hot once the linearizer gates were cross-driven
-(0743391). The common mode keeps its margin, so 12 pF would also have been
+(0743391), both on the ramp from -22 dBm, and 15.78 dBm on the ramp from -35 dBm (46749f5). The common mode keeps its margin, so 12 pF would also have been
 possible. It was not taken, because the cascode gate's bypass is outside the drawn core and its
 connection is not drawn, so we keep it as small as the row allows.
 
 The ramp
 ~~~~~~~~
 
-The differential ramp runs from -22 to +5 dBm in 580 ns, about 0.019 dB a carrier cycle against
-0.008 dB in the single-ended bench, because a 1.2 us ramp took 9 min 15 s alone. Halving the ramp
-moved OP1dB by 0.05 dB, the extension by 0.04 dB and PAE by 0.2 points at tt. The 1.6 us ramp of
-the diagnostic decks gave 15.21 dBm at slow_hot where the bench gives 15.36 dBm, on a netlist that
+The differential ramp runs at about 0.019 dB a carrier cycle against 0.008 dB in the single-ended
+bench, because a 1.2 us ramp took 9 min 15 s alone. Halving the rate moved OP1dB by 0.05 dB, the
+extension by 0.04 dB and PAE by 0.2 points at tt (from -22 dBm, with the phase networks).
+
+It first ran from -22 to +5 dBm. With the cross-driven gates that start was only about 12 dB below
+the input 1-dB point at the cold corners, where the linearizer already expands, so the reference
+gain sat above the small-signal gain: 27.21 against \|Sdd21\| of 26.31 dB at slow_cold and 27.61
+against 26.66 dB at fast_cold, where the single-ended ramp agrees with \|S21\| within 0.13 dB. OP1dB
+was read against a gain that was not small-signal, 0.8 dB low at slow_cold (16.80 against
+17.57 dBm) and the extension 1.5 dB low. The ramp now runs from -35 to +2 dBm in 795 ns at the
+same rate, and its reference gain agrees with \|Sdd21\| within 0.04 dB at every corner (``signoff
+sim``, each corner, at 46749f5). The 1.6 us ramp of the diagnostic decks, from -27 dBm, gave
+15.21 dBm at slow_hot where the bench's first ramp gave 15.36 dBm, on a netlist that
 differs in the feed's place and the cells' extraction, so part of that 0.15 dB may be the ramp
 rate.
 
@@ -2675,9 +2684,9 @@ The mismatch H2 bench
 
 Ten samples of the whole ramp would cost ten compression runs, so ``bench/h2_diff.sp`` holds one
 drive level for 70 ns after 40 ns of small signal. The level is the nominal chain's input 1-dB
-point at tt (-6.73 dBm available with the cross-driven gates, -4.51 dBm with the phase networks),
+point at tt (-5.89 dBm available on the ramp from -35 dBm, -4.51 dBm with the phase networks),
 and the bench prints how far each sample is compressed. Over the ten fixed-seed samples the
-compression at that level spans 0.38 to 0.87 dB (0.37 to 1.02 dB with the phase networks), so the
+compression at that level spans 0.90 to 1.42 dB (0.37 to 1.02 dB with the phase networks), so the
 row reads H2 near, not exactly at, each sample's own 1-dB point.
 
 Cross-driven linearizer gates
@@ -2690,7 +2699,8 @@ degrees in an AC run at tt, and 0.32 dB at 167 degrees at the input 1-dB point o
 first MIM of 1.32 pF was sized for an estimated 38 fF of gate load. The attempt's own AC run
 showed about 28 fF, which gives 0.48 dB at 166 degrees (0.41 dB at 170 degrees on the ramp), within
 0.1 dB and 3.2 degrees of the phase network, so the value was kept and the tank was not retuned.
-``make records-diff-cross`` ran both circuits through ``records/records.toml`` at cbdfdb5:
+``make records-diff-cross`` ran both circuits through ``records/records.toml`` at cbdfdb5, on the
+ramp from -22 dBm:
 
 .. list-table::
    :header-rows: 1
@@ -2755,7 +2765,9 @@ corner. After the cross drive was taken (below), every differential bench ran on
 of its corners with ``signoff sim`` at 0743391. ``.ci/run`` on a clean clone of 1b21e38 (empty
 HOME, CI=true) then ended in SIGNOFF PASS on all six configurations, with the same figures, all
 five faults caught and 412 tests passed, in 27 min 15 s on eight cores (the pa_driver rows took
-922 s and its faults 424 s). The differential rows on that circuit:
+922 s and its faults 424 s). The compression ramp then moved its start to -35 dBm (above), and the
+compression and H2 benches ran again at each corner. The differential rows on that circuit, the
+compression rows on the new ramp:
 
 .. list-table::
    :header-rows: 1
@@ -2766,10 +2778,10 @@ five faults caught and 412 tests passed, in 27 min 15 s on eight cores (the pa_d
      - slow_cold
      - fast_cold
    * - diff_op1db (15 dBm or more)
-     - 17.24 dBm
-     - 15.59 dBm
-     - 16.80 dBm
-     - 17.34 dBm
+     - 17.54 dBm
+     - 15.78 dBm
+     - 17.57 dBm
+     - 18.23 dBm
    * - diff_gain (12 dB or more)
      - 24.43 dB
      - 22.49 dB
@@ -2791,24 +2803,24 @@ five faults caught and 412 tests passed, in 27 min 15 s on eight cores (the pa_d
      - 0.861
      - 0.881
    * - diff_harmonics (-30 dBc or better)
-     - -44.4 dBc
-     - -46.5 dBc
-     - -44.4 dBc
-     - -40.4 dBc
+     - -42.6 dBc
+     - -45.6 dBc
+     - -44.0 dBc
+     - -40.0 dBc
    * - diff_thin_oxide (1.8 V or less)
-     - 1.23 V
-     - 1.25 V
-     - 1.23 V
-     - 1.16 V
+     - 1.28 V
+     - 1.28 V
+     - 1.31 V
+     - 1.19 V
 
-At tt the extension is 3.44 dB, PAE 32.5 %, the quiescent power 95.4 mW, and the worst of the ten
-mismatch samples gives H2 of -89.2 dBc at the differential output. The lowest K is the common
+At tt the extension is 4.17 dB, PAE 33.8 %, the quiescent power 95.4 mW, and the worst of the ten
+mismatch samples gives H2 of -88.1 dBc at the differential output. The lowest K is the common
 mode's, at fast_cold with 1 ohm between the grounds. The differential mode's K is 5.99 or more in
 the package, lowest at fast_cold.
 
 On the single-ended chain the run at 63e61fb moved these figures against the release run at 757e13b:
 OP1dB at slow_hot 11.59 to 11.60 dBm, the extension 3.40 to 3.42 dB, PAE 28.4 to 28.5 %, K in the
-package 2.52 to 2.53 at slow_cold, |Delta| 0.910 to 0.909, IMD3 -32.8 to -32.6 dBc at fast_cold
+package 2.52 to 2.53 at slow_cold, \|Delta\| 0.910 to 0.909, IMD3 -32.8 to -32.6 dBc at fast_cold
 (model), and the harmonics -32.5 to -32.6 dBc. The gain, the quiescent power, K, the thin-oxide
 stress and the supply impedances are unchanged to the printed digit. The moves come from the
 cascode feed and the joined vbias_ps run.
@@ -2930,8 +2942,8 @@ two-tone, spacing, crossing and mismatch runs are in the sections above.
      - the phase networks' removal
    * - H2 at ``gate`` at OP1dB (``compression`` and ``compression_diff``, h2_gate_dbc)
      - Single-ended -19.9, -18.1, -17.5 and -30.7 dBc at tt, slow_hot, slow_cold and fast_cold
-       (63e61fb), differential -30.0, -27.6, -28.5 and -32.7 dBc (0743391), both from the saved
-       ramps of the runs named.
+       (63e61fb, from the saved ramps), differential -29.0, -27.3, -26.6 and -28.3 dBc (the ramp
+       from -35 dBm).
      - D1
 
 The small-signal linearizer loss is now inside the plan's 2.5 to 3.5 dB. The transistor
@@ -2956,6 +2968,8 @@ the cascode's drain stress (6.4 V peak at fast_cold). The envelope step, the pha
 sweep, the open lin_disable, the ramp rate, the mismatch and the linearizer loss were not run again
 on the drawn chain, so their entries are on the netlist before it.
 
+The differential two-tone and spectrum records set their levels from the ramp that started at
+-22 dBm (12c729d), whose OP1dB read up to 0.8 dB low, and were not run again on the new ramp.
 The single-ended records were not run again after the power stage got its cascode feed, so every
 single-ended entry is on the netlist before it. For the differential version no behavioural model
 was built, and the crossings, the compression ramp in the package, mismatch beyond the rejection

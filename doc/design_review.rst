@@ -478,7 +478,7 @@ once more against the landed single-ended files (D7 to D11), and a run after tha
      - serious
      - The power stage's cascode gate is a port, and the differential version adds 4 pF a half
        at it (8 pF in all): 15.36 dBm at slow_hot and 32.0 % PAE at tt, with common-mode K 3.42
-       at slow_cold and 1 ohm (63e61fb). With the linearizer gates then cross-driven, 15.59 dBm,
-       32.5 % and 3.58 (0743391). The attempts at 4, 8 and 12 pF are recorded.
+       at slow_cold and 1 ohm (63e61fb). With the linearizer gates then cross-driven, 15.78 dBm,
+       33.8 % and 3.58, on the ramp from -35 dBm. The attempts at 4, 8 and 12 pF are recorded.
      - ``diff_op1db`` at slow_hot, ``diff_pae`` at tt and ``diff_stability`` at slow_cold,
        together; the attempt table in ``doc/design_notes.rst``.

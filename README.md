@@ -4,7 +4,7 @@ This is the power amplifier driver of a short-range radio transmitter, built on 
 
 The IP is ready to be bonded into a package. The power stage has its own supply and ground pins (vdd_ps, vss_ps), and each supply has an on-chip bypass whose damping leg holds the bond-wire resonance to a Q of about 2. The output network is a low-pass ladder with a second-harmonic trap at the drain, so both harmonics at OP1dB are near -43 dBc at tt, and the input match keeps S11 under -15 dB over the 2.400 to 2.4835 GHz band at every corner.
 
-A differential version (`pa_driver_diff`, below) instances the same drawn cells twice on coupled loads. It gives 15.6 dBm of OP1dB into 100 ohm at the worst corner and is stable in the package at 1 ohm between the grounds, so it needs none of the single-ended floorplan's isolation.
+A differential version (`pa_driver_diff`, below) instances the same drawn cells twice on coupled loads. It gives 15.8 dBm of OP1dB into 100 ohm at the worst corner and is stable in the package at 1 ohm between the grounds, so it needs none of the single-ended floorplan's isolation.
 
 ```
              vdd                                         vdd_ps
@@ -130,7 +130,7 @@ With lin_disable high, vctrl draws about 57 uA through the gate feed resistor.
 
 ## The differential version
 
-`pa_driver_diff` (`spice/pa_driver_diff.spice`) is two halves of the single-ended chain, instanced from the same drawn cells, driven from 50 ohm a side in antiphase into 50 ohm a side (100 ohm differential), as from a differential upconverter into an off-chip balun. The two halves' carrier currents cancel in the shared supply, ground and bias nodes, so the bonds carry only common-mode and even-harmonic current and the ground loop of the single-ended driver is gone for the signal. It gives 3.3 to 4.0 dB more OP1dB from the same supply, and its second harmonic cancels at the differential output.
+`pa_driver_diff` (`spice/pa_driver_diff.spice`) is two halves of the single-ended chain, instanced from the same drawn cells, driven from 50 ohm a side in antiphase into 50 ohm a side (100 ohm differential), as from a differential upconverter into an off-chip balun. The two halves' carrier currents cancel in the shared supply, ground and bias nodes, so the bonds carry only common-mode and even-harmonic current and the ground loop of the single-ended driver is gone for the signal. It gives 4.0 to 4.3 dB more OP1dB from the same supply, and its second harmonic cancels at the differential output.
 
 ```
 rf_in_p --[input match, gain stage, C_dc, power stage, output match]--> rf_out_p
@@ -172,21 +172,21 @@ The S-parameter plot is drawn by `make plots` (`diff_sparams`) from the tt run o
 
 ### Results of the differential version
 
-The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff sim` of each differential bench at each of its corners at commit 0743391, on the circuit with the cross-driven linearizer gates, and `.ci/run` on a clean clone at 1b21e38 gave the same figures in its whole `signoff run signoff/pa_driver.toml`, with every row of both tables met and every fault caught. The table names the worst corner.
+The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff sim` of each differential bench at each of its corners on the circuit with the cross-driven linearizer gates: the compression and H2 rows from the ramp that starts at -35 dBm (commit 46749f5), the others at 0743391. `.ci/run` on a clean clone at 1b21e38, still on the ramp from -22 dBm, met every row of both tables and caught every fault. The table names the worst corner.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| diff_op1db: OP1dB into 100 ohm differential | at least 15 dBm | 15.59 dBm | slow_hot | extracted |
+| diff_op1db: OP1dB into 100 ohm differential | at least 15 dBm | 15.78 dBm | slow_hot | extracted |
 | diff_gain: differential gain \|Sdd21\| | at least 12 dB | 22.5 dB | slow_hot | extracted |
-| diff_extension: OP1dB on less disabled | at least 2 dB | 3.44 dB | tt | extracted |
-| diff_pae: PAE at OP1dB, both halves | at least 30% | 32.5% | tt | extracted |
+| diff_extension: OP1dB on less disabled | at least 2 dB | 4.17 dB | tt | extracted |
+| diff_pae: PAE at OP1dB, both halves | at least 30% | 33.8% | tt | extracted |
 | diff_quiescent: DC power | at most 120 mW | 95.4 mW | tt | extracted |
 | diff_rejection: \|Sdd21\| over \|Scc21\|, three linearizer states | at least 20 dB | 29.9 dB | slow_cold | extracted |
 | diff_stability: lowest K of both modes in the package, 1 and 27 ohm | at least 1 | 2.70 (common mode) | fast_cold, 1 ohm | extracted, in the package |
 | diff_stability_delta: largest \|Delta\| of both modes | under 1 | 0.881 | fast_cold | extracted, in the package |
-| diff_harmonics: H3 differential, H2 of each port's common mode | at most -30 dBc | -40.4 dBc | fast_cold | extracted |
-| diff_h2_mismatch: H2 differential, ten mismatch samples | at most -40 dBc | -89.2 dBc | tt, sample 5 | extracted |
-| diff_thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.25 V | slow_hot | extracted |
+| diff_harmonics: H3 differential, H2 of each port's common mode | at most -30 dBc | -40.0 dBc | fast_cold | extracted |
+| diff_h2_mismatch: H2 differential, ten mismatch samples | at most -40 dBc | -88.1 dBc | tt, sample 5 | extracted |
+| diff_thin_oxide: nfet_01v8 terminal voltage | at most 1.8 V | 1.31 V | slow_cold | extracted |
 
 The stability rows run the package of `bench/package.spice` (two coupled bonds a ground pin) at 1 and at 27 ohm between the grounds, so the differential version needs no floorplan rule for the substrate. The differential mode's K is 5.99 or more. The records of the differential version (`make records-diff`) cover one bond a ground pin, the supply and ground pins side by side, the straps twice as long as drawn and the common mode left open or shorted by the user's balun, at five corners (`records/README.md`). The mismatch H2 row holds one drive level, the nominal input 1-dB point at tt, because ten full ramps would not fit CI. A behavioural model of the differential chain is not built yet.
 
