@@ -2766,7 +2766,9 @@ of its corners with ``signoff sim`` at 0743391. ``.ci/run`` on a clean clone of 
 HOME, CI=true) then ended in SIGNOFF PASS on all six configurations, with the same figures, all
 five faults caught and 412 tests passed, in 27 min 15 s on eight cores (the pa_driver rows took
 922 s and its faults 424 s). The compression ramp then moved its start to -35 dBm (above), and the
-compression and H2 benches ran again at each corner. The differential rows on that circuit, the
+compression and H2 benches ran again at each corner. ``.ci/run`` on a clean clone of 075a6d3 gave
+the same figures and ended in SIGNOFF PASS on all six configurations in 27 min 36 s (the
+pa_driver rows took 1034 s and its faults 364 s). The differential rows on that circuit, the
 compression rows on the new ramp:
 
 .. list-table::

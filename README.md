@@ -172,7 +172,7 @@ The S-parameter plot is drawn by `make plots` (`diff_sparams`) from the tt run o
 
 ### Results of the differential version
 
-The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff sim` of each differential bench at each of its corners on the circuit with the cross-driven linearizer gates: the compression and H2 rows from the ramp that starts at -35 dBm (commit 46749f5), the others at 0743391. `.ci/run` on a clean clone at 1b21e38, still on the ramp from -22 dBm, met every row of both tables and caught every fault. The table names the worst corner.
+The rows are the project's own (`signoff/pa_driver.toml`), judged with the drawn cells extracted and the differential floorplan's runs and straps in the netlist. The figures come from `signoff sim` of each differential bench at each of its corners on the circuit with the cross-driven linearizer gates: the compression and H2 rows from the ramp that starts at -35 dBm (commit 46749f5), the others at 0743391. `.ci/run` on a clean clone at 075a6d3 gave the same figures in its whole `signoff run signoff/pa_driver.toml`, with every row of both tables met and every fault caught. The table names the worst corner.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
