@@ -93,8 +93,16 @@ Operating conditions
      - 1.2 V
    * - lin_disable high level
      - 1.62 to 1.98 V
+   * - Input drive (available power at rf_in)
+     - up to 3 dB past the input 1-dB point: -3.9 dBm at tt, -3.0 dBm at slow_hot, -5.1 dBm at
+       slow_cold and -5.8 dBm at fast_cold (the corner table below)
    * - Carrier
      - 2.44 GHz
+
+The thin_oxide row and the drain peak of the corner table are read up to the rated drive, and the
+differential version's diff_thin_oxide row up to 3 dB past its own input 1-dB point, in available
+differential power. The compression ramp runs on to +3 dBm, so Psat in the corner table is read
+beyond the rated drive.
 
 The specification is verified at four corners, each with its own supply, temperature and passive
 corner. The recorded runs add fast_hot_low (ff, 3.0 V, 85 C, passives low).
@@ -482,7 +490,7 @@ band is named.
      - -5.96
      - -8.09
      - -8.76
-   * - Psat, highest output over the ramp (dBm)
+   * - Psat, highest output over the ramp to +3 dBm, beyond the rated drive (dBm)
      - 15.15
      - 13.70
      - 15.39
@@ -517,7 +525,7 @@ band is named.
      - -45.9
      - -45.7
      - -44.7
-   * - Drain peak over the ramp (V)
+   * - Drain peak over the ramp, up to the rated drive (V)
      - 5.45
      - 4.47
      - 4.73
@@ -805,8 +813,10 @@ gain is higher, and each copy is compared with its own disabled state.
 At -16 dBm the driven gate's loss has already fallen from 2.85 to 1.64 dB, while the gate at AC
 ground still takes 3.03 dB. The driven gate buys 1.7 dB more extension.
 
-The small-signal gain moves with vctrl, from ``make records-vctrl-sweep`` (\|S21\| at
-2.44 GHz).
+The small-signal gain falls as vctrl rises. The table gives \|S21\| at 2.44 GHz from ``make
+records-vctrl-sweep`` on the extracted chain (every leaf cell drawn, the floorplan's runs in the
+netlist, ideal supply), commit 8fe95c7. Its 1.2 V and lin_disable high columns agree with the
+table under "Figures at each corner" to the printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -819,44 +829,44 @@ The small-signal gain moves with vctrl, from ``make records-vctrl-sweep`` (\|S21
      - 1.8 V
      - lin_disable high
    * - tt
-     - 23.32 dB
-     - 21.98 dB
-     - 20.98 dB
-     - 20.23 dB
-     - 19.66 dB
-     - 24.92 dB
+     - 22.60 dB
+     - 21.36 dB
+     - 20.44 dB
+     - 19.74 dB
+     - 19.20 dB
+     - 24.05 dB
    * - slow_hot
-     - 20.00 dB
-     - 19.15 dB
-     - 18.42 dB
-     - 17.82 dB
-     - 17.31 dB
-     - 21.32 dB
+     - 19.35 dB
+     - 18.56 dB
+     - 17.89 dB
+     - 17.32 dB
+     - 16.85 dB
+     - 20.55 dB
    * - slow_cold
-     - 24.56 dB
-     - 23.04 dB
-     - 21.79 dB
-     - 20.87 dB
-     - 20.20 dB
-     - 25.49 dB
+     - 23.87 dB
+     - 22.47 dB
+     - 21.30 dB
+     - 20.44 dB
+     - 19.81 dB
+     - 24.72 dB
    * - fast_cold
-     - 25.65 dB
-     - 24.08 dB
-     - 23.11 dB
-     - 22.48 dB
-     - 22.05 dB
-     - 26.89 dB
+     - 25.03 dB
+     - 23.55 dB
+     - 22.63 dB
+     - 22.03 dB
+     - 21.63 dB
+     - 26.21 dB
    * - fast_hot_low
-     - 19.50 dB
-     - 18.69 dB
-     - 18.07 dB
-     - 17.59 dB
-     - 17.22 dB
-     - 20.80 dB
+     - 18.90 dB
+     - 18.13 dB
+     - 17.55 dB
+     - 17.09 dB
+     - 16.74 dB
+     - 20.13 dB
 
-After an envelope step from -25 dBm to -7.9 dBm at tt (``make records-envelope-step``) the
-linearizer drain settles within a tenth of its swing in 2.4 ns, and the output within 0.1 dB in
-7.7 ns. With lin_disable left open the pin sits at 0 V and the gain equals that of a driven-low pin
+After an envelope step from -25 dBm to -7.9 dBm at tt (``make records-envelope-step``, extracted
+chain, ideal supply, commit 8fe95c7) the linearizer drain settles within a tenth of its swing in
+2.4 ns, and the output within 0.1 dB in 11.4 ns. With lin_disable left open the pin sits at 0 V and the gain equals that of a driven-low pin
 within 0.001 dB (``make records-lin-disable-open``).
 
 Load-pull

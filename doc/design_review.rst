@@ -482,3 +482,9 @@ once more against the landed single-ended files (D7 to D11), and a run after tha
        33.8 % and 3.58, on the ramp from -35 dBm. The attempts at 4, 8 and 12 pF are recorded.
      - ``diff_op1db`` at slow_hot, ``diff_pae`` at tt and ``diff_stability`` at slow_cold,
        together; the attempt table in ``doc/design_notes.rst``.
+   * - DS1
+     - The datasheet's vctrl table and envelope-step settling came from an earlier circuit; no rated
+       input drive was stated.
+     - serious
+     - Both rerun on the extracted chain (8fe95c7); rated drive 3 dB past the input 1-dB point.
+     - ``make records-vctrl-sweep``; ``make records-envelope-step``.
