@@ -94,15 +94,18 @@ Operating conditions
    * - lin_disable high level
      - 1.62 to 1.98 V
    * - Input drive (available power at rf_in)
-     - up to 3 dB past the input 1-dB point: -3.9 dBm at tt, -3.0 dBm at slow_hot, -5.1 dBm at
-       slow_cold and -5.8 dBm at fast_cold (the corner table below)
+     - up to 3 dB past the input 1-dB point of the linearizer state in use. Linearizer on: -3.9 dBm
+       at tt, -3.0 dBm at slow_hot, -5.1 dBm at slow_cold and -5.7 dBm at fast_cold. lin_disable
+       high: -9.9, -7.3, -10.0 and -12.8 dBm.
    * - Carrier
      - 2.44 GHz
 
-The thin_oxide row and the drain peak of the corner table are read up to the rated drive, and the
-differential version's diff_thin_oxide row up to 3 dB past its own input 1-dB point, in available
-differential power. The compression ramp runs on to +3 dBm, so Psat in the corner table is read
-beyond the rated drive.
+The rated drive comes from the compression bench's cycle tables of the sign-off run at 11d88e1
+(extracted chain, ideal supply), with each state's input 1-dB point taken by the bench's own
+``compression_point``. The thin_oxide row and the drain peak of the corner table are read in each
+state up to that state's rated drive, and the differential version's diff_thin_oxide row up to
+3 dB past each state's own input 1-dB point, in available differential power. The compression ramp runs on
+to +3 dBm, so Psat in the corner table is read beyond the rated drive.
 
 The specification is verified at four corners, each with its own supply, temperature and passive
 corner. The recorded runs add fast_hot_low (ff, 3.0 V, 85 C, passives low).
@@ -866,8 +869,8 @@ table under "Figures at each corner" to the printed digit.
 
 After an envelope step from -25 dBm to -7.9 dBm at tt (``make records-envelope-step``, extracted
 chain, ideal supply, commit 8fe95c7) the linearizer drain settles within a tenth of its swing in
-2.4 ns, and the output within 0.1 dB in 11.4 ns. With lin_disable left open the pin sits at 0 V and the gain equals that of a driven-low pin
-within 0.001 dB (``make records-lin-disable-open``).
+2.4 ns, and the output within 0.1 dB in 11.4 ns. With lin_disable left open the pin sits at 0 V
+and the gain equals that of a driven-low pin within 0.001 dB (``make records-lin-disable-open``).
 
 Load-pull
 ---------

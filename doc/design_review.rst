@@ -486,5 +486,6 @@ once more against the landed single-ended files (D7 to D11), and a run after tha
      - The datasheet's vctrl table and envelope-step settling came from an earlier circuit; no rated
        input drive was stated.
      - serious
-     - Both rerun on the extracted chain (8fe95c7); rated drive 3 dB past the input 1-dB point.
+     - Both rerun extracted (8fe95c7); rated drive 3 dB past each linearizer state's input 1-dB
+       point.
      - ``make records-vctrl-sweep``; ``make records-envelope-step``.
